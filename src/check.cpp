@@ -406,6 +406,7 @@ std::string Violation::text() const {
 const char* layer_name(Layer layer) {
     switch (layer) {
     case Layer::nwell: return "nwell";
+    case Layer::pwell: return "pwell";
     case Layer::ndiff: return "ndiff";
     case Layer::pdiff: return "pdiff";
     case Layer::nmos: return "nmos";

@@ -32,6 +32,7 @@ inline Rect centred(Coord x, Coord y, Coord half_x, Coord half_y) {
 
 enum class Layer {
     nwell,
+    pwell,
     ndiff,
     pdiff,
     nmos,
@@ -66,6 +67,7 @@ struct Label {
     Rect rect;
     std::string use;   // signal, power, ground
     std::string direction;
+    bool abutment = false;
 };
 
 // a drawn cell before it is written
@@ -76,6 +78,7 @@ struct Layout {
     std::vector<Shape> shapes;
     std::vector<Label> labels;
     std::vector<Rect> bus_columns;   // li1 allowed to reach the top and bottom edges here
+    std::string lef_class = "CORE";
 };
 
 }

@@ -63,6 +63,7 @@ std::string mag_text(const Layout& l) {
     std::ostringstream out;
     out << "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n";
     section(out, "nwell", collect(l, {Layer::nwell}));
+    section(out, "pwell", collect(l, {Layer::pwell}));
     section(out, "nmos", nmos - licon);
     section(out, "pmos", pmos - licon);
     section(out, "ndiff", collect(l, {Layer::ndiff}) - channel - licon);
@@ -86,21 +87,14 @@ std::string mag_text(const Layout& l) {
         ++port;
         out << "flabel " << layer_name(label.layer) << " s " << units(label.rect.x1) << ' ' << units(label.rect.y1) << ' '
             << units(label.rect.x2) << ' ' << units(label.rect.y2) << " 0 FreeSans 200 0 0 0 " << label.net << '\n';
-        out << "port " << port << " nsew " << label.use << ' ';
-        if (label.use == "signal")
-            out << label.direction << '\n';
-        else
-            out << "bidirectional abutment\n";
+        out << "port " << port << " nsew " << label.use << ' ' << label.direction
+            << (label.abutment ? " abutment" : "") << '\n';
     }
-
-    bool tap = false;
-    for (auto& s : l.shapes)
-        tap = tap || s.layer == Layer::ptap || s.layer == Layer::ntap;
 
     out << "<< properties >>\n";
     out << "string FIXED_BBOX 0 0 " << units(l.width) << ' ' << units(l.height) << '\n';
     out << "string GENERATOR beadline\n";
-    out << "string LEFclass CORE" << (tap ? " WELLTAP" : "") << '\n';
+    out << "string LEFclass " << l.lef_class << '\n';
     out << "string LEFsite beadline16\n";
     out << "string LEFsymmetry X Y\n";
     Region nsdm = collect(l, {Layer::nsdm}), psdm = collect(l, {Layer::psdm});

@@ -64,6 +64,15 @@ int main(int argc, char** argv) {
             for (auto& net : g.routing.open)
                 std::cerr << ' ' << net;
             std::cerr << '\n';
+            for (auto& net : g.routing.open) {
+                const auto& held = g.routing.blocked[net];
+                std::cerr << slice << ": open net " << net << " is held by ";
+                if (held.empty())
+                    std::cerr << "no other net's shapes; its terminals cannot be reached on the grid";
+                for (size_t i = 0; i < held.size(); ++i)
+                    std::cerr << (i ? ", " : "") << held[i];
+                std::cerr << '\n';
+            }
             return 1;
         }
         if (!g.violations.empty()) {

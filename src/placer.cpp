@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <map>
 #include <set>
 
@@ -18,23 +19,36 @@ namespace {
 
 const std::string power = "VPWR";
 const std::string ground = "VGND";
+const std::string nwell_port = "VPB";
+const std::string pwell_port = "VNB";
+
+bool is_supply(const std::string& net) { return net == power || net == ground; }
+
+bool is_internal(const std::string& net) { return !net.empty() && net[0] == '_'; }
+
+std::string um(Coord nm) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3f", nm / 1000.0);
+    return text;
+}
 
 struct Stripe {
     std::string gate;
-    Coord pmos_width;
-    Coord nmos_width;
+    Coord width[2];   // nMOS, pMOS
     Coord length;
-    int node;
-    int line;
+    int node = 0;
+    int half = 0;     // nodes from the centre to a neighbouring contact
+    int line = 0;
 };
 
-struct Diffusion {
-    int node;
-    std::string pnet;
-    std::string nnet;
+// the diffusion between two stripes, or at either end, in one row
+struct Joint {
+    bool broken = false;
+    std::string left;    // net right of the stripe on the left
+    std::string right;   // net left of the stripe on the right
 };
 
-bool is_supply(const std::string& net) { return net == power || net == ground; }
+enum class Row { n = 0, p = 1 };
 
 class Placer {
 public:
@@ -47,26 +61,58 @@ private:
 
     void check_nets();
     void expand_columns();
-    void draw_row(bool pmos);
+    void assign_nodes();
+    void draw_row(Row row);
+    void draw_contacts(Row row, const std::string& net, const std::vector<std::pair<int, int>>& places, int line);
     void draw_gates();
     void draw_pins();
     void draw_taps();
+    void join_near_misses();
     void draw_frame();
     void add_terminal(const std::string& net, std::vector<Node> nodes);
     void add(Layer layer, Rect rect, const std::string& net) { out_.layout.shapes.push_back({layer, rect, net}); }
 
     Coord x_of(int node) const { return t_.node_x(node); }
+    Coord low_of(Row row, const Stripe& st) const;
+    Coord high_of(Row row, const Stripe& st) const {
+        return low_of(row, st) + st.width[static_cast<int>(row)];
+    }
+    Coord left_edge(const Stripe& st) const { return x_of(st.node) - st.length / 2; }
+    Coord right_edge(const Stripe& st) const { return x_of(st.node) + st.length / 2; }
+    std::string place_name(Node n) const {
+        return "(" + um(x_of(n.x)) + ", " + um(t_.track_y(n.y)) + ") um";
+    }
 
     const Slice& s_;
     const Template& t_;
     Grid& grid_;
     Placement out_;
     std::vector<Stripe> stripes_;
-    std::vector<Diffusion> diffusions_;
+    // joints_[row][k] lies left of stripe k; joints_[row][stripes] is the right end
+    std::vector<Joint> joints_[2];
+    std::vector<int> extra_;   // nodes added left of each stripe for a break or a width step
     std::map<std::string, std::vector<std::vector<Node>>> terminals_;
     std::vector<std::string> net_order_;
-    Coord nmos_bottom_ = 0, nmos_top_ = 0, pmos_bottom_ = 0, pmos_top_ = 0;
+    std::map<std::string, std::vector<Node>> rails_;
+    std::map<std::string, std::string> shape_names_;
 };
+
+// each row sits against the gate-contact rows; a device too narrow to hold a contact there moves toward its
+// rail just far enough to enclose one on the nearest track
+Coord Placer::low_of(Row row, const Stripe& st) const {
+    Coord reach = t_.rule("licon.1") / 2 + t_.rule("licon.5a");
+    Coord width = st.width[static_cast<int>(row)];
+    if (row == Row::n) {
+        int track = t_.tracks - 1;
+        while (track > 0 && t_.track_y(track) + reach > t_.nmos_top)
+            --track;
+        return std::min(t_.nmos_top, t_.track_y(track) - reach + width) - width;
+    }
+    int track = 0;
+    while (track < t_.tracks - 1 && t_.track_y(track) - reach < t_.pmos_bottom)
+        ++track;
+    return std::max(t_.pmos_bottom, t_.track_y(track) + reach - width);
+}
 
 void Placer::check_nets() {
     std::set<std::string> device_nets;
@@ -75,7 +121,7 @@ void Placer::check_nets() {
         device_nets.insert(c.gate);
     for (auto* row : {&s_.pdiff, &s_.ndiff})
         for (auto& net : *row)
-            if (net != shared_diffusion) {
+            if (net != shared_diffusion && net != diffusion_break) {
                 device_nets.insert(net);
                 driven.insert(net);
             }
@@ -85,6 +131,8 @@ void Placer::check_nets() {
     for (auto& p : s_.pins) {
         if (is_supply(p.net))
             fail(p.line, "pin " + p.net + " is a rail; the rails are the supply pins");
+        if (p.net == nwell_port || p.net == pwell_port)
+            fail(p.line, "pin " + p.net + " is a body port, drawn on its well");
         if (!device_nets.count(p.net))
             fail(p.line, "net " + p.net + " is used by no device");
         driven.insert(p.net);
@@ -97,9 +145,12 @@ void Placer::check_nets() {
     for (auto& r : s_.tracks)
         if (!device_nets.count(r.net))
             fail(r.line, "net " + r.net + " is used by no device");
-    for (auto& c : s_.columns)
+    for (auto& c : s_.columns) {
+        if (c.gate == nwell_port || c.gate == pwell_port)
+            fail(c.line, "gate on " + c.gate + ", a body port");
         if (!driven.count(c.gate))
             fail(c.line, "gate net " + c.gate + " reaches no diffusion, pin or bus");
+    }
 
     std::set<std::string> pins;
     std::set<std::pair<int, int>> places;
@@ -119,26 +170,57 @@ void Placer::expand_columns() {
             fail(s_.ndiff_line, "ndiff given for a cell without columns");
         return;
     }
-    size_t want = s_.columns.size() + 1;
     if (!s_.pdiff_line)
         fail(s_.columns.back().line, "no pdiff line");
     if (!s_.ndiff_line)
         fail(s_.columns.back().line, "no ndiff line");
-    if (s_.pdiff.size() != want)
-        fail(s_.pdiff_line, "pdiff needs " + std::to_string(want) + " nets, one each side of every column");
-    if (s_.ndiff.size() != want)
-        fail(s_.ndiff_line, "ndiff needs " + std::to_string(want) + " nets, one each side of every column");
-    for (auto* row : {&s_.pdiff, &s_.ndiff}) {
-        int line = row == &s_.pdiff ? s_.pdiff_line : s_.ndiff_line;
-        if (row->front() == shared_diffusion || row->back() == shared_diffusion)
+
+    // each row as the joints between columns: left end, one per neighbouring pair, right end
+    size_t columns = s_.columns.size();
+    std::vector<Joint> column_joints[2];
+    int internal = 0;
+    for (Row row : {Row::n, Row::p}) {
+        const auto& words = row == Row::p ? s_.pdiff : s_.ndiff;
+        int line = row == Row::p ? s_.pdiff_line : s_.ndiff_line;
+        const char* name = row == Row::p ? "pdiff" : "ndiff";
+        size_t breaks = std::count(words.begin(), words.end(), std::string(diffusion_break));
+        size_t nets = words.size() - breaks;
+        if (nets != columns + 1 + breaks)
+            fail(line, std::string(name) + " needs " + std::to_string(columns + 1 + breaks) +
+                           " nets, one each side of every column and one more for each break");
+        if (words.front() == shared_diffusion || words.back() == shared_diffusion)
             fail(line, "an uncontacted diffusion must lie between two gates");
+        for (auto& net : words) {
+            if (row == Row::p && net == ground)
+                fail(line, "VGND on p-diffusion");
+            if (row == Row::n && net == power)
+                fail(line, "VPWR on n-diffusion");
+            if (net == nwell_port || net == pwell_port)
+                fail(line, net + " on diffusion; it is a body port");
+        }
+        auto named = [&](const std::string& net) {
+            return net == shared_diffusion ? "_" + std::string(row == Row::p ? "p" : "n") + std::to_string(internal++) : net;
+        };
+
+        auto& joints = column_joints[static_cast<int>(row)];
+        size_t i = 0;
+        joints.push_back({false, "", named(words[i++])});
+        for (size_t c = 0; c < columns; ++c) {
+            if (words[i] == diffusion_break)
+                fail(line, "a break must stand between the right net of one column and the left net of the next");
+            std::string right = named(words[i++]);
+            if (c + 1 == columns) {
+                joints.push_back({false, right, ""});
+                break;
+            }
+            if (words[i] == diffusion_break) {
+                ++i;
+                joints.push_back({true, right, named(words[i++])});
+            } else {
+                joints.push_back({false, right, right});
+            }
+        }
     }
-    for (auto& net : s_.pdiff)
-        if (net == ground)
-            fail(s_.pdiff_line, "VGND on p-diffusion");
-    for (auto& net : s_.ndiff)
-        if (net == power)
-            fail(s_.ndiff_line, "VPWR on n-diffusion");
 
     Coord min_width = t_.rule("diff/tap.2");
     Coord min_length = t_.rule("poly.1a");
@@ -146,26 +228,17 @@ void Placer::expand_columns() {
     Coord short_max = 2 * (t_.column_pitch / 2 - licon_half - t_.rule("licon.11"));
     Coord long_max = 2 * (t_.column_pitch - licon_half - t_.rule("licon.11"));
 
-    int node = 3;
-    diffusions_.push_back({node, s_.pdiff[0], s_.ndiff[0]});
-    int internal = 0;
-    auto internal_name = [&](const std::string& net, const char* row) {
-        return net == shared_diffusion ? "_" + std::string(row) + std::to_string(internal++) : net;
-    };
-    diffusions_.back().pnet = internal_name(diffusions_.back().pnet, "p");
-    diffusions_.back().nnet = internal_name(diffusions_.back().nnet, "n");
-
-    for (size_t i = 0; i < s_.columns.size(); ++i) {
-        const Column& c = s_.columns[i];
-        Coord pw = to_nm(c.pmos_width), nw = to_nm(c.nmos_width), l = to_nm(c.length);
+    for (size_t c = 0; c < columns; ++c) {
+        const Column& col = s_.columns[c];
+        Coord pw = to_nm(col.pmos_width), nw = to_nm(col.nmos_width), l = to_nm(col.length);
         if (pw < min_width || nw < min_width)
-            fail(c.line, "device narrower than diff/tap.2 (" + std::to_string(min_width / 1000.0).substr(0, 4) + " um)");
+            fail(col.line, "device narrower than diff/tap.2 (" + um(min_width) + " um)");
         if (l < min_length)
-            fail(c.line, "gate shorter than poly.1a");
+            fail(col.line, "gate shorter than poly.1a");
         if (l > long_max)
-            fail(c.line, "gate longer than a two-site column holds");
+            fail(col.line, "gate longer than a two-site column holds");
         if (pw % 5 || nw % 5 || l % 5)
-            fail(c.line, "size off the 0.005 um grid");
+            fail(col.line, "size off the 0.005 um grid");
 
         int fingers = std::max((pw + t_.pmos_finger_max - 1) / t_.pmos_finger_max,
                                (nw + t_.nmos_finger_max - 1) / t_.nmos_finger_max);
@@ -174,30 +247,70 @@ void Placer::expand_columns() {
             ++fingers;
         Coord pf = pw / fingers / 5 * 5, nf = nw / fingers / 5 * 5;
         if (pf < min_width || nf < min_width)
-            fail(c.line, "fingers narrower than diff/tap.2");
+            fail(col.line, "fingers narrower than diff/tap.2");
 
-        bool long_gate = l > short_max;
-        std::string left_p = diffusions_.back().pnet, left_n = diffusions_.back().nnet;
-        std::string right_p = internal_name(s_.pdiff[i + 1], "p"), right_n = internal_name(s_.ndiff[i + 1], "n");
         for (int f = 0; f < fingers; ++f) {
-            int gate = node + (long_gate ? 2 : 1);
-            node = gate + (long_gate ? 2 : 1);
-            stripes_.push_back({c.gate, pf, nf, l, gate, c.line});
-            bool odd = f % 2 == 0;
-            diffusions_.push_back({node, odd ? right_p : left_p, odd ? right_n : left_n});
+            for (Row row : {Row::n, Row::p}) {
+                auto& from = column_joints[static_cast<int>(row)];
+                auto& to = joints_[static_cast<int>(row)];
+                if (f == 0) {
+                    to.push_back(from[c]);
+                    continue;
+                }
+                // fingers of one column alternate their drain and source
+                const std::string& net = f % 2 ? from[c + 1].left : from[c].right;
+                to.push_back({false, net, net});
+            }
+            stripes_.push_back({col.gate, {nf, pf}, l, 0, l > short_max ? 2 : 1, col.line});
         }
     }
+    for (Row row : {Row::n, Row::p})
+        joints_[static_cast<int>(row)].push_back(column_joints[static_cast<int>(row)].back());
+}
 
-    if (node > 2 * s_.sites - 3)
-        fail(s_.columns.back().line, "device does not fit: the columns need " + std::to_string((node + 3) / 2) +
-                                         " sites and the cell has " + std::to_string(s_.sites));
+// a break takes two more sites, because contacts on both sides one site apart leave diff/tap.3 unmet; a width
+// step at a shared contact takes one, because poly.7 beside the wider gate and poly.4 from the narrower gate's
+// end cap need more room between the gates than one pitch leaves
+void Placer::assign_nodes() {
+    Coord licon_half = t_.rule("licon.1") / 2;
+    Coord end_enclosure = t_.rule("licon.5c");
+    Coord break_room = t_.rule("diff/tap.3") + 2 * (licon_half + end_enclosure);
+    Coord step_room = t_.rule("poly.7") + t_.rule("poly.4");
 
-    for (size_t i = 1; i < stripes_.size(); ++i) {
-        if (stripes_[i].pmos_width != stripes_[0].pmos_width)
-            fail(stripes_[i].line, "pMOS width differs from a device that shares its diffusion");
-        if (stripes_[i].nmos_width != stripes_[0].nmos_width)
-            fail(stripes_[i].line, "nMOS width differs from a device that shares its diffusion");
+    extra_.assign(stripes_.size(), 0);
+    int contact = 2;
+    for (size_t k = 0; k < stripes_.size(); ++k) {
+        Stripe& st = stripes_[k];
+        if (k > 0) {
+            const Stripe& before = stripes_[k - 1];
+            bool broken = false, step = false;
+            for (Row row : {Row::n, Row::p}) {
+                const Joint& j = joints_[static_cast<int>(row)][k];
+                int r = static_cast<int>(row);
+                broken = broken || j.broken;
+                if (j.broken || before.width[r] == st.width[r])
+                    continue;
+                if (is_internal(j.left))
+                    fail(st.line, std::string(row == Row::n ? "nMOS" : "pMOS") +
+                                      " width differs from the device it shares an uncontacted diffusion with");
+                step = true;
+            }
+            int extra = 0;
+            while (broken && x_of(2 * extra) < break_room)
+                ++extra;
+            Coord gap = x_of(before.half + st.half) - (before.length + st.length) / 2;
+            while (step && gap + x_of(2 * extra) < step_room)
+                ++extra;
+            extra_[k] = 2 * extra;
+            contact += extra_[k];
+        }
+        st.node = contact + st.half;
+        contact = st.node + st.half;
     }
+
+    if (contact > 2 * s_.sites - 2)
+        fail(s_.columns.back().line, "device does not fit: the columns need " + std::to_string(contact / 2 + 1) +
+                                         " sites and the cell has " + std::to_string(s_.sites));
 }
 
 void Placer::add_terminal(const std::string& net, std::vector<Node> nodes) {
@@ -222,83 +335,50 @@ void Placer::add_terminal(const std::string& net, std::vector<Node> nodes) {
     groups.push_back(merged);
 }
 
-void Placer::draw_row(bool pmos) {
+// places is a list of (node, stripe whose width bounds the contact column)
+void Placer::draw_contacts(Row row, const std::string& net, const std::vector<std::pair<int, int>>& places, int line) {
+    bool pmos = row == Row::p;
     Coord licon_half = t_.rule("licon.1") / 2;
     Coord enclosure = t_.rule("licon.5a");
-    Coord end_enclosure = t_.rule("licon.5c");
     Coord li_ext = t_.rule("li.5");
-    Coord width = pmos ? stripes_[0].pmos_width : stripes_[0].nmos_width;
-
-    Coord bottom, top;
-    if (pmos) {
-        Coord lowest = t_.well_edge + t_.rule("diff/tap.8");
-        Coord highest = t_.height - t_.side_keepout;
-        top = std::min(highest, std::max(t_.track_y(t_.tracks - 2) + licon_half + end_enclosure, lowest + width));
-        bottom = top - width;
-        pmos_bottom_ = bottom;
-        pmos_top_ = top;
-    } else {
-        Coord lowest = t_.side_keepout;
-        Coord highest = t_.track_y(t_.gate_rows[0]) - licon_half - t_.rule("licon.14");
-        bottom = std::max(lowest, std::min(t_.track_y(1) - licon_half - end_enclosure, highest - width));
-        top = bottom + width;
-        nmos_bottom_ = bottom;
-        nmos_top_ = top;
-    }
-
-    Layer diff = pmos ? Layer::pdiff : Layer::ndiff;
     Layer contact = pmos ? Layer::pdiffc : Layer::ndiffc;
-    Layer channel = pmos ? Layer::pmos : Layer::nmos;
+    bool strap = is_supply(net);
+    int net_id = grid_.net_id(net);
 
-    std::vector<int> tracks;
-    for (int j = 0; j < t_.tracks; ++j) {
-        Coord y = t_.track_y(j);
-        if (y - licon_half - enclosure >= bottom && y + licon_half + enclosure <= top && grid_.usable(Plane::li1, {1, j}))
-            tracks.push_back(j);
-    }
-    if (tracks.empty())
-        fail(stripes_[0].line, std::string(pmos ? "pMOS" : "nMOS") + " too narrow for a diffusion contact");
-
-    for (size_t i = 0; i < diffusions_.size(); ++i) {
-        const Diffusion& d = diffusions_[i];
-        const std::string& net = pmos ? d.pnet : d.nnet;
-        Coord x = x_of(d.node);
-        Coord left = i == 0 ? x - licon_half - end_enclosure : x_of(stripes_[i - 1].node) + stripes_[i - 1].length / 2;
-        Coord right = i + 1 == diffusions_.size() ? x + licon_half + end_enclosure
-                                                  : x_of(stripes_[i].node) - stripes_[i].length / 2;
-        add(diff, {left, bottom, right, top}, net);
-        if (i < stripes_.size()) {
-            const Stripe& st = stripes_[i];
-            add(channel, {x_of(st.node) - st.length / 2, bottom, x_of(st.node) + st.length / 2, top}, st.gate);
+    std::vector<Node> group;
+    for (auto [node, stripe] : places) {
+        Coord bottom = low_of(row, stripes_[stripe]), top = high_of(row, stripes_[stripe]);
+        std::vector<int> tracks;
+        for (int j = 0; j < t_.tracks; ++j) {
+            Coord y = t_.track_y(j);
+            if (y - licon_half - enclosure >= bottom && y + licon_half + enclosure <= top &&
+                grid_.usable(Plane::li1, {node, j}))
+                tracks.push_back(j);
         }
+        if (tracks.empty())
+            fail(stripes_[stripe].line, std::string(pmos ? "pMOS" : "nMOS") + " too narrow for a diffusion contact");
 
-        bool internal = net[0] == '_';
-        if (internal)
-            continue;
-
-        int net_id = grid_.net_id(net);
+        Coord x = x_of(node);
         std::vector<Node> nodes;
         for (int j : tracks) {
             add(contact, centred(x, t_.track_y(j), licon_half, licon_half), net);
-            nodes.push_back({d.node, j});
-            grid_.forbid_via({d.node, j});
+            nodes.push_back({node, j});
+            grid_.forbid_via({node, j});
         }
         Coord low = t_.track_y(tracks.front()) - licon_half - li_ext;
         Coord high = t_.track_y(tracks.back()) + licon_half + li_ext;
-
-        bool strap = is_supply(net);
         if (strap && !pmos) {
             low = t_.edge_keepout;
             add(Layer::mcon, {x - licon_half, low, x + licon_half, low + t_.rule("mcon.1")}, net);
             for (int j = 1; j < tracks.front(); ++j)
-                nodes.push_back({d.node, j});
+                nodes.push_back({node, j});
         }
         if (strap && pmos) {
             high = t_.height - t_.edge_keepout;
             add(Layer::mcon, {x - licon_half, high - t_.rule("mcon.1"), x + licon_half, high}, net);
             for (int j = tracks.back() + 1; j < t_.tracks; ++j)
-                if (grid_.usable(Plane::li1, {d.node, j}))
-                    nodes.push_back({d.node, j});
+                if (grid_.usable(Plane::li1, {node, j}))
+                    nodes.push_back({node, j});
         }
         add(Layer::li1, {x - t_.li1_width / 2, low, x + t_.li1_width / 2, high}, net);
 
@@ -306,12 +386,101 @@ void Placer::draw_row(bool pmos) {
         for (const Node& n : nodes) {
             bool end = (n == nodes.front() && !(strap && !pmos)) || (n == nodes.back() && !(strap && pmos));
             Footprint fp = end ? grid_.contact_end_li1() : grid_.wire(Plane::li1);
-            if (!grid_.can_place(Plane::li1, n, net_id, fp))
-                fail(pmos ? s_.pdiff_line : s_.ndiff_line, "diffusion contacts of " + net + " collide with other wiring");
+            if (!grid_.can_place(Plane::li1, n, net_id, fp)) {
+                auto hits = grid_.collisions(Plane::li1, n, net_id, fp);
+                std::string what = hits.empty() ? "the cell edge" : "li1 of " + grid_.net_name(hits.front().first) +
+                                                                         " at " + place_name(hits.front().second);
+                fail(line, "diffusion contacts of " + net + " at " + place_name(n) + " collide with " + what);
+            }
             grid_.place(Plane::li1, n, net_id, fp);
+            shape_names_.emplace(std::to_string(n.x) + "," + std::to_string(n.y), "diffusion contact of " + net);
         }
-        if (!strap)
-            add_terminal(net, nodes);
+        group.insert(group.end(), nodes.begin(), nodes.end());
+    }
+    if (strap)
+        rails_[net].insert(rails_[net].end(), group.begin(), group.end());
+    else
+        add_terminal(net, group);
+}
+
+void Placer::draw_row(Row row) {
+    bool pmos = row == Row::p;
+    int r = static_cast<int>(row);
+    Coord licon_half = t_.rule("licon.1") / 2;
+    Coord end_enclosure = t_.rule("licon.5c");
+    Coord overhang = t_.rule("poly.7");
+    Layer diff = pmos ? Layer::pdiff : Layer::ndiff;
+    Layer channel = pmos ? Layer::pmos : Layer::nmos;
+    int line = pmos ? s_.pdiff_line : s_.ndiff_line;
+    const auto& joints = joints_[r];
+    size_t count = stripes_.size();
+
+    for (size_t k = 0; k < count; ++k) {
+        const Stripe& st = stripes_[k];
+        add(channel, {left_edge(st), low_of(row, st), right_edge(st), high_of(row, st)}, st.gate);
+    }
+
+    // a piece of diffusion from x1 to x2 as tall as the given stripe
+    auto piece = [&](Coord x1, Coord x2, size_t stripe, const std::string& net) {
+        add(diff, {x1, low_of(row, stripes_[stripe]), x2, high_of(row, stripes_[stripe])}, net);
+    };
+
+    for (size_t k = 0; k <= count; ++k) {
+        const Joint& j = joints[k];
+        if (k == 0) {
+            int node = stripes_[0].node - stripes_[0].half;
+            piece(x_of(node) - licon_half - end_enclosure, left_edge(stripes_[0]), 0, j.right);
+            draw_contacts(row, j.right, {{node, 0}}, line);
+            continue;
+        }
+        if (k == count) {
+            int node = stripes_[k - 1].node + stripes_[k - 1].half;
+            piece(right_edge(stripes_[k - 1]), x_of(node) + licon_half + end_enclosure, k - 1, j.left);
+            draw_contacts(row, j.left, {{node, static_cast<int>(k - 1)}}, line);
+            continue;
+        }
+
+        const Stripe& a = stripes_[k - 1];
+        const Stripe& b = stripes_[k];
+        int left_node = a.node + a.half, right_node = b.node - b.half;
+        if (j.broken) {
+            piece(right_edge(a), x_of(left_node) + licon_half + end_enclosure, k - 1, j.left);
+            piece(x_of(right_node) - licon_half - end_enclosure, left_edge(b), k, j.right);
+            draw_contacts(row, j.left, {{left_node, static_cast<int>(k - 1)}}, line);
+            draw_contacts(row, j.right, {{right_node, static_cast<int>(k)}}, line);
+            continue;
+        }
+
+        // one diffusion, stepping beside the wider gate so that poly.7 holds along its whole width
+        if (a.width[r] == b.width[r]) {
+            piece(right_edge(a), left_edge(b), k - 1, j.left);
+        } else if (a.width[r] < b.width[r]) {
+            Coord step = left_edge(b) - overhang;
+            piece(right_edge(a), step, k - 1, j.left);
+            piece(step, left_edge(b), k, j.left);
+        } else {
+            Coord step = right_edge(a) + overhang;
+            piece(right_edge(a), step, k - 1, j.left);
+            piece(step, left_edge(b), k, j.left);
+        }
+        if (is_internal(j.left))
+            continue;
+
+        std::vector<std::pair<int, int>> places;
+        if (left_node == right_node) {
+            places.push_back({left_node, static_cast<int>(a.width[r] <= b.width[r] ? k - 1 : k)});
+        } else if (a.width[r] != b.width[r]) {
+            // a width step: one contact, beside the narrower gate
+            if (a.width[r] < b.width[r])
+                places.push_back({left_node, static_cast<int>(k - 1)});
+            else
+                places.push_back({right_node, static_cast<int>(k)});
+        } else {
+            // the other row breaks here: a contact beside each gate
+            places.push_back({left_node, static_cast<int>(k - 1)});
+            places.push_back({right_node, static_cast<int>(k)});
+        }
+        draw_contacts(row, j.left, places, line);
     }
 }
 
@@ -324,7 +493,8 @@ void Placer::draw_gates() {
     for (size_t i = 0; i < stripes_.size(); ++i) {
         const Stripe& st = stripes_[i];
         Coord x = x_of(st.node);
-        add(Layer::poly, {x - st.length / 2, nmos_bottom_ - endcap, x + st.length / 2, pmos_top_ + endcap}, st.gate);
+        add(Layer::poly, {x - st.length / 2, low_of(Row::n, st) - endcap, x + st.length / 2, high_of(Row::p, st) + endcap},
+            st.gate);
 
         int net = grid_.net_id(st.gate);
         int preferred = static_cast<int>(i % 2);
@@ -347,8 +517,17 @@ void Placer::draw_gates() {
         add(Layer::polycont, centred(x, y, licon_half, licon_half), st.gate);
         Footprint li = grid_.gate_pad_li1();
         add(Layer::li1, centred(x, y, li.half_x, li.half_y), st.gate);
+        shape_names_.emplace(std::to_string(n.x) + "," + std::to_string(n.y), "gate contact of " + st.gate);
         add_terminal(st.gate, {n});
     }
+
+    // a gate on a supply joins the straps of that rail, which the rail itself already joins
+    for (auto& [net, nodes] : rails_)
+        if (terminals_.count(net))
+            add_terminal(net, nodes);
+    for (auto& st : stripes_)
+        if (is_supply(st.gate) && !rails_.count(st.gate))
+            fail(st.line, "gate on " + st.gate + " has no " + st.gate + " diffusion contact to tie to");
 }
 
 void Placer::draw_pins() {
@@ -359,10 +538,11 @@ void Placer::draw_pins() {
     }
 
     std::set<std::string> diffusion_nets;
-    for (auto& d : diffusions_) {
-        diffusion_nets.insert(d.pnet);
-        diffusion_nets.insert(d.nnet);
-    }
+    for (auto& joints : joints_)
+        for (auto& j : joints) {
+            diffusion_nets.insert(j.left);
+            diffusion_nets.insert(j.right);
+        }
 
     for (const Pin& p : s_.pins) {
         if (p.x < 0 || p.x >= s_.sites || p.track < t_.met1_first || p.track > t_.met1_last)
@@ -370,22 +550,99 @@ void Placer::draw_pins() {
                              std::to_string(p.track) + " is no access point of this cell");
         Node n{2 * p.x + 1, p.track};
         int net = grid_.net_id(p.net);
-        // a pin is a short vertical bar, so that it meets li.6 even when it is reached through an mcon
-        Footprint bar = grid_.contact_end_li1();
-        if (!grid_.can_place(Plane::li1, n, net, bar) || !grid_.can_reserve_access(n, net))
-            fail(p.line, "pin " + p.net + " collides with other wiring at its access point");
-        grid_.place(Plane::li1, n, net, bar);
+        std::string where = "x " + std::to_string(p.x) + " track " + std::to_string(p.track) + " " + place_name(n);
+
+        // a pin on its own gate contact needs no bar; elsewhere a short vertical bar meets li.6 under an mcon
+        bool on_own = grid_.owner(Plane::li1, n) == net;
+        Footprint bar = on_own ? grid_.footprint(Plane::li1, n) : grid_.contact_end_li1();
+        std::vector<std::string> hits;
+        for (auto& [other, m] : grid_.collisions(Plane::li1, n, net, bar))
+            hits.push_back("li1 of " + grid_.net_name(other) + " at " + place_name(m));
+        for (auto& [other, m] : grid_.via_collisions(n, net))
+            hits.push_back("mcon site of " + grid_.net_name(other) + " at " + place_name(m));
+        for (auto& [other, m] : grid_.collisions(Plane::met1, n, net, grid_.via_pad()))
+            hits.push_back("met1 of " + grid_.net_name(other) + " at " + place_name(m));
+        if (hits.empty() && !(grid_.can_place(Plane::li1, n, net, bar) && grid_.can_reserve_access(n, net) &&
+                              grid_.usable(Plane::li1, n)))
+            hits.push_back("the cell edge");
+        if (!hits.empty()) {
+            std::string list;
+            for (size_t i = 0; i < hits.size() && i < 4; ++i)
+                list += (i ? "; " : "") + hits[i];
+            fail(p.line, "pin " + p.net + " collides with other wiring at its access point " + where + ": " + list);
+        }
+
+        if (!on_own) {
+            grid_.place(Plane::li1, n, net, bar);
+            add(Layer::li1, centred(x_of(n.x), t_.track_y(n.y), bar.half_x, bar.half_y), p.net);
+        }
         grid_.reserve_access(n, net);
+        shape_names_["pin:" + std::to_string(n.x) + "," + std::to_string(n.y)] = "pin " + p.net + " at " + where;
         Coord half = t_.li1_width / 2;
         Rect rect = centred(x_of(n.x), t_.track_y(n.y), half, half);
-        add(Layer::li1, centred(x_of(n.x), t_.track_y(n.y), bar.half_x, bar.half_y), p.net);
         add_terminal(p.net, {n});
         out_.layout.labels.push_back(
-            {p.net, Layer::li1, rect, "signal", diffusion_nets.count(p.net) ? "output" : "input"});
+            {p.net, Layer::li1, rect, "signal", diffusion_nets.count(p.net) ? "output" : "input", false});
     }
 
     for (const Bus& b : s_.buses)
         fail(b.line, "bus columns are not built by this version of beadline");
+}
+
+// two fixed li1 shapes of one net that neither overlap by a wire width nor keep li.3 apart would be closed
+// into a sliver narrower than li.1, so they are joined with a wire or the cell is refused
+void Placer::join_near_misses() {
+    auto name_of = [&](Node n) {
+        std::string key = std::to_string(n.x) + "," + std::to_string(n.y);
+        auto pin = shape_names_.find("pin:" + key);
+        if (pin != shape_names_.end())
+            return pin->second;
+        auto it = shape_names_.find(key);
+        return it != shape_names_.end() ? it->second + " at " + place_name(n) : "li1 at " + place_name(n);
+    };
+    auto line_of = [&](Node n) {
+        for (const Pin& p : s_.pins)
+            if (Node{2 * p.x + 1, p.track} == n)
+                return p.line;
+        return 0;
+    };
+
+    for (bool changed = true; changed;) {
+        changed = false;
+        for (int y = 0; y < grid_.rows(); ++y)
+            for (int x = 0; x < grid_.columns(); ++x) {
+                Node n{x, y};
+                int net = grid_.owner(Plane::li1, n);
+                if (net < 0)
+                    continue;
+                for (auto misses = grid_.near_misses(Plane::li1, n, net); !misses.empty();
+                     misses = grid_.near_misses(Plane::li1, n, net)) {
+                    Node m = misses.front();
+                    bool joined = false;
+                    for (Node via : {Node{m.x, n.y}, Node{n.x, m.y}}) {
+                        if (joined || !grid_.can_place(Plane::li1, via, net, grid_.wire(Plane::li1)))
+                            continue;
+                        grid_.place(Plane::li1, via, net, grid_.wire(Plane::li1));
+                        const std::string& name = grid_.net_name(net);
+                        Coord half = t_.li1_width / 2;
+                        for (Node end : {n, m}) {
+                            Coord x1 = std::min(x_of(end.x), x_of(via.x)), x2 = std::max(x_of(end.x), x_of(via.x));
+                            Coord y1 = std::min(t_.track_y(end.y), t_.track_y(via.y));
+                            Coord y2 = std::max(t_.track_y(end.y), t_.track_y(via.y));
+                            add(Layer::li1, {x1 - half, y1 - half, x2 + half, y2 + half}, name);
+                        }
+                        add_terminal(name, {n, via, m});
+                        joined = changed = true;
+                    }
+                    if (!joined) {
+                        int line = line_of(n) ? line_of(n) : line_of(m);
+                        fail(line, name_of(n) + " lies too near " + name_of(m) +
+                                       " of its own net: closing the gap would leave li1 narrower than li.1, and no "
+                                       "wire can join them");
+                    }
+                }
+            }
+    }
 }
 
 void Placer::draw_taps() {
@@ -450,10 +707,16 @@ void Placer::draw_frame() {
     Coord half_rail = t_.rail_width / 2;
     add(Layer::met1, {0, -half_rail, l.width, half_rail}, ground);
     add(Layer::met1, {0, l.height - half_rail, l.width, l.height + half_rail}, power);
-    add(Layer::nwell, {-t_.well_overhang, t_.well_edge, l.width + t_.well_overhang, l.height + t_.well_overhang}, power);
+
+    // the tap ties its n-well to VPWR; every other cell labels its n-well and a pwell region as body ports
+    bool tap = !s_.taps.empty();
+    add(Layer::nwell, {-t_.well_overhang, t_.well_edge, l.width + t_.well_overhang, l.height + t_.well_overhang},
+        tap ? power : nwell_port);
+    if (!tap)
+        add(Layer::pwell, {0, 0, l.width, t_.nmos_top}, pwell_port);
 
     // implants follow the devices; a tap cell has them the other way up
-    if (s_.taps.empty()) {
+    if (!tap) {
         add(Layer::nsdm, {0, 0, l.width, t_.nsdm_top}, "");
         add(Layer::psdm, {0, t_.psdm_bottom, l.width, l.height}, "");
     } else {
@@ -466,8 +729,18 @@ void Placer::draw_frame() {
         add(Layer::psdm, {0, l.height - strip, l.width, l.height}, "");
     }
 
-    l.labels.push_back({power, Layer::met1, {0, l.height - half_rail, l.width, l.height + half_rail}, "power", "inout"});
-    l.labels.push_back({ground, Layer::met1, {0, -half_rail, l.width, half_rail}, "ground", "inout"});
+    l.labels.push_back({power, Layer::met1, {0, l.height - half_rail, l.width, l.height + half_rail}, "power",
+                        "bidirectional", true});
+    l.labels.push_back({ground, Layer::met1, {0, -half_rail, l.width, half_rail}, "ground", "bidirectional", true});
+    if (!tap) {
+        Coord half = t_.li1_width / 2;
+        Coord x = t_.first_column;
+        l.labels.push_back({nwell_port, Layer::nwell, centred(x, l.height - t_.first_track, half, half), "power",
+                            "bidirectional", false});
+        l.labels.push_back({pwell_port, Layer::pwell, centred(x, t_.first_track, half, half), "ground",
+                            "bidirectional", false});
+    }
+    l.lef_class = tap ? "CORE WELLTAP" : s_.columns.empty() ? "CORE SPACER" : "CORE";
 }
 
 Placement Placer::run() {
@@ -475,20 +748,22 @@ Placement Placer::run() {
     out_.layout.width = s_.sites * t_.site;
     out_.layout.height = t_.height;
 
-    if (s_.columns.empty() && s_.taps.empty())
-        throw Error(s_.file, 0, "the cell has neither columns nor taps");
     if (!s_.columns.empty() && !s_.taps.empty())
         fail(s_.taps.front().line, "taps belong in tap cells, not beside devices");
+    if (s_.columns.empty() && s_.taps.empty() && !s_.pins.empty())
+        fail(s_.pins.front().line, "a fill cell has no pins");
 
     check_nets();
     expand_columns();
     if (!stripes_.empty()) {
-        draw_row(false);
-        draw_row(true);
+        assign_nodes();
+        draw_row(Row::n);
+        draw_row(Row::p);
         draw_gates();
     }
     draw_taps();
     draw_pins();
+    join_near_misses();
     draw_frame();
 
     for (const auto& net : net_order_)

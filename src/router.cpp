@@ -1,6 +1,7 @@
 #include "router.hpp"
 
 #include <algorithm>
+#include <cstdio>
 #include <cstdlib>
 #include <functional>
 #include <limits>
@@ -135,8 +136,8 @@ void Grid::place(Plane plane, Node n, int net, Footprint fp) {
     c.fp.half_y = std::max(c.fp.half_y, fp.half_y);
 }
 
-bool Grid::can_via(Node n, int net) const {
-    if (!usable(Plane::li1, n) || !usable(Plane::met1, n) || no_via_[index(n)])
+bool Grid::can_via(Node n, int net, bool on_licon) const {
+    if (!usable(Plane::li1, n) || !usable(Plane::met1, n) || (no_via_[index(n)] && !on_licon))
         return false;
     const Cell& v = vias_[index(n)];
     if (v.net >= 0 && v.net != net)
@@ -171,7 +172,8 @@ void Grid::place_poly_pad(Node n, int net) {
     c.fixed = true;
 }
 
-bool Grid::can_reserve_access(Node n, int net) const { return can_via(n, net); }
+// a block router may drop its mcon on a gate contact, which beadline's own router never does
+bool Grid::can_reserve_access(Node n, int net) const { return can_via(n, net, true); }
 
 void Grid::reserve_access(Node n, int net) {
     Cell& v = vias_[index(n)];
@@ -194,6 +196,62 @@ int Grid::via_owner(Node n) const { return vias_[index(n)].net; }
 
 bool Grid::via_drawn(Node n) const { return vias_[index(n)].net >= 0 && vias_[index(n)].drawn; }
 
+std::vector<std::pair<int, Node>> Grid::collisions(Plane plane, Node n, int net, Footprint fp) const {
+    std::vector<std::pair<int, Node>> out;
+    const auto& cells = planes_[static_cast<int>(plane)];
+    for (int dy = -reach_y_; dy <= reach_y_; ++dy)
+        for (int dx = -reach_x_; dx <= reach_x_; ++dx) {
+            Node m{n.x + dx, n.y + dy};
+            if (!inside(m))
+                continue;
+            const Cell& c = cells[index(m)];
+            if (c.net >= 0 && c.net != net && (m == n || conflicts(n, fp, m, c.fp, spacing(plane))))
+                out.push_back({c.net, m});
+        }
+    if (plane == Plane::met1 && track_net_[n.y] >= 0 && track_net_[n.y] != net)
+        out.push_back({track_net_[n.y], Node{n.x, n.y}});
+    return out;
+}
+
+std::vector<std::pair<int, Node>> Grid::via_collisions(Node n, int net) const {
+    std::vector<std::pair<int, Node>> out;
+    for (int dy = -reach_y_; dy <= reach_y_; ++dy)
+        for (int dx = -reach_x_; dx <= reach_x_; ++dx) {
+            Node m{n.x + dx, n.y + dy};
+            if (!inside(m))
+                continue;
+            const Cell& c = vias_[index(m)];
+            if (c.net >= 0 && c.net != net && (m == n || conflicts(n, mcon(), m, c.fp, tech_.rule("mcon.2"))))
+                out.push_back({c.net, m});
+        }
+    return out;
+}
+
+std::vector<Node> Grid::near_misses(Plane plane, Node n, int net) const {
+    std::vector<Node> out;
+    const auto& cells = planes_[static_cast<int>(plane)];
+    const Cell& here = cells[index(n)];
+    Coord width = plane == Plane::li1 ? tech_.rule("li.1") : tech_.rule("met1.1");
+    auto owned = [&](Node m) { return inside(m) && cells[index(m)].net == net; };
+    for (int dy = -reach_y_; dy <= reach_y_; ++dy)
+        for (int dx = -reach_x_; dx <= reach_x_; ++dx) {
+            Node m{n.x + dx, n.y + dy};
+            if (m == n || !owned(m))
+                continue;
+            const Cell& c = cells[index(m)];
+            Coord gap_x = std::abs(x_of(n) - x_of(m)) - here.fp.half_x - c.fp.half_x;
+            Coord gap_y = std::abs(y_of(n) - y_of(m)) - here.fp.half_y - c.fp.half_y;
+            if (gap_x >= spacing(plane) || gap_y >= spacing(plane))
+                continue;
+            if (-gap_x >= width || -gap_y >= width)
+                continue;
+            if (owned({m.x, n.y}) || owned({n.x, m.y}))
+                continue;
+            out.push_back(m);
+        }
+    return out;
+}
+
 void Grid::blockers(Plane plane, Node n, int net, Footprint fp, std::vector<int>& out) const {
     const Cell& c = planes_[static_cast<int>(plane)][index(n)];
     if (c.net >= 0 && c.net != net && !c.fixed)
@@ -210,6 +268,9 @@ void Grid::via_blockers(Node n, int net, std::vector<int>& out) const {
 class Router {
 public:
     Router(Grid& grid) : grid_(grid) {}
+
+    // lets every other net's shape be crossed at a cost and records whose shapes a route of an open net crosses
+    void probe(std::vector<std::pair<int, Node>>* hits) { probe_ = hits; }
 
     // joins every terminal of one net; soft lets it cross routed nets to find who is in the way
     bool route_net(int net, const std::vector<std::vector<Node>>& terminals, bool soft, RoutedNet& out,
@@ -243,6 +304,7 @@ private:
     long via_cost(Node n, int net, bool soft, std::set<int>* who) const;
 
     Grid& grid_;
+    std::vector<std::pair<int, Node>>* probe_ = nullptr;
 };
 
 constexpr long soft_penalty = 1000;
@@ -255,6 +317,14 @@ long Router::enter_cost(Plane plane, Node n, int net, bool soft, std::set<int>* 
         return 0;
     if (!soft)
         return -1;
+    if (probe_) {
+        if (!grid_.usable(plane, n))
+            return -1;
+        auto hits = grid_.collisions(plane, n, net, fp);
+        if (who)
+            probe_->insert(probe_->end(), hits.begin(), hits.end());
+        return soft_penalty;
+    }
 
     // blocked by fixed shapes stays blocked
     const auto& cells = grid_.planes_[static_cast<int>(plane)];
@@ -280,12 +350,25 @@ long Router::enter_cost(Plane plane, Node n, int net, bool soft, std::set<int>* 
 }
 
 long Router::via_cost(Node n, int net, bool soft, std::set<int>* who) const {
+    if (!grid_.inside(n) || grid_.no_via_[grid_.index(n)])
+        return -1;
     if (grid_.via_owner(n) == net)
         return 0;
     if (grid_.can_via(n, net))
         return 0;
     if (!soft || !grid_.usable(Plane::li1, n) || !grid_.usable(Plane::met1, n) || grid_.no_via_[grid_.index(n)])
         return -1;
+    if (probe_) {
+        auto hits = grid_.via_collisions(n, net);
+        auto li = grid_.collisions(Plane::li1, n, net, grid_.mcon());
+        auto met = grid_.collisions(Plane::met1, n, net, grid_.via_pad());
+        if (who) {
+            probe_->insert(probe_->end(), hits.begin(), hits.end());
+            probe_->insert(probe_->end(), li.begin(), li.end());
+            probe_->insert(probe_->end(), met.begin(), met.end());
+        }
+        return soft_penalty;
+    }
     const auto& v = grid_.vias_[grid_.index(n)];
     if (v.net >= 0 && v.net != net && v.fixed)
         return -1;
@@ -551,6 +634,34 @@ RouteResult route(Grid& grid, const std::vector<NetTerminals>& nets) {
             for (int i : failed)
                 result.open.push_back(nets[i].name);
             std::sort(result.open.begin(), result.open.end());
+
+            // route each open net once more through everything, to name whose shapes hold its way
+            for (int i : failed) {
+                auto saved0 = grid.planes_[0];
+                auto saved1 = grid.planes_[1];
+                auto saved_vias = grid.vias_;
+                std::vector<std::pair<int, Node>> hits;
+                std::set<int> ignored;
+                RoutedNet scratch;
+                Router router(grid);
+                router.probe(&hits);
+                router.route_net(grid.net_id(nets[i].name), nets[i].terminals, true, scratch, &ignored);
+                grid.planes_[0] = saved0;
+                grid.planes_[1] = saved1;
+                grid.vias_ = saved_vias;
+
+                std::sort(hits.begin(), hits.end(), [](auto& a, auto& b) {
+                    return a.first != b.first ? a.first < b.first : a.second < b.second;
+                });
+                hits.erase(std::unique(hits.begin(), hits.end()), hits.end());
+                auto& out = result.blocked[nets[i].name];
+                for (auto& [owner, node] : hits) {
+                    char place[64];
+                    std::snprintf(place, sizeof place, " at (%.3f, %.3f) um", grid.tech().node_x(node.x) / 1000.0,
+                                  grid.tech().track_y(node.y) / 1000.0);
+                    out.push_back(grid.net_name(owner) + place);
+                }
+            }
         }
     }
     grid.routing_ = false;

@@ -59,7 +59,7 @@ public:
     // fixed shapes, placed before routing
     bool can_place(Plane plane, Node n, int net, Footprint fp) const;
     void place(Plane plane, Node n, int net, Footprint fp);
-    bool can_via(Node n, int net) const;
+    bool can_via(Node n, int net, bool on_licon = false) const;
     void place_via(Node n, int net);
     bool can_poly_pad(Node n, int net) const;
     void place_poly_pad(Node n, int net);
@@ -73,6 +73,12 @@ public:
     Footprint footprint(Plane plane, Node n) const;
     int via_owner(Node n) const;
     bool via_drawn(Node n) const;
+
+    // every other net's shape that conflicts with fp at n, fixed ones too, for messages
+    std::vector<std::pair<int, Node>> collisions(Plane plane, Node n, int net, Footprint fp) const;
+    std::vector<std::pair<int, Node>> via_collisions(Node n, int net) const;
+    // same-net shapes so close to n that closing the gap would leave li1 or met1 narrower than its width rule
+    std::vector<Node> near_misses(Plane plane, Node n, int net) const;
 
     // what blocks net at n, routed nets only, for rip-up
     void blockers(Plane plane, Node n, int net, Footprint fp, std::vector<int>& out) const;
@@ -120,6 +126,8 @@ struct RouteResult {
     bool complete = false;
     std::vector<RoutedNet> nets;
     std::vector<std::string> open;
+    // for each open net, the other nets' shapes that its way crosses, as "NET at (x, y) um"
+    std::map<std::string, std::vector<std::string>> blocked;
     int passes = 0;
 };
 

@@ -119,8 +119,20 @@ Slice read_slice(const std::string& path) {
             if (p ? slice.pdiff_line : slice.ndiff_line)
                 r.fail("second '" + key + "' line");
             std::vector<std::string> nets;
-            for (size_t i = 1; i < r.words.size(); ++i)
-                nets.push_back(r.words[i] == shared_diffusion ? r.words[i] : r.name(i, "diffusion net"));
+            for (size_t i = 1; i < r.words.size(); ++i) {
+                const std::string& word = r.words[i];
+                bool mark = word == shared_diffusion || word == diffusion_break;
+                nets.push_back(mark ? word : r.name(i, "diffusion net"));
+            }
+            if (nets.front() == diffusion_break || nets.back() == diffusion_break)
+                r.fail("a break '|' must stand between two nets, not at the start or end of the row");
+            for (size_t i = 1; i < nets.size(); ++i) {
+                bool here = nets[i] == diffusion_break, before = nets[i - 1] == diffusion_break;
+                if (here && before)
+                    r.fail("two breaks '|' in a row");
+                if ((here && nets[i - 1] == shared_diffusion) || (before && nets[i] == shared_diffusion))
+                    r.fail("a break '|' beside '-' leaves a device without a diffusion contact");
+            }
             (p ? slice.pdiff : slice.ndiff) = nets;
             (p ? slice.pdiff_line : slice.ndiff_line) = number;
         } else if (key == "pin") {

@@ -59,6 +59,8 @@ struct Slice {
 
 // an uncontacted diffusion shared by two series devices
 inline const char* const shared_diffusion = "-";
+// a break between two diffusions, each with its own contact
+inline const char* const diffusion_break = "|";
 
 Slice read_slice(const std::string& path);
 

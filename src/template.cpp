@@ -123,6 +123,8 @@ Template load_template(const std::string& path) {
         throw Error(path, 0, "row.met1_tracks must give the first and last track");
     t.met1_first = met1[0];
     t.met1_last = met1[1];
+    t.nmos_top = r.length("row", "nmos_top");
+    t.pmos_bottom = r.length("row", "pmos_bottom");
     t.nmos_finger_max = r.length("row", "nmos_finger_max");
     t.pmos_finger_max = r.length("row", "pmos_finger_max");
     t.ripup_passes = r.integer("row", "ripup_passes");
@@ -163,8 +165,14 @@ Template load_template(const std::string& path) {
         throw Error(path, 0, "row.side_keepout must be half of diff/tap.3");
 
     Coord licon_half = t.rule("licon.1") / 2;
-    Coord nmos_max = t.track_y(t.gate_rows[0]) - licon_half - t.rule("licon.14") - t.side_keepout;
-    Coord pmos_max = t.height - t.side_keepout - (t.well_edge + t.rule("diff/tap.8"));
+    Coord nmos_top = t.track_y(t.gate_rows[0]) - licon_half - t.rule("licon.14");
+    Coord pmos_bottom = t.well_edge + t.rule("diff/tap.8");
+    if (t.nmos_top != nmos_top)
+        throw Error(path, 0, "row.nmos_top should be " + std::to_string(nmos_top / 1000.0) + " um");
+    if (t.pmos_bottom != pmos_bottom)
+        throw Error(path, 0, "row.pmos_bottom should be " + std::to_string(pmos_bottom / 1000.0) + " um");
+    Coord nmos_max = t.nmos_top - t.side_keepout;
+    Coord pmos_max = t.height - t.side_keepout - t.pmos_bottom;
     if (t.nmos_finger_max != nmos_max)
         throw Error(path, 0, "row.nmos_finger_max should be " + std::to_string(nmos_max / 1000.0) + " um");
     if (t.pmos_finger_max != pmos_max)

@@ -36,6 +36,8 @@ struct Template {
     Coord psdm_bottom = 0;
     int met1_first = 0;
     int met1_last = 0;
+    Coord nmos_top = 0;
+    Coord pmos_bottom = 0;
     Coord nmos_finger_max = 0;
     Coord pmos_finger_max = 0;
     int ripup_passes = 0;

@@ -145,14 +145,17 @@ TEST(Cli, ShapeFaultIsNamedAndNothingWritten) {
 }
 
 TEST(Cli, OpenNetIsNamedAndNothingWritten) {
-    std::string slice = case_path("router", "nand2_pin_walls_output");
+    std::string slice = case_path("router", "latch_nine_sites_open");
     TemporaryFolder folder;
 
     Outcome run = run_beadline({"-t", template_path(), "-o", folder.file("cell.mag"), slice});
 
     EXPECT_NE(run.status, 0);
     EXPECT_NE(run.err.find(slice + ": not routed"), std::string::npos) << run.err;
-    EXPECT_NE(run.err.find("open nets: Y\n"), std::string::npos) << run.err;
+    EXPECT_NE(run.err.find("open nets: D G GB\n"), std::string::npos) << run.err;
+    for (const char* net : {"D", "G", "GB"})
+        EXPECT_NE(run.err.find(slice + ": open net " + net + " is held by "), std::string::npos) << run.err;
+    EXPECT_NE(run.err.find("open net G is held by X at (2.070, 2.210) um"), std::string::npos) << run.err;
     EXPECT_TRUE(folder.entries().empty());
 }
 

@@ -40,8 +40,8 @@ TEST(Determinism, Inverter) { expect_same_bytes_twice(source_path("cells/inv_1/i
 TEST(Determinism, Tap) { expect_same_bytes_twice(source_path("cells/tap/tap.slice")); }
 TEST(Determinism, Gate064) { expect_same_bytes_twice(source_path("tests/cases/fits/gate_0_64.slice")); }
 TEST(Determinism, Width042) { expect_same_bytes_twice(source_path("tests/cases/fits/width_0_42.slice")); }
-TEST(Determinism, Nand2FiveSites) { expect_same_bytes_twice(source_path("tests/cases/fits/nand2_five_sites.slice")); }
+TEST(Determinism, Nand2FourSites) { expect_same_bytes_twice(source_path("tests/cases/fits/nand2_four_sites.slice")); }
 
 TEST(GeneratedCell, InverterPassesShapeCheck) { expect_clean(source_path("cells/inv_1/inv_1.slice")); }
 TEST(GeneratedCell, TapPassesShapeCheck) { expect_clean(source_path("cells/tap/tap.slice")); }
-TEST(GeneratedCell, Nand2FiveSitesPassesShapeCheck) { expect_clean(source_path("tests/cases/fits/nand2_five_sites.slice")); }
+TEST(GeneratedCell, Nand2FourSitesPassesShapeCheck) { expect_clean(source_path("tests/cases/fits/nand2_four_sites.slice")); }

@@ -53,7 +53,7 @@ TEST(Placer, SingleFingerStaysWhole) {
     auto pmos = channels(p.placement.layout, Layer::pmos);
     ASSERT_EQ(pmos.size(), 1u);
     EXPECT_EQ(pmos[0].height(), 1000);
-    EXPECT_EQ(pmos[0].x1, 845);
+    EXPECT_EQ(pmos[0].x1, 615);
 }
 
 TEST(Placer, NeighbouringStripesTakeBothGateRows) {

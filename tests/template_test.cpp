@@ -44,9 +44,29 @@ TEST(Template, NmosFingerMaxAboveDerivationIsRefused) {
     EXPECT_NE(why.find("row.nmos_finger_max should be 1.46"), std::string::npos) << why;
 }
 
-TEST(Template, NmosFingerMaxFollowsLicon14) {
+TEST(Template, NmosTopFollowsLicon14) {
     std::string why = refusal(template_with("\"licon.14\" = 0.19", "\"licon.14\" = 0.2"));
-    EXPECT_NE(why.find("row.nmos_finger_max should be 1.45"), std::string::npos) << why;
+    EXPECT_NE(why.find("row.nmos_top should be 1.585"), std::string::npos) << why;
+}
+
+TEST(Template, NmosTopAboveDerivationIsRefused) {
+    std::string why = refusal(template_with("nmos_top = 1.595", "nmos_top = 1.6"));
+    EXPECT_NE(why.find("row.nmos_top should be 1.595"), std::string::npos) << why;
+}
+
+TEST(Template, NmosTopBelowDerivationIsRefused) {
+    std::string why = refusal(template_with("nmos_top = 1.595", "nmos_top = 1.59"));
+    EXPECT_NE(why.find("row.nmos_top should be 1.595"), std::string::npos) << why;
+}
+
+TEST(Template, PmosBottomFollowsDiffTap8) {
+    std::string why = refusal(template_with("\"diff/tap.8\" = 0.18", "\"diff/tap.8\" = 0.185"));
+    EXPECT_NE(why.find("row.pmos_bottom should be 2.905"), std::string::npos) << why;
+}
+
+TEST(Template, PmosBottomBelowDerivationIsRefused) {
+    std::string why = refusal(template_with("pmos_bottom = 2.9", "pmos_bottom = 2.895"));
+    EXPECT_NE(why.find("row.pmos_bottom should be 2.9"), std::string::npos) << why;
 }
 
 TEST(Template, PmosFingerMaxDisagreeingIsRefused) {

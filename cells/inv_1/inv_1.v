@@ -6,7 +6,9 @@ module inv_1 (
 `ifdef USE_POWER_PINS
     ,
     inout  VPWR,
-    inout  VGND
+    inout  VGND,
+    inout  VPB,
+    inout  VNB
 `endif
 );
 

@@ -1,0 +1,2 @@
+.subckt fill_1 VPWR VGND VPB VNB
+.ends fill_1

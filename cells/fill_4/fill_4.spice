@@ -1,0 +1,2 @@
+.subckt fill_4 VPWR VGND VPB VNB
+.ends fill_4

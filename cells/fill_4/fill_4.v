@@ -1,0 +1,12 @@
+`timescale 1ns / 1ps
+
+module fill_4 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB
+`endif
+);
+
+endmodule
