@@ -44,6 +44,7 @@ views: layouts
 
 test: $(BEADLINE)
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
+	python3 -m pytest -q -p no:cacheprovider tests/python
 
 signoff: all
 	signoff run signoff/beadline.toml | tee build/signoff_beadline.txt

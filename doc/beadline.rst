@@ -12,7 +12,20 @@ The exit status is 0 when the cell was written and non-zero on every failure. A 
 Slice description
 -----------------
 
-One statement per line; ``#`` starts a comment.
+One statement per line; ``#`` starts a comment. The NAND stage below is an example.
+
+::
+
+    cell nand2
+    sites 4
+    # stripe   gate   pmos_w  nmos_w  l
+    column     A      1.00    0.65    0.15
+    column     B      1.00    0.65    0.15
+    pdiff      VPWR   Y       VPWR
+    ndiff      Y      -       VGND
+    pin        A      x 1 track 5
+    pin        B      x 2 track 7
+    pin        Y      x 3 track 6
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +40,7 @@ One statement per line; ``#`` starts a comment.
    * - ``column GATE PMOS_W NMOS_W L``
      - one gate stripe, left to right; widths and length in um
    * - ``pdiff NET ...``
-     - p-diffusion nets, one each side of every column
+     - p-diffusion nets, one each side of every column, ``-`` for an uncontacted diffusion, ``|`` for a break
    * - ``ndiff NET ...``
      - n-diffusion nets, the same
    * - ``pin NET x K track J``
@@ -39,11 +52,40 @@ One statement per line; ``#`` starts a comment.
    * - ``bus NET x K bottom PORT top PORT resistor li1``
      - control bus column (read, not built yet)
 
-A diffusion written ``-`` is shared by two series devices and has no contact. VPWR may only stand on p-diffusion and VGND on n-diffusion; their contacts are strapped to the rails and not routed. The first column's left diffusion lies on vertical track 1, because the outermost tracks carry no diffusion contact. A column whose width exceeds the largest finger of ``tech/template.toml`` is split into fingers.
+The stripes lie on the vertical tracks and the diffusion contacts midway between them, so N stripes of the usual length take N + 2 sites. The first stripe is on vertical track 1, and the first and last contacts lie 0.46 um inside the cell sides. A gate longer than 0.18 um takes a column two sites wide, centred between its contacts.
 
-A pin is an li1 bar 0.33 um tall, centred where vertical track K crosses met1 track J, so that a block router can drop an mcon on it. Its direction follows the net: a pin on a diffusion net is an output, any other an input.
+Diffusion rows
+~~~~~~~~~~~~~~
 
-The description is refused with its line for an unknown keyword, a truncated or garbled line, a repeated ``cell`` or ``sites``, a net that no device uses, a gate that reaches no diffusion, pin or bus, a device narrower than diff/tap.2 or with a gate outside poly.1a and the two-site column, columns that need more sites than given, and a pin or tap off the grid.
+Each ``pdiff`` and ``ndiff`` line names the diffusion on the left of the first column and then, for each column, the one on its right. A contacted diffusion between two columns is shared by both devices. ``-`` marks a diffusion shared by two series devices with no contact, which may not stand at either end of a row. VPWR may only stand on p-diffusion and VGND on n-diffusion. Their contacts are strapped to the rails and not routed.
+
+A ``|`` between two nets is a break. The diffusions on either side are separate, each with its own contact, so the row holds one more net for each break (``pdiff VPWR X | VPWR Y`` for two columns). A break may only stand between the right net of one column and the left net of the next, never at the start or end of a row, beside another ``|`` or beside ``-``. Both rows move apart at a break, and a row that does not break there keeps one diffusion across the gap with a contact beside each gate. A break takes two more sites.
+
+Devices may differ in width where they share a contacted diffusion. The diffusion steps beside the wider gate, so that the wider device keeps poly.7 of diffusion along its whole width, and the step takes one more site. Devices in series on an uncontacted diffusion keep one width, and a slice that gives them two is refused with the line of the second column. The reasons for both extra sites are in the row template document.
+
+A column whose width exceeds the largest finger (1.46 um nMOS, 2.405 um pMOS) is split into the smallest odd number of fingers that holds both widths. Each finger takes the column width divided by that number, rounded down to 5 nm, so a 3.0 um pMOS becomes three fingers of 1.0 um and a 3.01 um one three of 1.0 um as well.
+
+A gate on VPWR or VGND is a dummy tied to its rail. The router joins its gate contact to a source strap of that rail, so the row must hold a contact of the same rail, and the slice is refused otherwise.
+
+A slice with no column and no tap is a fill cell (``fill_1``, ``fill_4``). It holds the rails, the n-well, the pwell and the implants, with the ports VPWR, VGND, VPB and VNB, and its LEF class is CORE SPACER. A fill cell takes no pins.
+
+Pins and ports
+~~~~~~~~~~~~~~
+
+A pin is an access point where vertical track K crosses met1 track J, with room for an mcon and its met1 pad, so that a block router can drop a via there. Away from a gate contact it is an li1 bar 0.33 um tall. Each gate contact sits on its stripe's track in one of two rows, track 5 or track 7, and neighbouring stripes take different rows, starting with track 5 on the left. A gate contact is therefore itself an access point, and a pin written on its own gate contact (``pin A x 1 track 5`` in the example) needs no bar. A block router may stack its mcon on the gate licon there: a scratch ``inv_1`` with an mcon and a 0.29 by 0.40 um met1 pad on its A contact passed ``signoff run --only drc,lvs``. beadline's own router never stacks an mcon on a licon. A pin on the same vertical track as a gate contact of another net must keep two tracks from it, because one track leaves 0.09 um of li1 spacing. The tracks between the device rows (5 to 8) hold most pins, because a pin beside a diffusion contact column, 0.23 um away, meets its li1 on every track that the contacts and their strap cover.
+
+A pin on a diffusion net is an output, any other an input. The ports of the ``.mag`` are numbered in the order of the ``pin`` lines, followed by VPWR, VGND, VPB and VNB, and the schematic's ``.subckt`` line must list them in that order. VPB is the n-well and VNB the pwell region, and the schematic puts each transistor body on one of them. The tap cell has only VPWR and VGND.
+
+Refusals
+~~~~~~~~
+
+The description is refused with its line for an unknown keyword, a truncated or garbled line, a repeated ``cell`` or ``sites``, a net that no device uses, a gate that reaches no diffusion, pin or bus, a device narrower than diff/tap.2 or with a gate outside poly.1a and the two-site column, columns that need more sites than given, a misplaced break, a width step on an uncontacted diffusion, a rail-tied gate with no strap of its rail, and a pin or tap off the grid. A pin that collides with other wiring is refused with the wiring it meets and where:
+
+::
+
+    nand2.slice:9: pin Y collides with other wiring at its access point x 3 track 9 (1.610, 3.230) um: li1 of VPWR at (1.380, 3.230) um; li1 of VPWR at (1.380, 3.570) um
+
+Two fixed li1 shapes of one net that neither overlap by li.1 nor keep li.3 apart, such as a pin placed diagonally beside its own diffusion contact, would be closed into a sliver narrower than li.1. They are joined by an li1 wire on one of the two nodes beside them, and the cell is refused with the pin's line when neither node is free.
 
 Router
 ------
@@ -67,7 +109,12 @@ poly pad                0.135 by 0.165 um      poly.2, any two pads
 
 So two li1 wires of other nets may share a track only two nodes (0.46 um) apart, mcons never stand on neighbouring nodes, met1 pads of two nets never sit on adjacent tracks above one another, and poly pads on neighbouring stripes stay two tracks apart. An mcon never sits on a licon. A pin keeps its mcon site and met1 pad for the block router.
 
-When a net cannot be completed, it is routed again with the other routed nets made passable at a high cost. The nets found in its way raise the history cost of the places they hold, and the whole cell is routed again with the failed nets first. After the number of passes that the template allows, the cell is refused with its open nets.
+When a net cannot be completed, it is routed again with the other routed nets made passable at a high cost. The nets found in its way raise the history cost of the places they hold, and the whole cell is routed again with the failed nets first. After the number of passes that the template allows, the cell is refused with its open nets. Each open net is then routed once more with every other net's shapes passable, fixed ones included, and the nets whose shapes that route crosses are named with their places:
+
+::
+
+    latch.slice: not routed after 12 passes; open nets: D G GB
+    latch.slice: open net G is held by X at (2.070, 2.210) um, X at (2.300, 2.210) um, X at (2.760, 2.210) um
 
 After routing, each net's li1 and met1 are closed by half their spacing rule, so that two pieces of one net never leave a notch.
 
@@ -83,7 +130,7 @@ width                  diff/tap.1, poly.1a, li.1, met1.1, li.7, nwell.1
 spacing                diff/tap.3, poly.2, li.3, met1.2, licon.2, mcon.2 (notches and corners)
 area                   li.6, met1.6
 enclosure              licon.5a and licon.5c, licon.7, licon.8 and licon.8a, li.5, met1.4 and met1.5
-separation             licon.9 (poly licon to psdm), licon.14, diff/tap.8, diff/tap.9, diff/tap.10
+separation             licon.9 (poly licon to psdm), licon.14, poly.4, diff/tap.8, diff/tap.9, diff/tap.10
 transistors            poly.7 (diffusion past the gate), poly.8 (poly past the channel)
 keep-outs              diffusion from the sides, li1 from the top and bottom edges
 connectivity           each net one piece, no two nets touching, every label on its net

@@ -1,7 +1,7 @@
 Row template
 ============
 
-Every cell of the library is drawn on one row template, kept in ``tech/template.toml``. The tool reads it at each run and refuses a template whose derived numbers (the largest fingers, the implant edge) disagree with the rules they come from. The site is ``beadline16`` in ``tech/beadline16_site.lef``.
+Every cell of the library is drawn on one row template, kept in ``tech/template.toml``. The tool reads it at each run and refuses a template whose derived numbers (the device row edges, the largest fingers, the implant edge) disagree with the rules they come from. The site is ``beadline16`` in ``tech/beadline16_site.lef``.
 
 Row
 ---
@@ -11,30 +11,119 @@ item                       value                            note
 =========================  ===============================  =============================================
 row height                 5.44 um                          16 tracks of 0.34 um
 site                       0.46 um by 5.44 um               ``beadline16``, CLASS CORE, SYMMETRY Y
-cell width                 whole sites
+cell width                 whole sites                      N stripes take N + 2 sites
 horizontal tracks          y = 0.17 + 0.34 j, j = 0 to 15
 vertical tracks            x = 0.23 + 0.46 k                li1 and met2 tracks of the sky130hd LEF
-routing grid               0.23 um in x, 0.34 um in y       odd x nodes are tracks, even ones gate stripes
+routing grid               0.23 um in x, 0.34 um in y       odd x nodes are tracks, even ones contact columns
 power rails                met1, 0.96 um wide               centred on the bottom (VGND) and top (VPWR) edge
 met1 signal tracks         2 to 13                          tracks 0, 1, 14 and 15 lie under the rails
-gate stripes               x = 0.46 k                       a gate longer than 0.18 um takes two sites
+gate stripes               x = 0.23 + 0.46 k                on the vertical tracks; a gate over 0.18 um takes two sites
+diffusion contacts         x = 0.46 k                       midway between the stripes, off the routing tracks
 gate contact rows          tracks 5 and 7                   neighbouring stripes use different rows
+n-diffusion top            1.595 um                         licon.14 below a poly licon on track 5
+p-diffusion bottom         2.90 um                          diff/tap.8 above the n-well edge
 side keep-out              0.135 um                         no diffusion nearer a side (half of diff/tap.3)
 edge keep-out              0.17 um                          no li1 nearer the top or bottom edge
-n-well                     y = 2.72 um to 5.63 um           x from 0.19 um outside each side
+n-well                     y = 2.72 um to 5.63 um           x from 0.19 um outside each side; port VPB
+pwell                      y = 0 to 1.595 um                full cell width; port VNB
 nsdm                       y = 0 to 2.72 um                 Magic mask hint, full cell width
 psdm                       y = 2.775 um to 5.44 um          Magic mask hint; 0.14 um from a poly licon on track 7
-largest nMOS finger        1.46 um                          track 5 less half a licon, licon.14, side keep-out
-largest pMOS finger        2.405 um                         n-well edge plus diff/tap.8 to the top keep-out
+largest nMOS finger        1.46 um                          n-diffusion top less the side keep-out
+largest pMOS finger        2.405 um                         p-diffusion bottom to the top keep-out
 rip-up passes              12
 =========================  ===============================  =============================================
 
 The psdm hint starts 0.055 um above mid-height. A licon on a gate stripe at track 7 reaches y = 2.635 um, and licon.9 asks for 0.11 um between a poly licon and psdm. The p-diffusion starts at 2.90 um, so psdm still encloses it by 0.125 um. The tap cell has the implants the other way up: psdm around its p-tap near VGND and nsdm around its n-tap near VPWR, each stopping short of mid-height.
 
+Every cell but the tap carries the body ports of the kit's cells. VPB is a label on the n-well and VNB a label on a pwell region under the n-row, and the schematics put the transistor bodies on them. A row ties them to the rails through its taps, and a block joins them to VPWR and VGND by global connection. The tap has no body ports, because its own ties join its n-well to VPWR and the substrate to VGND.
+
+Magic 8.3.629 prints ``Mask-hint property number of values is not divisible by four.  Truncated.`` once or more for each ``MASKHINTS_`` line it reads, although every line holds whole groups of four values. It prints the same for a ``.mag`` that it saved itself, and it keeps all the values. The stream script therefore reads each hint back after loading and fails unless Magic holds exactly the rectangles of the file, so the message is harmless in every stream log that passes. In the GDS of ``inv_1``, psdm (94/20) spans y = 2.775 to 5.44 um and nsdm (93/44) y = 0 to 2.72 um, which are the hints as written.
+
 Device placement
 ----------------
 
-The nMOS of a cell sits with its lowest diffusion contact on track 1 and the pMOS with its highest on track 14, so that the source contacts of VGND and VPWR reach the rails with a short li1 strap and an mcon inside the rail. A device wider than 1.23 um (nMOS) grows downwards to the keep-out. Diffusion contacts sit on every track that the diffusion encloses by licon.5a. A column whose width exceeds the largest finger is split into an odd number of fingers, so that the diffusion net written on its right stays on its right.
+Each device row sits against the gate-contact rows, so that the poly and the output wiring between the rows stay short. An nMOS ends at y = 1.595 um and grows down toward VGND as its width needs. A pMOS starts at y = 2.90 um and grows up toward VPWR. A device too narrow to enclose a contact on a track there (below 0.53 um for nMOS) moves toward its rail just far enough to enclose one on the nearest track. Diffusion contacts sit on every track that the diffusion encloses by licon.5a, and the source contacts of VGND and VPWR are strapped to their rails with li1 and an mcon inside the rail.
+
+Contacts between two stripes lie midway, so a shared diffusion needs no extra site. Two cases take more room:
+
+=================================  ===========  =====================================================================
+case                               extra sites  reason
+=================================  ===========  =====================================================================
+width step at a shared contact     1            poly.7 (0.25 um of diffusion beside the wider gate over its whole width) and poly.4 (0.075 um from the narrower gate's end cap) need 0.325 um between the gate edges; one pitch leaves 0.31 um
+break (``|``)                      2            two contacts, each with licon.5c of diffusion beyond it, one site apart leave 0.17 um of diffusion spacing against diff/tap.3 (0.27 um)
+=================================  ===========  =====================================================================
+
+The width step was tried without its extra site in a scratch build of the generator with the shape check removed. ``signoff run --only drc`` on the resulting two-stage buffer (0.42 and 0.84 um nMOS, 0.64 and 1.26 um pMOS) failed poly.4 in Magic's rules at five places. With the extra site, the same buffer, a NAND2 with a series stack, two inverters on a broken row, a tie cell with its gate on VPWR and a seven-stripe latch passed ``drc``, ``lvs``, ``pex`` (``parasitics = "rc"``), ``lef`` and ``abutment`` in a scratch configuration. None of these scratch cells is in the library.
+
+A column whose width exceeds the largest finger is split into an odd number of fingers, so that the diffusion net written on its right stays on its right.
+
+Cell widths
+-----------
+
+========  ==========  ==========  =================================
+cell      sites       width       before the compact rows
+========  ==========  ==========  =================================
+inv_1     3           1.38 um     4 sites (1.84 um)
+tap       1           0.46 um     1 site
+fill_1    1           0.46 um     new
+fill_4    4           1.84 um     new
+========  ==========  ==========  =================================
+
+The kit's ``sky130_fd_sc_hd__inv_1`` is also 1.38 um wide, in a row half as tall.
+
+Wiring capacitance of inv_1
+---------------------------
+
+The wiring capacitance of a net is the sum of every capacitor of the extracted netlist with one end on the net (its resistor-joined subnodes included) and the other end elsewhere. ``benches/wiring_cap.py`` reads it from the netlist of ``signoff extract``. ``benches/wiring_cap_hand.py`` estimates the same figure from the drawn field poly, li1 and met1 of the net and the area, perimeter and overlap capacitances of the Magic tech file, and ``benches/wiring_cap_compare.sh`` fails unless the estimate lies between 0.5 and 1.1 times the extracted figure. The estimate leaves out coupling to neighbouring wires, so it is always low, and the band still catches an extraction that is off by a factor of two either way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 14 14 14 14
+
+   * - cell
+     - net
+     - extracted, c (fF)
+     - extracted, rc (fF)
+     - hand estimate (fF)
+     - ratio to the kit
+   * - ``inv_1`` before (four sites, ``f685c28``)
+     - A
+     - 0.653
+     - refused
+     - 0.566
+     - 2.05
+   * - ``inv_1`` before (four sites, ``f685c28``)
+     - Y
+     - 0.614
+     - refused
+     - 0.488
+     - 1.58
+   * - ``inv_1`` after (three sites, ``83bca3a``)
+     - A
+     - 0.325
+     - 0.325
+     - 0.273
+     - 1.02
+   * - ``inv_1`` after (three sites, ``83bca3a``)
+     - Y
+     - 0.340
+     - 0.340
+     - 0.284
+     - 0.87
+   * - ``sky130_fd_sc_hd__inv_1``
+     - A
+     - 0.319
+     - 0.319
+     - 0.219
+     -
+   * - ``sky130_fd_sc_hd__inv_1``
+     - Y
+     - 0.389
+     - 0.389
+     - 0.227
+     -
+
+The after rows and the kit's come from one run, ``benches/wiring_cap_compare.sh -r 83bca3a -p "c rc" ROOT inv_1 sky130_fd_sc_hd__inv_1``, and the before rows from ``benches/wiring_cap_compare.sh -r f685c28 -p c ROOT inv_1 sky130_fd_sc_hd__inv_1``. The resistance extraction of the old ``inv_1`` was refused by ``signoff`` (its n-well was a net of its own), which is why the before rows have no rc figure. The target of at most 1.4 times the kit's is met on both nets.
 
 Kit rules
 ---------
@@ -46,12 +135,13 @@ rule            value        used for
 ==============  ===========  ======================================================
 poly.1a         0.15 um      shortest gate, poly width check
 poly.2          0.21 um      poly pads on neighbouring stripes, poly spacing
-poly.7          0.25 um      diffusion past a gate
+poly.4          0.075 um     field poly to diffusion; the width step
+poly.7          0.25 um      diffusion past a gate; the width step
 poly.8          0.13 um      poly end cap
 diff/tap.1      0.15 um      diffusion width check
 diff/tap.2      0.42 um      narrowest transistor
-diff/tap.3      0.27 um      diffusion spacing; side keep-out is half of it
-diff/tap.8      0.18 um      n-well around p-diffusion
+diff/tap.3      0.27 um      diffusion spacing; side keep-out is half of it; the break
+diff/tap.8      0.18 um      n-well around p-diffusion; p-diffusion bottom
 diff/tap.9      0.34 um      n-diffusion to n-well
 diff/tap.10     0.18 um      n-well around n-tap
 licon.1         0.17 um      licon size
@@ -63,7 +153,7 @@ licon.8         0.05 um      poly around a poly licon
 licon.8a        0.08 um      the same in one direction
 licon.9         0.11 um      poly licon to psdm
 licon.11        0.055 um     diffusion licon to gate
-licon.14        0.19 um      poly licon to diffusion
+licon.14        0.19 um      poly licon to diffusion; n-diffusion top
 li.1            0.17 um      li1 width
 li.3            0.17 um      li1 spacing and the li1 routing pitch
 li.5            0.08 um      li1 past a licon in one direction

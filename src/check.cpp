@@ -190,6 +190,16 @@ void Checker::separations() {
     halo.bloat2(s9, s9, s9, s9);
     report("licon.9", halo & psdm, "poly contact near psdm");
 
+    // poly.4 holds for parallel edges only, so the halo grows along one axis at a time
+    Coord s4 = t_.rule("poly.4");
+    Region channels = region({Layer::nmos, Layer::pmos});
+    Region field_poly = region({Layer::poly}) - channels;
+    Region source_drain = region({Layer::ndiff, Layer::pdiff}) - channels;
+    Region across = field_poly, along = field_poly;
+    across.bloat2(s4, s4, 0, 0);
+    along.bloat2(0, 0, s4, s4);
+    report("poly.4", (across & source_drain) + (along & source_drain), "field poly near diffusion");
+
     Coord s14 = t_.rule("licon.14");
     halo = polycont;
     halo.bloat2(s14, s14, s14, s14);

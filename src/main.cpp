@@ -16,7 +16,9 @@ const char* const usage =
     "\n"
     "  -t, --template FILE   row template and rules (default tech/template.toml)\n"
     "  -o, --output FILE     the .mag to write\n"
-    "  -h, --help            this text\n";
+    "  -h, --help            this text\n"
+    "\n"
+    "The slice format, the row template and the router are described in doc/beadline.rst and doc/template.rst.\n";
 
 }
 

@@ -54,7 +54,8 @@ struct Template {
     long long area_rule(const std::string& name) const;
 
     Coord track_y(int track) const { return first_track + track * track_pitch; }
-    // grid nodes lie every half column pitch, so odd nodes are vertical tracks and even ones gate stripes
+    // grid nodes lie every half column pitch: odd nodes are the vertical tracks that gate stripes lie on, even ones
+    // the diffusion contact columns
     Coord node_x(int node) const { return node * (column_pitch / 2); }
 };
 

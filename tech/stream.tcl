@@ -37,6 +37,30 @@ proc check_text {layout} {
     }
 }
 
+proc rectangles {values} {
+    set out {}
+    foreach {x1 y1 x2 y2} $values {
+        lappend out [list $x1 $y1 $x2 $y2]
+    }
+    return [lsort $out]
+}
+
+# Magic 8.3.629 reports "Mask-hint property number of values is not divisible by four.  Truncated." for every
+# MASKHINTS_ line it reads, its own output included, and keeps the values; a hint that came back otherwise fails
+proc check_hints {layout} {
+    set handle [open $layout]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    foreach line $lines {
+        if {[regexp {^string (MASKHINTS_\S+) (.*)$} $line -> name values]} {
+            set read [property $name]
+            if {[llength $values] % 4 != 0 || [rectangles $read] ne [rectangles $values]} {
+                fail "$layout: $name holds {$values} and Magic read {$read}"
+            }
+        }
+    }
+}
+
 proc stream {} {
     set cell [setting CELL ""]
     set layout_dir [setting LAYOUT_DIR cells]
@@ -55,6 +79,7 @@ proc stream {} {
     if {[cellname list self] ne $cell} {
         fail "$layout did not load as $cell"
     }
+    check_hints $layout
     foreach name {FIXED_BBOX LEFclass LEFsite LEFsymmetry} {
         if {[property $name] eq ""} {
             fail "$layout has no property $name"

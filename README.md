@@ -7,7 +7,7 @@ The design is described in the reference manual under `doc/`.
 ## Build and test
 
     make          # builds beadline, generates every cell under build/ and streams GDS and LEF
-    make check    # unit tests, signoff run signoff/beadline.toml, and the pending list
+    make check    # unit tests (ctest and pytest), signoff run signoff/beadline.toml, and the pending list
 
 `make views` copies the generated `.mag` and LEF files to their committed places in `cells/NAME/`. A source change must be committed with its views, because sign-off compares each committed view with the one just built.
 
@@ -18,6 +18,7 @@ The design is described in the reference manual under `doc/`.
 | `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, abutment, originality, rebuilt views) |
 | Magic, netgen, ngspice, KLayout | run by `signoff` and by the stream script |
 | CMake, g++, Boost, toml++, GoogleTest | the `beadline` tool and its tests (`.ci/run` installs them) |
+| Python 3 with pytest and the klayout module | the wiring capacitance scripts under `benches/` and their tests |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
 
