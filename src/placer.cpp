@@ -220,6 +220,8 @@ void Placer::expand_columns() {
                 joints.push_back({false, right, right});
             }
         }
+        if (i != words.size())
+            fail(line, "a break must stand between the right net of one column and the left net of the next");
     }
 
     Coord min_width = t_.rule("diff/tap.2");
@@ -521,13 +523,11 @@ void Placer::draw_gates() {
         add_terminal(st.gate, {n});
     }
 
-    // a gate on a supply joins the straps of that rail, which the rail itself already joins
+    // a gate on a supply joins the straps of that rail, which the rail itself already joins; check_nets has
+    // made sure that the rail stands on a diffusion
     for (auto& [net, nodes] : rails_)
         if (terminals_.count(net))
             add_terminal(net, nodes);
-    for (auto& st : stripes_)
-        if (is_supply(st.gate) && !rails_.count(st.gate))
-            fail(st.line, "gate on " + st.gate + " has no " + st.gate + " diffusion contact to tie to");
 }
 
 void Placer::draw_pins() {

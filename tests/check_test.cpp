@@ -314,3 +314,20 @@ TEST(CheckTransistor, BottomEndcap125Reported) {
 TEST(CheckTransistor, TopEndcap125Reported) {
     EXPECT_TRUE(reports(transistor(250, 250, 140, 125), "poly.8", {900, 1725, 1050, 1730}));
 }
+
+namespace {
+
+// field poly beside an n-diffusion that spans (600, 1000) to (1000, 1500)
+Layout field_poly(Rect poly) { return cell({{Layer::ndiff, {600, 1000, 1000, 1500}, "D"}, {Layer::poly, poly, "G"}}); }
+
+}
+
+TEST(CheckSeparation, FieldPolyBesideDiffusion75Clean) { EXPECT_TRUE(clean(field_poly({1075, 1000, 1225, 1500}))); }
+TEST(CheckSeparation, FieldPolyBesideDiffusion70Reported) {
+    EXPECT_TRUE(reports(field_poly({1070, 1000, 1220, 1500}), "poly.4", {995, 1000, 1000, 1500}));
+}
+TEST(CheckSeparation, FieldPolyAboveDiffusion75Clean) { EXPECT_TRUE(clean(field_poly({600, 1575, 1000, 1725}))); }
+TEST(CheckSeparation, FieldPolyAboveDiffusion70Reported) {
+    EXPECT_TRUE(reports(field_poly({600, 1570, 1000, 1720}), "poly.4", {600, 1495, 1000, 1500}));
+}
+TEST(CheckSeparation, FieldPolyAtDiffusionCorner70x70Clean) { EXPECT_TRUE(clean(field_poly({1070, 1570, 1220, 1720}))); }

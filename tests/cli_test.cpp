@@ -1,6 +1,6 @@
 #include <algorithm>
-#include <filesystem>
 #include <regex>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -8,41 +8,7 @@
 
 #include "support.hpp"
 
-namespace fs = std::filesystem;
 using namespace beadline_test;
-
-namespace {
-
-struct Expected {
-    std::string file;
-    int line = 0;
-    std::string reason;
-};
-
-Expected expected_refusal(const std::string& file) {
-    std::string text = read_text(file);
-    std::string first = text.substr(0, text.find('\n'));
-    std::smatch m;
-    static const std::regex pattern("^# refused at line ([0-9]+): (.+)$");
-    if (!std::regex_match(first, m, pattern))
-        throw std::runtime_error(file + ": first line does not state the refusal");
-    return {file, std::stoi(m[1]), m[2]};
-}
-
-std::vector<std::string> cases(const std::string& folder) {
-    std::vector<std::string> names;
-    for (auto& entry : fs::directory_iterator(source_path("tests/cases/" + folder)))
-        if (entry.path().extension() == ".slice")
-            names.push_back(entry.path().stem().string());
-    std::sort(names.begin(), names.end());
-    return names;
-}
-
-std::string case_path(const std::string& folder, const std::string& name) {
-    return source_path("tests/cases/" + folder + "/" + name + ".slice");
-}
-
-}
 
 class ReaderRefusal : public ::testing::TestWithParam<std::string> {};
 
@@ -156,6 +122,41 @@ TEST(Cli, OpenNetIsNamedAndNothingWritten) {
     for (const char* net : {"D", "G", "GB"})
         EXPECT_NE(run.err.find(slice + ": open net " + net + " is held by "), std::string::npos) << run.err;
     EXPECT_NE(run.err.find("open net G is held by X at (2.070, 2.210) um"), std::string::npos) << run.err;
+    EXPECT_NE(run.err.find("open net D is held by Q at ("), std::string::npos) << run.err;
+
+    // every holder is another net with its place
+    const std::string place = "([A-Za-z_0-9]+) at \\([0-9]+\\.[0-9]{3}, [0-9]+\\.[0-9]{3}\\) um";
+    const std::regex held("^([A-Z_0-9]+) is held by (" + place + "(, " + place + ")*)$");
+    const std::regex holder(place);
+    const std::string prefix = slice + ": open net ";
+    std::istringstream lines(run.err);
+    int named = 0;
+    for (std::string line; std::getline(lines, line);) {
+        if (line.compare(0, prefix.size(), prefix) != 0)
+            continue;
+        std::string text = line.substr(prefix.size());
+        std::smatch m;
+        ASSERT_TRUE(std::regex_match(text, m, held)) << line;
+        ++named;
+        std::string net = m[1], list = m[2];
+        for (std::sregex_iterator h(list.begin(), list.end(), holder), end; h != end; ++h)
+            EXPECT_NE((*h)[1].str(), net) << line;
+    }
+    EXPECT_EQ(named, 3) << run.err;
+    EXPECT_TRUE(folder.entries().empty());
+}
+
+TEST(Cli, PinCollisionNamesTheNetAndPlace) {
+    std::string slice = case_path("router", "pin_on_rail_strap");
+    TemporaryFolder folder;
+
+    Outcome run = run_beadline({"-t", template_path(), "-o", folder.file("cell.mag"), slice});
+
+    EXPECT_NE(run.status, 0);
+    EXPECT_NE(run.err.find(slice + ":7: pin A collides with other wiring at its access point x 0 track 8 (0.230, 2.890) um: "),
+              std::string::npos)
+        << run.err;
+    EXPECT_NE(run.err.find("li1 of VPWR at (0.460, 3.230) um"), std::string::npos) << run.err;
     EXPECT_TRUE(folder.entries().empty());
 }
 

@@ -1,10 +1,18 @@
+#include <algorithm>
+#include <filesystem>
+#include <sstream>
 #include <string>
+#include <vector>
 
 #include <gtest/gtest.h>
 
 #include "check.hpp"
 #include "generate.hpp"
+#include "mag.hpp"
+#include "slice.hpp"
 #include "support.hpp"
+
+namespace fs = std::filesystem;
 
 using namespace beadline;
 using namespace beadline_test;
@@ -34,6 +42,47 @@ void expect_clean(const std::string& slice) {
     EXPECT_EQ(found, "");
 }
 
+std::vector<std::string> cell_slices() {
+    std::vector<std::string> slices;
+    for (auto& folder : fs::directory_iterator(source_path("cells")))
+        for (auto& entry : fs::directory_iterator(folder.path()))
+            if (entry.path().extension() == ".slice")
+                slices.push_back(entry.path().string());
+    std::sort(slices.begin(), slices.end());
+    return slices;
+}
+
+const Label* label_of(const Layout& layout, const std::string& net) {
+    for (auto& label : layout.labels)
+        if (label.net == net)
+            return &label;
+    return nullptr;
+}
+
+// a .mag flabel line on the layer that names the net
+bool labelled(const std::string& mag, const std::string& layer, const std::string& net) {
+    std::istringstream lines(mag);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind("flabel " + layer + " ", 0) == 0 && line.size() > net.size() &&
+            line.compare(line.size() - net.size() - 1, std::string::npos, " " + net) == 0)
+            return true;
+    return false;
+}
+
+bool draws(const Layout& layout, Layer layer, const std::string& net) {
+    return std::any_of(layout.shapes.begin(), layout.shapes.end(),
+                       [&](const Shape& s) { return s.layer == layer && s.net == net; });
+}
+
+}
+
+TEST(Determinism, EveryCellTwice) {
+    auto slices = cell_slices();
+    ASSERT_FALSE(slices.empty());
+    for (auto& slice : slices) {
+        SCOPED_TRACE(slice);
+        expect_same_bytes_twice(slice);
+    }
 }
 
 TEST(Determinism, Inverter) { expect_same_bytes_twice(source_path("cells/inv_1/inv_1.slice")); }
@@ -45,3 +94,58 @@ TEST(Determinism, Nand2FourSites) { expect_same_bytes_twice(source_path("tests/c
 TEST(GeneratedCell, InverterPassesShapeCheck) { expect_clean(source_path("cells/inv_1/inv_1.slice")); }
 TEST(GeneratedCell, TapPassesShapeCheck) { expect_clean(source_path("cells/tap/tap.slice")); }
 TEST(GeneratedCell, Nand2FourSitesPassesShapeCheck) { expect_clean(source_path("tests/cases/fits/nand2_four_sites.slice")); }
+
+TEST(GeneratedCell, BodyPortsOnEveryCellButTheTap) {
+    for (auto& slice : cell_slices()) {
+        SCOPED_TRACE(slice);
+        Generated g = generate(slice, tech());
+        ASSERT_TRUE(g.routing.complete);
+        const Label* nwell = label_of(g.layout, "VPB");
+        const Label* pwell = label_of(g.layout, "VNB");
+        if (!read_slice(slice).taps.empty()) {
+            EXPECT_EQ(nwell, nullptr);
+            EXPECT_EQ(pwell, nullptr);
+            EXPECT_TRUE(draws(g.layout, Layer::nwell, "VPWR"));
+            continue;
+        }
+        ASSERT_NE(nwell, nullptr);
+        ASSERT_NE(pwell, nullptr);
+        EXPECT_EQ(nwell->layer, Layer::nwell);
+        EXPECT_EQ(pwell->layer, Layer::pwell);
+        EXPECT_TRUE(draws(g.layout, Layer::nwell, "VPB"));
+        EXPECT_TRUE(draws(g.layout, Layer::pwell, "VNB"));
+    }
+}
+
+TEST(GeneratedCell, FillCellsHoldNoDeviceAndAreSpacers) {
+    for (const char* name : {"fill_1", "fill_4"}) {
+        SCOPED_TRACE(name);
+        Generated g = generate(source_path(std::string("cells/") + name + "/" + name + ".slice"), tech());
+        ASSERT_TRUE(g.routing.complete);
+        EXPECT_TRUE(g.violations.empty());
+        for (auto& s : g.layout.shapes)
+            for (Layer device : {Layer::ndiff, Layer::pdiff, Layer::nmos, Layer::pmos, Layer::poly, Layer::li1})
+                EXPECT_NE(s.layer, device) << layer_name(s.layer);
+        EXPECT_EQ(g.layout.lef_class, "CORE SPACER");
+
+        std::string mag = mag_text(g.layout);
+        EXPECT_NE(mag.find("string LEFclass CORE SPACER\n"), std::string::npos);
+        EXPECT_TRUE(labelled(mag, "nwell", "VPB"));
+        EXPECT_TRUE(labelled(mag, "pwell", "VNB"));
+    }
+}
+
+TEST(GeneratedCell, GatesTiedToTheirRailsPassShapeCheck) {
+    for (auto [rail, name] : {std::pair{"VPWR", "gate_tied_vpwr"}, std::pair{"VGND", "gate_tied_vgnd"}}) {
+        SCOPED_TRACE(rail);
+        std::string slice = case_path("fits", name);
+        expect_clean(slice);
+
+        // the check finds each net in one piece, so the tied poly reaches its rail's strap
+        Generated g = generate(slice, tech());
+        EXPECT_TRUE(draws(g.layout, Layer::poly, rail));
+        EXPECT_TRUE(draws(g.layout, Layer::polycont, rail));
+        EXPECT_TRUE(std::any_of(g.routing.nets.begin(), g.routing.nets.end(),
+                                [&](const RoutedNet& r) { return r.name == rail; }));
+    }
+}

@@ -1,13 +1,18 @@
+#include <algorithm>
 #include <memory>
 
 #include <gtest/gtest.h>
 
+#include "error.hpp"
 #include "placer.hpp"
+#include "region.hpp"
 #include "slice.hpp"
 #include "support.hpp"
 
 using namespace beadline;
 using namespace beadline_test;
+using boost::polygon::empty;
+using namespace boost::polygon::operators;
 
 namespace {
 
@@ -66,4 +71,132 @@ TEST(Placer, NeighbouringStripesTakeBothGateRows) {
     EXPECT_EQ(rows[0], tech().track_y(5));
     EXPECT_EQ(rows[1], tech().track_y(7));
     EXPECT_EQ(rows[2], tech().track_y(5));
+}
+
+namespace {
+
+struct RowLayers {
+    const char* name;
+    Layer diffusion;
+    Layer channel;
+    Layer contact;
+};
+
+const RowLayers rows[] = {{"n", Layer::ndiff, Layer::nmos, Layer::ndiffc}, {"p", Layer::pdiff, Layer::pmos, Layer::pdiffc}};
+
+Region band(Coord y1, Coord y2) {
+    Region r;
+    r.insert(Box(-100000, y1, 100000, y2));
+    return r;
+}
+
+}
+
+TEST(PlacerBreak, SixSitesLeaveTwoContactedDiffusionsApart) {
+    Placed p = place_file("tests/cases/fits/break_six_sites.slice");
+    const Layout& l = p.placement.layout;
+    Coord space = tech().rule("diff/tap.3");
+
+    for (const RowLayers& row : rows) {
+        SCOPED_TRACE(row.name);
+        std::vector<boost::polygon::polygon_90_with_holes_data<Coord>> pieces;
+        collect(l, {row.diffusion, row.channel}).get(pieces);
+        ASSERT_EQ(pieces.size(), 2u);
+        Region left, right;
+        left.insert(pieces[0]);
+        right.insert(pieces[1]);
+
+        Region halo = left;
+        halo.bloat2(space, space, space, space);
+        EXPECT_TRUE(empty(halo & right));
+        Region contacts = collect(l, {row.contact});
+        EXPECT_FALSE(empty(left & contacts));
+        EXPECT_FALSE(empty(right & contacts));
+    }
+}
+
+TEST(PlacerStep, WiderGateHasPoly7OfDiffusionOverItsWholeWidth) {
+    Placed p = place_file("tests/cases/fits/width_step_five_sites.slice");
+    const Layout& l = p.placement.layout;
+    Coord overhang = tech().rule("poly.7");
+
+    for (const RowLayers& row : rows) {
+        SCOPED_TRACE(row.name);
+        auto gates = channels(l, row.channel);
+        ASSERT_EQ(gates.size(), 2u);
+        Rect wider = gates[0].height() > gates[1].height() ? gates[0] : gates[1];
+        Region beside;
+        beside.insert(Box(wider.x1 - overhang, wider.y1, wider.x1, wider.y2));
+        beside.insert(Box(wider.x2, wider.y1, wider.x2 + overhang, wider.y2));
+        EXPECT_TRUE(empty(beside - collect(l, {row.diffusion})));
+    }
+}
+
+TEST(PlacerStep, NarrowerGateEndCapKeepsPoly4FromTheWiderDiffusion) {
+    Placed p = place_file("tests/cases/fits/width_step_five_sites.slice");
+    const Layout& l = p.placement.layout;
+    Coord space = tech().rule("poly.4");
+
+    for (const RowLayers& row : rows) {
+        SCOPED_TRACE(row.name);
+        auto gates = channels(l, row.channel);
+        ASSERT_EQ(gates.size(), 2u);
+        bool first_narrower = gates[0].height() < gates[1].height();
+        Rect narrower = first_narrower ? gates[0] : gates[1];
+        Rect wider = first_narrower ? gates[1] : gates[0];
+
+        Region field;
+        for (auto& s : l.shapes)
+            if (s.layer == Layer::poly && s.rect.x1 == narrower.x1)
+                field.insert(box(s.rect));
+        field -= collect(l, {Layer::nmos, Layer::pmos});
+        ASSERT_FALSE(field.empty());
+        Region wide = collect(l, {row.diffusion}) & band(wider.y1, wider.y2);
+        wide -= band(narrower.y1, narrower.y2);
+        ASSERT_FALSE(wide.empty());
+
+        Region across = field, along = field;
+        across.bloat2(space, space, 0, 0);
+        along.bloat2(0, 0, space, space);
+        EXPECT_TRUE(empty(across & wide));
+        EXPECT_TRUE(empty(along & wide));
+    }
+}
+
+TEST(PlacerPin, PinOnItsOwnGateContactDrawsNoBar) {
+    Placed p = place_file("cells/inv_1/inv_1.slice");
+    int li1 = 0;
+    for (auto& s : p.placement.layout.shapes)
+        li1 += s.layer == Layer::li1 && s.net == "A";
+    EXPECT_EQ(li1, 1);
+}
+
+TEST(PlacerNearMiss, PinDiagonalToItsContactIsJoined) {
+    Placed p = place_file("tests/cases/router/inv_pin_beside_contact.slice");
+    Node pin{5, 4}, contact{4, 3};
+    bool joined = false;
+    for (auto& net : p.placement.nets)
+        if (net.name == "Y")
+            for (auto& group : net.terminals)
+                joined = joined || (std::count(group.begin(), group.end(), pin) && std::count(group.begin(), group.end(), contact));
+    EXPECT_TRUE(joined);
+}
+
+// no slice walls off both corners of the join with the shipped template, so another net's shapes are put on
+// the grid first: one beside each corner, each clear of the pin and the contact
+TEST(PlacerNearMiss, PinWalledFromItsContactIsRefusedByName) {
+    Slice slice = read_slice(case_path("router", "inv_pin_beside_contact"));
+    Grid grid(tech(), slice.sites);
+    int wall = grid.net_id("W");
+    grid.place(Plane::li1, {3, 5}, wall, grid.contact_end_li1());
+    grid.place(Plane::li1, {6, 2}, wall, grid.contact_end_li1());
+
+    try {
+        place(slice, tech(), grid);
+        FAIL() << "placed";
+    } catch (const Error& e) {
+        EXPECT_EQ(e.line(), 8) << e.where();
+        EXPECT_NE(e.where().find("pin Y at x 2 track 4 (1.150, 1.530) um"), std::string::npos) << e.where();
+        EXPECT_NE(e.where().find("no wire can join them"), std::string::npos) << e.where();
+    }
 }

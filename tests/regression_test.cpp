@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include "check.hpp"
+#include "generate.hpp"
 #include "support.hpp"
 
 using namespace beadline;
@@ -71,4 +72,24 @@ TEST(RouterRegression, Li1PiecesOfOneNetCloserThanLi3) {
         tech());
     ASSERT_TRUE(r.result.complete);
     EXPECT_EQ(violations(r.layout), "");
+}
+
+// pin D lies diagonal to D's n-diffusion contact, 0.06 um off in x and 0.01 um in y, which once closed into
+// a sliver under li.1; the cell must route clean or be refused by the pin's name before anything is written
+TEST(RouterRegression, LatchPinBesideItsContactRoutesCleanOrNamesThePin) {
+    std::string slice = source_path("tests/cases/router/latch_d_pin_beside_contact.slice");
+    TemporaryFolder folder;
+
+    Outcome run = run_beadline({"-t", template_path(), "-o", folder.file("cell.mag"), slice});
+
+    if (run.status != 0) {
+        EXPECT_NE(run.err.find("pin D"), std::string::npos) << run.err;
+        EXPECT_EQ(run.err.find("not routed"), std::string::npos) << run.err;
+        EXPECT_TRUE(folder.entries().empty());
+        return;
+    }
+    EXPECT_EQ(folder.entries(), std::vector<std::string>{"cell.mag"});
+    Generated g = generate(slice, tech());
+    ASSERT_TRUE(g.routing.complete);
+    EXPECT_EQ(violations(g.layout), "");
 }

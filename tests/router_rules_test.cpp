@@ -1,3 +1,5 @@
+#include <algorithm>
+
 #include <gtest/gtest.h>
 
 #include "router.hpp"
@@ -141,3 +143,23 @@ TEST(RouterFootprint, Sizes) {
     EXPECT_EQ(g.wire(Plane::li1).half_x, 85);
     EXPECT_EQ(g.wire(Plane::met1).half_y, 70);
 }
+
+// the grid steps by 230 and 340 nm, so the 5 nm steps come from the footprints' half extents; the pair is
+// diagonal so that no node of the net joins them
+namespace {
+
+bool near_miss(Footprint first, Node second_at, Footprint second) {
+    Pair p(tech());
+    Node first_at{3, 5};
+    p.grid.place(Plane::li1, first_at, p.a, first);
+    p.grid.place(Plane::li1, second_at, p.a, second);
+    auto misses = p.grid.near_misses(Plane::li1, first_at, p.a);
+    return std::find(misses.begin(), misses.end(), second_at) != misses.end();
+}
+
+}
+
+TEST(RouterNearMiss, Overlap170Gap140NotReported) { EXPECT_FALSE(near_miss({200, 100}, {4, 6}, {200, 100})); }
+TEST(RouterNearMiss, Overlap165Gap140Reported) { EXPECT_TRUE(near_miss({200, 100}, {4, 6}, {195, 100})); }
+TEST(RouterNearMiss, Gap170x140NotReported) { EXPECT_FALSE(near_miss({145, 100}, {5, 6}, {145, 100})); }
+TEST(RouterNearMiss, Gap165x140Reported) { EXPECT_TRUE(near_miss({145, 100}, {5, 6}, {150, 100})); }

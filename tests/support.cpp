@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cstdlib>
 #include <fstream>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 
@@ -95,6 +96,29 @@ Outcome run_beadline(const std::vector<std::string>& arguments) {
     run.out = read_text(streams.file("out"));
     run.err = read_text(streams.file("err"));
     return run;
+}
+
+Expected expected_refusal(const std::string& file) {
+    std::string text = read_text(file);
+    std::string first = text.substr(0, text.find('\n'));
+    std::smatch m;
+    static const std::regex pattern("^# refused at line ([0-9]+): (.+)$");
+    if (!std::regex_match(first, m, pattern))
+        throw std::runtime_error(file + ": first line does not state the refusal");
+    return {file, std::stoi(m[1]), m[2]};
+}
+
+std::vector<std::string> cases(const std::string& folder) {
+    std::vector<std::string> names;
+    for (auto& entry : fs::directory_iterator(source_path("tests/cases/" + folder)))
+        if (entry.path().extension() == ".slice")
+            names.push_back(entry.path().stem().string());
+    std::sort(names.begin(), names.end());
+    return names;
+}
+
+std::string case_path(const std::string& folder, const std::string& name) {
+    return source_path("tests/cases/" + folder + "/" + name + ".slice");
 }
 
 Layout cell(std::vector<Shape> shapes) {

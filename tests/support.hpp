@@ -43,6 +43,19 @@ struct Outcome {
 
 Outcome run_beadline(const std::vector<std::string>& arguments);
 
+// a case file whose first line reads "# refused at line N: REASON"
+struct Expected {
+    std::string file;
+    int line = 0;
+    std::string reason;
+};
+
+Expected expected_refusal(const std::string& file);
+
+// the .slice cases of one folder under tests/cases, by name without the extension
+std::vector<std::string> cases(const std::string& folder);
+std::string case_path(const std::string& folder, const std::string& name);
+
 // a four-site cell holding only the given shapes
 beadline::Layout cell(std::vector<beadline::Shape> shapes);
 
