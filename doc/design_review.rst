@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the review of the architecture (R1 to R13) and from a second reading of the plan (P1 and P2). Each row gives the failing case, how much it matters, the fix in the design or the reason there is none, and the test or run that covers it. A part that is not built yet says so, and its item stands in ``signoff/pending``.
+The findings below come from the review of the architecture (R1 to R13), from a second reading of the plan (P1 and P2), and from the review of steps 4 to 6 and of the first cells against the kit's (B1 to B8). Each row gives the failing case, how much it matters, the fix in the design or the reason there is none, and the test or run that covers it. A part that is not built yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,43 @@ The findings below come from the review of the architecture (R1 to R13) and from
      - breaks licon.9 in every cell, unseen
      - psdm starts at 2.775 um, 0.14 um from the licon and still 0.125 um around p-diffusion at 2.90 um. licon.9 is in the shape check.
      - The template refuses a psdm edge under licon.9. The ``CheckSeparation.PolyContactToPsdm*`` unit tests. ``signoff`` cannot judge it (``kit:drc:licon.9``).
+   * - B1
+     - With alternate flips the EN bus of 18 slices passes 18 rli1 segments, and a block netlist that leaves EN_TOP open or leaves EN to abutment fails the block's LVS.
+     - blocks ``routed``
+     - EN and EN_TOP of every slice on the one net EN in both block netlists, routed by the block router. The first block is a three-row stack.
+     - Not built (``plan:block:delay_line``, ``beadline:routed``).
+   * - B2
+     - OpenROAD's Verilog reader stops on a parameter header and a generate loop, and Yosys ``opt_clean`` deletes spares, ties and dummy flip-flops.
+     - blocks both blocks
+     - Yosys elaborates with ``hierarchy -chparam``, ``flatten`` and ``write_verilog -noattr`` and no ``opt`` pass. A test counts the flat netlist's instances.
+     - Not built (``plan:block:delay_line``).
+   * - B3
+     - A Monte Carlo run of the line with a flip-flop on every tap takes 113 s, so 16 samples and three corners do not fit the budget.
+     - breaks the CI budget
+     - The CI sample count is set from the first measured run, at no fewer than 8, and a count below 16 is listed.
+     - Not built (``plan:bench:line_mc``).
+   * - B4
+     - When the block fails to route, ``make`` stops before ``signoff`` writes a verdict.
+     - blocks CI reporting
+     - The block target writes its DEF and report and fails only on a tool error, and ``make check`` always runs ``signoff``.
+     - Not built (``plan:block:delay_line``).
+   * - B5
+     - ``inv_1`` had its devices against the rails, so its poly and output wire crossed the row: 0.65 and 0.61 fF on A and Y against the kit's 0.32 and 0.39 fF.
+     - degrades every cell's delay and energy
+     - Device rows against the gate-contact rows (n-diffusion top at 1.595 um, p-diffusion bottom at 2.90 um), sources strapped to the rails.
+     - The wiring capacitance table of the row template document (``benches/wiring_cap_compare.sh`` at ``83bca3a``: 0.325 and 0.340 fF, 1.02 and 0.87 times the kit's), checked against the hand estimate. ``Template.NmosTop*`` and ``Template.PmosBottom*`` on each side of the derived edges.
+   * - B6
+     - Stripes between the tracks made every cell N + 3 sites wide.
+     - degrades area
+     - Stripes on the tracks and contacts midway, so N stripes take N + 2 sites.
+     - ``inv_1`` in three sites (``inv_1.area_um2`` = 7.5072 in ``signoff run``). ``nand2_four_sites`` accepted and ``columns_exceed_sites`` refused among the reader cases. ``Placer.SingleFingerStaysWhole`` for the stripe position.
+   * - B7
+     - A tapered buffer, a row that breaks, a dummy gate on a rail and a fill cell were refused.
+     - degrades the sampler and the delay stage; blocks ``fill_1`` and ``fill_4``
+     - Breaks, own widths at a shared contact (one more site), rail-tied gates and fill cells in the slice format.
+     - ``PlacerBreak``, ``PlacerStep``, ``GeneratedCell.GatesTiedToTheirRailsPassShapeCheck`` and ``GeneratedCell.FillCellsHoldNoDeviceAndAreSpacers``, with the ``break_*``, ``width_step_*`` and ``gate_tied_*`` cases on each side of their limits. ``fill_1`` and ``fill_4`` in ``signoff run``. A scratch sign-off of a buffer with a width step, a NAND2, two inverters on a broken row, a tie cell and a latch passed ``drc``, ``lvs``, ``pex``, ``lef`` and ``abutment``; the buffer without the extra site failed poly.4.
+   * - B8
+     - The n-well of a tapless cell carried no label, so the resistance extraction refused ``inv_1``.
+     - degrades every delay figure
+     - VPB on the n-well and VNB on a pwell region of every cell with devices, bodies on them in the schematics, ``parasitics = "rc"`` for the library.
+     - ``pex`` with rc on every cell in ``signoff run signoff/beadline.toml``. ``GeneratedCell.BodyPortsOnEveryCellButTheTap``.
