@@ -42,7 +42,7 @@ Magic 8.3.629 prints ``Mask-hint property number of values is not divisible by f
 Device placement
 ----------------
 
-Each device row sits against the gate-contact rows, so that the poly and the output wiring between the rows stay short. An nMOS ends at y = 1.595 um and grows down toward VGND as its width needs. A pMOS starts at y = 2.90 um and grows up toward VPWR. A device too narrow to enclose a contact on a track there (below 0.53 um for nMOS) moves toward its rail just far enough to enclose one on the nearest track. Diffusion contacts sit on every track that the diffusion encloses by licon.5a, and the source contacts of VGND and VPWR are strapped to their rails with li1 and an mcon inside the rail.
+Each device row sits against the gate-contact rows, so that the poly and the output wiring between the rows stay short. An nMOS ends at y = 1.595 um and grows down toward VGND as its width needs. A pMOS starts at y = 2.90 um and grows up toward VPWR. A device too narrow to enclose a contact on a track there (under 0.53 um for nMOS, under 0.455 um for pMOS) moves toward its rail just far enough to enclose one on the nearest track. Diffusion contacts sit on every track that the diffusion encloses by licon.5a, and the source contacts of VGND and VPWR are strapped to their rails with li1 and an mcon inside the rail.
 
 Contacts between two stripes lie midway, so a shared diffusion needs no extra site. Two cases take more room:
 
