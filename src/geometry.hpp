@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cstdint>
+#include <cstdio>
 #include <string>
 #include <tuple>
 #include <vector>
@@ -25,6 +26,13 @@ struct Rect {
         return x1 == o.x1 && y1 == o.y1 && x2 == o.x2 && y2 == o.y2;
     }
 };
+
+// a place for messages, as "(x, y) um"
+inline std::string place_text(Coord x, Coord y) {
+    char text[64];
+    std::snprintf(text, sizeof text, "(%.3f, %.3f) um", x / 1000.0, y / 1000.0);
+    return text;
+}
 
 inline Rect centred(Coord x, Coord y, Coord half_x, Coord half_y) {
     return {x - half_x, y - half_y, x + half_x, y + half_y};

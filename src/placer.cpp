@@ -79,9 +79,7 @@ private:
     }
     Coord left_edge(const Stripe& st) const { return x_of(st.node) - st.length / 2; }
     Coord right_edge(const Stripe& st) const { return x_of(st.node) + st.length / 2; }
-    std::string place_name(Node n) const {
-        return "(" + um(x_of(n.x)) + ", " + um(t_.track_y(n.y)) + ") um";
-    }
+    std::string place_name(Node n) const { return place_text(x_of(n.x), t_.track_y(n.y)); }
 
     const Slice& s_;
     const Template& t_;
@@ -90,11 +88,11 @@ private:
     std::vector<Stripe> stripes_;
     // joints_[row][k] lies left of stripe k; joints_[row][stripes] is the right end
     std::vector<Joint> joints_[2];
-    std::vector<int> extra_;   // nodes added left of each stripe for a break or a width step
     std::map<std::string, std::vector<std::vector<Node>>> terminals_;
     std::vector<std::string> net_order_;
     std::map<std::string, std::vector<Node>> rails_;
-    std::map<std::string, std::string> shape_names_;
+    std::map<Node, std::string> shape_names_;
+    std::map<Node, std::pair<std::string, int>> pins_at_;   // what a pin is called in messages, and its line
 };
 
 // each row sits against the gate-contact rows; a device too narrow to hold a contact there moves toward its
@@ -279,7 +277,6 @@ void Placer::assign_nodes() {
     Coord break_room = t_.rule("diff/tap.3") + 2 * (licon_half + end_enclosure);
     Coord step_room = t_.rule("poly.7") + t_.rule("poly.4");
 
-    extra_.assign(stripes_.size(), 0);
     int contact = 2;
     for (size_t k = 0; k < stripes_.size(); ++k) {
         Stripe& st = stripes_[k];
@@ -303,8 +300,7 @@ void Placer::assign_nodes() {
             Coord gap = x_of(before.half + st.half) - (before.length + st.length) / 2;
             while (step && gap + x_of(2 * extra) < step_room)
                 ++extra;
-            extra_[k] = 2 * extra;
-            contact += extra_[k];
+            contact += 2 * extra;
         }
         st.node = contact + st.half;
         contact = st.node + st.half;
@@ -395,7 +391,7 @@ void Placer::draw_contacts(Row row, const std::string& net, const std::vector<st
                 fail(line, "diffusion contacts of " + net + " at " + place_name(n) + " collide with " + what);
             }
             grid_.place(Plane::li1, n, net_id, fp);
-            shape_names_.emplace(std::to_string(n.x) + "," + std::to_string(n.y), "diffusion contact of " + net);
+            shape_names_.emplace(n, "diffusion contact of " + net);
         }
         group.insert(group.end(), nodes.begin(), nodes.end());
     }
@@ -519,7 +515,7 @@ void Placer::draw_gates() {
         add(Layer::polycont, centred(x, y, licon_half, licon_half), st.gate);
         Footprint li = grid_.gate_pad_li1();
         add(Layer::li1, centred(x, y, li.half_x, li.half_y), st.gate);
-        shape_names_.emplace(std::to_string(n.x) + "," + std::to_string(n.y), "gate contact of " + st.gate);
+        shape_names_.emplace(n, "gate contact of " + st.gate);
         add_terminal(st.gate, {n});
     }
 
@@ -577,7 +573,7 @@ void Placer::draw_pins() {
             add(Layer::li1, centred(x_of(n.x), t_.track_y(n.y), bar.half_x, bar.half_y), p.net);
         }
         grid_.reserve_access(n, net);
-        shape_names_["pin:" + std::to_string(n.x) + "," + std::to_string(n.y)] = "pin " + p.net + " at " + where;
+        pins_at_[n] = {"pin " + p.net + " at " + where, p.line};
         Coord half = t_.li1_width / 2;
         Rect rect = centred(x_of(n.x), t_.track_y(n.y), half, half);
         add_terminal(p.net, {n});
@@ -593,18 +589,15 @@ void Placer::draw_pins() {
 // into a sliver narrower than li.1, so they are joined with a wire or the cell is refused
 void Placer::join_near_misses() {
     auto name_of = [&](Node n) {
-        std::string key = std::to_string(n.x) + "," + std::to_string(n.y);
-        auto pin = shape_names_.find("pin:" + key);
-        if (pin != shape_names_.end())
-            return pin->second;
-        auto it = shape_names_.find(key);
-        return it != shape_names_.end() ? it->second + " at " + place_name(n) : "li1 at " + place_name(n);
+        auto pin = pins_at_.find(n);
+        if (pin != pins_at_.end())
+            return pin->second.first;
+        auto it = shape_names_.find(n);
+        return (it != shape_names_.end() ? it->second : std::string("li1")) + " at " + place_name(n);
     };
     auto line_of = [&](Node n) {
-        for (const Pin& p : s_.pins)
-            if (Node{2 * p.x + 1, p.track} == n)
-                return p.line;
-        return 0;
+        auto pin = pins_at_.find(n);
+        return pin != pins_at_.end() ? pin->second.second : 0;
     };
 
     for (bool changed = true; changed;) {

@@ -1,7 +1,6 @@
 #include "router.hpp"
 
 #include <algorithm>
-#include <cstdio>
 #include <cstdlib>
 #include <functional>
 #include <limits>
@@ -92,7 +91,7 @@ bool Grid::conflicts(Node a, Footprint fa, Node b, Footprint fb, Coord space) co
 }
 
 bool Grid::clear_of(const std::vector<Cell>& cells, Node n, int net, Footprint fp, Coord space, bool any_net,
-                    bool routed_only, std::vector<int>* who) const {
+                    bool routed_only, std::vector<std::pair<int, Node>>* who) const {
     bool clear = true;
     for (int dy = -reach_y_; dy <= reach_y_; ++dy) {
         for (int dx = -reach_x_; dx <= reach_x_; ++dx) {
@@ -107,7 +106,7 @@ bool Grid::clear_of(const std::vector<Cell>& cells, Node n, int net, Footprint f
             if (!who)
                 return false;
             clear = false;
-            who->push_back(c.net);
+            who->push_back({c.net, m});
         }
     }
     return clear;
@@ -198,32 +197,21 @@ bool Grid::via_drawn(Node n) const { return vias_[index(n)].net >= 0 && vias_[in
 
 std::vector<std::pair<int, Node>> Grid::collisions(Plane plane, Node n, int net, Footprint fp) const {
     std::vector<std::pair<int, Node>> out;
-    const auto& cells = planes_[static_cast<int>(plane)];
-    for (int dy = -reach_y_; dy <= reach_y_; ++dy)
-        for (int dx = -reach_x_; dx <= reach_x_; ++dx) {
-            Node m{n.x + dx, n.y + dy};
-            if (!inside(m))
-                continue;
-            const Cell& c = cells[index(m)];
-            if (c.net >= 0 && c.net != net && (m == n || conflicts(n, fp, m, c.fp, spacing(plane))))
-                out.push_back({c.net, m});
-        }
+    const Cell& here = planes_[static_cast<int>(plane)][index(n)];
+    if (here.net >= 0 && here.net != net)
+        out.push_back({here.net, n});
+    clear_of(planes_[static_cast<int>(plane)], n, net, fp, spacing(plane), false, false, &out);
     if (plane == Plane::met1 && track_net_[n.y] >= 0 && track_net_[n.y] != net)
-        out.push_back({track_net_[n.y], Node{n.x, n.y}});
+        out.push_back({track_net_[n.y], n});
     return out;
 }
 
 std::vector<std::pair<int, Node>> Grid::via_collisions(Node n, int net) const {
     std::vector<std::pair<int, Node>> out;
-    for (int dy = -reach_y_; dy <= reach_y_; ++dy)
-        for (int dx = -reach_x_; dx <= reach_x_; ++dx) {
-            Node m{n.x + dx, n.y + dy};
-            if (!inside(m))
-                continue;
-            const Cell& c = vias_[index(m)];
-            if (c.net >= 0 && c.net != net && (m == n || conflicts(n, mcon(), m, c.fp, tech_.rule("mcon.2"))))
-                out.push_back({c.net, m});
-        }
+    const Cell& here = vias_[index(n)];
+    if (here.net >= 0 && here.net != net)
+        out.push_back({here.net, n});
+    clear_of(vias_, n, net, mcon(), tech_.rule("mcon.2"), true, false, &out);
     return out;
 }
 
@@ -256,11 +244,17 @@ void Grid::blockers(Plane plane, Node n, int net, Footprint fp, std::vector<int>
     const Cell& c = planes_[static_cast<int>(plane)][index(n)];
     if (c.net >= 0 && c.net != net && !c.fixed)
         out.push_back(c.net);
-    clear_of(planes_[static_cast<int>(plane)], n, net, fp, spacing(plane), false, true, &out);
+    std::vector<std::pair<int, Node>> hits;
+    clear_of(planes_[static_cast<int>(plane)], n, net, fp, spacing(plane), false, true, &hits);
+    for (auto& hit : hits)
+        out.push_back(hit.first);
 }
 
 void Grid::via_blockers(Node n, int net, std::vector<int>& out) const {
-    clear_of(vias_, n, net, mcon(), tech_.rule("mcon.2"), true, true, &out);
+    std::vector<std::pair<int, Node>> hits;
+    clear_of(vias_, n, net, mcon(), tech_.rule("mcon.2"), true, true, &hits);
+    for (auto& hit : hits)
+        out.push_back(hit.first);
     blockers(Plane::li1, n, net, mcon(), out);
     blockers(Plane::met1, n, net, via_pad(), out);
 }
@@ -655,12 +649,9 @@ RouteResult route(Grid& grid, const std::vector<NetTerminals>& nets) {
                 });
                 hits.erase(std::unique(hits.begin(), hits.end()), hits.end());
                 auto& out = result.blocked[nets[i].name];
-                for (auto& [owner, node] : hits) {
-                    char place[64];
-                    std::snprintf(place, sizeof place, " at (%.3f, %.3f) um", grid.tech().node_x(node.x) / 1000.0,
-                                  grid.tech().track_y(node.y) / 1000.0);
-                    out.push_back(grid.net_name(owner) + place);
-                }
+                for (auto& [owner, node] : hits)
+                    out.push_back(grid.net_name(owner) + " at " +
+                                  place_text(grid.tech().node_x(node.x), grid.tech().track_y(node.y)));
             }
         }
     }

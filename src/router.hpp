@@ -103,7 +103,7 @@ private:
     Coord y_of(Node n) const { return tech_.track_y(n.y); }
     bool conflicts(Node a, Footprint fa, Node b, Footprint fb, Coord spacing) const;
     bool clear_of(const std::vector<Cell>& cells, Node n, int net, Footprint fp, Coord spacing, bool any_net,
-                  bool routed_only, std::vector<int>* who) const;
+                  bool routed_only, std::vector<std::pair<int, Node>>* who) const;
     Coord spacing(Plane plane) const;
 
     const Template& tech_;
