@@ -6,7 +6,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must point at the folder that holds sky130A)
 endif
 
-CELLS := inv_1 tap fill_1 fill_4
+CELLS := inv_1 tap dly_nand2_1 dly_inv_4 fill_1 fill_4
 JOBS ?= $(shell nproc)
 BEADLINE := build/cmake/beadline
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

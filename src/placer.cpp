@@ -65,6 +65,7 @@ private:
     void draw_row(Row row);
     void draw_contacts(Row row, const std::string& net, const std::vector<std::pair<int, int>>& places, int line);
     void draw_gates();
+    void draw_buses();
     void draw_pins();
     void draw_taps();
     void join_near_misses();
@@ -93,6 +94,7 @@ private:
     std::map<std::string, std::vector<Node>> rails_;
     std::map<Node, std::string> shape_names_;
     std::map<Node, std::pair<std::string, int>> pins_at_;   // what a pin is called in messages, and its line
+    std::vector<std::pair<int, Label>> signal_labels_;       // by slice line, so that ports keep the slice's order
 };
 
 // each row sits against the gate-contact rows; a device too narrow to hold a contact there moves toward its
@@ -138,6 +140,16 @@ void Placer::check_nets() {
     for (auto& b : s_.buses) {
         if (!device_nets.count(b.net))
             fail(b.line, "net " + b.net + " is used by no device");
+        if (b.bottom == b.top)
+            fail(b.line, "bus ports must differ: both ends are " + b.top);
+        if (b.bottom != b.net && b.top != b.net)
+            fail(b.line, "bus net " + b.net + " must be the name of its bottom or its top port");
+        const std::string& other = b.bottom == b.net ? b.top : b.bottom;
+        for (const std::string& port : {b.bottom, b.top})
+            if (is_supply(port) || port == nwell_port || port == pwell_port)
+                fail(b.line, "bus port " + port + " is a supply or body port");
+        if (device_nets.count(other))
+            fail(b.line, "bus port " + other + " is also a device net; only " + b.net + " may be");
         driven.insert(b.net);
     }
     for (auto& r : s_.tracks)
@@ -152,9 +164,19 @@ void Placer::check_nets() {
 
     std::set<std::string> pins;
     std::set<std::pair<int, int>> places;
+    std::set<int> bus_tracks;
+    for (auto& b : s_.buses) {
+        for (const std::string& port : {b.bottom, b.top})
+            if (!pins.insert(port).second)
+                fail(b.line, "second port " + port);
+        if (!bus_tracks.insert(b.x).second)
+            fail(b.line, "second bus on x " + std::to_string(b.x));
+    }
     for (auto& p : s_.pins) {
         if (!pins.insert(p.net).second)
             fail(p.line, "second pin for net " + p.net);
+        if (bus_tracks.count(p.x))
+            fail(p.line, "pin " + p.net + " is on the bus column x " + std::to_string(p.x));
         if (!places.insert({p.x, p.track}).second)
             fail(p.line, "pin " + p.net + " is on the place of another pin");
     }
@@ -577,12 +599,76 @@ void Placer::draw_pins() {
         Coord half = t_.li1_width / 2;
         Rect rect = centred(x_of(n.x), t_.track_y(n.y), half, half);
         add_terminal(p.net, {n});
-        out_.layout.labels.push_back(
-            {p.net, Layer::li1, rect, "signal", diffusion_nets.count(p.net) ? "output" : "input", false});
+        signal_labels_.push_back(
+            {p.line, {p.net, Layer::li1, rect, "signal", diffusion_nets.count(p.net) ? "output" : "input", false}});
     }
 
-    for (const Bus& b : s_.buses)
-        fail(b.line, "bus columns are not built by this version of beadline");
+    std::stable_sort(signal_labels_.begin(), signal_labels_.end(),
+                     [](auto& a, auto& b) { return a.first < b.first; });
+    for (auto& [line, label] : signal_labels_)
+        out_.layout.labels.push_back(label);
+}
+
+// a bus column runs on li1 from the bottom edge to the top edge, cut by an rli1 piece between its two ports so
+// that abutting rows join it and Magic still sees two ports; the bus net's gates join its own part
+void Placer::draw_buses() {
+    for (const Bus& b : s_.buses) {
+        if (b.x < 0 || b.x >= s_.sites)
+            fail(b.line, "bus x " + std::to_string(b.x) + " is outside the cell");
+        int node = 2 * b.x + 1;
+        Coord x = x_of(node);
+        Footprint fp = grid_.bus();
+        int cut = t_.bus_resistor_track;
+        Coord cut_low = t_.track_y(cut) - fp.half_y, cut_high = t_.track_y(cut) + fp.half_y;
+
+        for (int j = 0; j < t_.tracks; ++j) {
+            Node n{node, j};
+            const std::string& net = j < cut ? b.bottom : b.top;
+            int id = grid_.net_id(net);
+            std::vector<std::pair<int, Node>> hits = grid_.collisions(Plane::li1, n, id, fp);
+            if (j == cut) {
+                hits.clear();
+                for (const std::string& end : {b.bottom, b.top})
+                    for (auto& hit : grid_.collisions(Plane::li1, n, grid_.net_id(end), fp))
+                        if (grid_.net_name(hit.first) != b.bottom && grid_.net_name(hit.first) != b.top)
+                            hits.push_back(hit);
+            }
+            if (!hits.empty()) {
+                auto it = shape_names_.find(hits.front().second);
+                std::string what = it != shape_names_.end() ? it->second : "li1 of " + grid_.net_name(hits.front().first);
+                fail(b.line, "bus column of " + b.net + " at " + place_name(n) + " collides with " + what + " at " +
+                                 place_name(hits.front().second));
+            }
+            if (j == cut) {
+                grid_.close_li1(n);
+                continue;
+            }
+            grid_.place(Plane::li1, n, id, fp);
+            shape_names_.emplace(n, "bus column of " + b.net);
+        }
+
+        add(Layer::li1, {x - fp.half_x, 0, x + fp.half_x, cut_low}, b.bottom);
+        add(Layer::rli1, {x - fp.half_x, cut_low, x + fp.half_x, cut_high}, "");
+        add(Layer::li1, {x - fp.half_x, cut_high, x + fp.half_x, t_.height}, b.top);
+        out_.layout.bus_columns.push_back({x - fp.half_x, 0, x + fp.half_x, t_.height});
+
+        // each port keeps one access point next to the resistor for the block router
+        for (auto [port, track] : {std::pair{b.bottom, cut - 1}, std::pair{b.top, cut + 1}}) {
+            Node n{node, track};
+            int id = grid_.net_id(port);
+            if (!grid_.can_reserve_access(n, id))
+                fail(b.line, "no access point for bus port " + port + " at " + place_name(n));
+            grid_.reserve_access(n, id);
+
+            std::vector<Node> part;
+            for (int j = track < cut ? 1 : cut + 1; j < (track < cut ? cut : t_.tracks - 1); ++j)
+                part.push_back({node, j});
+            add_terminal(port, part);
+            Coord half = t_.li1_width / 2;
+            signal_labels_.push_back(
+                {b.line, {port, Layer::li1, centred(x, t_.track_y(track), half, half), "signal", "input", false}});
+        }
+    }
 }
 
 // two fixed li1 shapes of one net that neither overlap by a wire width nor keep li.3 apart would be closed
@@ -755,6 +841,7 @@ Placement Placer::run() {
         draw_gates();
     }
     draw_taps();
+    draw_buses();
     draw_pins();
     join_near_misses();
     draw_frame();

@@ -18,12 +18,14 @@ Grid::Grid(const Template& tech, int sites)
     poly_.resize(count);
     track_net_.assign(rows_, -1);
     no_via_.assign(count, false);
+    closed_li1_.assign(count, false);
     history_[0].assign(count, 0);
     history_[1].assign(count, 0);
 
     // how many nodes away two footprints can still conflict, from the largest of each and the widest rule
     Coord half = 0;
-    for (Footprint fp : {wire(Plane::li1), wire(Plane::met1), via_pad(), mcon(), gate_pad_li1(), contact_end_li1(), poly_pad()})
+    for (Footprint fp : {wire(Plane::li1), wire(Plane::met1), via_pad(), mcon(), gate_pad_li1(), contact_end_li1(), poly_pad(),
+                          bus()})
         half = std::max({half, fp.half_x, fp.half_y});
     Coord space = std::max({tech_.rule("li.3"), tech_.rule("met1.2"), tech_.rule("mcon.2"), tech_.rule("poly.2")});
     Coord reach = 2 * half + space;
@@ -46,6 +48,8 @@ bool Grid::usable(Plane plane, Node n) const {
         return false;
     if (plane == Plane::met1)
         return n.y >= tech_.met1_first && n.y <= tech_.met1_last;
+    if (closed_li1_[index(n)])
+        return false;
     Coord half = tech_.li1_width / 2;
     return y_of(n) - half >= tech_.edge_keepout && y_of(n) + half <= tech_.height - tech_.edge_keepout;
 }
@@ -79,6 +83,9 @@ Footprint Grid::poly_pad() const {
     Coord half = tech_.rule("licon.1") / 2;
     return {half + tech_.rule("licon.8"), half + tech_.rule("licon.8a")};
 }
+
+// a bus column is as wide as an rli1 resistor and runs from track to track without a gap
+Footprint Grid::bus() const { return {tech_.rule("li.7") / 2, tech_.track_pitch / 2}; }
 
 Coord Grid::spacing(Plane plane) const {
     return plane == Plane::li1 ? tech_.rule("li.3") : tech_.rule("met1.2");
@@ -186,6 +193,8 @@ void Grid::reserve_access(Node n, int net) {
 void Grid::reserve_track(int track, int net) { track_net_.at(track) = net; }
 
 void Grid::forbid_via(Node n) { no_via_[index(n)] = true; }
+
+void Grid::close_li1(Node n) { closed_li1_[index(n)] = true; }
 
 int Grid::owner(Plane plane, Node n) const { return planes_[static_cast<int>(plane)][index(n)].net; }
 

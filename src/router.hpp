@@ -55,6 +55,7 @@ public:
     Footprint gate_pad_li1() const;
     Footprint contact_end_li1() const;
     Footprint poly_pad() const;
+    Footprint bus() const;
 
     // fixed shapes, placed before routing
     bool can_place(Plane plane, Node n, int net, Footprint fp) const;
@@ -68,6 +69,8 @@ public:
     void reserve_track(int track, int net);
     // an mcon may not sit on a licon
     void forbid_via(Node n);
+    // no li1 wire or mcon at n, which another layer holds (a resistor body)
+    void close_li1(Node n);
 
     int owner(Plane plane, Node n) const;
     Footprint footprint(Plane plane, Node n) const;
@@ -116,6 +119,7 @@ private:
     std::vector<Cell> poly_;
     std::vector<int> track_net_;
     std::vector<bool> no_via_;
+    std::vector<bool> closed_li1_;
     std::vector<int> history_[2];
     bool routing_ = false;
     int reach_x_ = 0;

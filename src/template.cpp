@@ -128,6 +128,7 @@ Template load_template(const std::string& path) {
     t.nmos_finger_max = r.length("row", "nmos_finger_max");
     t.pmos_finger_max = r.length("row", "pmos_finger_max");
     t.ripup_passes = r.integer("row", "ripup_passes");
+    t.bus_resistor_track = r.integer("row", "bus_resistor_track");
 
     t.li1_width = r.length("wire", "li1_width");
     t.met1_width = r.length("wire", "met1_width");
@@ -179,6 +180,8 @@ Template load_template(const std::string& path) {
         throw Error(path, 0, "row.pmos_finger_max should be " + std::to_string(pmos_max / 1000.0) + " um");
     if (t.psdm_bottom - (t.track_y(t.gate_rows[1]) + licon_half) < t.rule("licon.9"))
         throw Error(path, 0, "row.psdm_bottom is closer than licon.9 to the upper gate contact row");
+    if (t.bus_resistor_track <= t.met1_first || t.bus_resistor_track >= t.met1_last)
+        throw Error(path, 0, "row.bus_resistor_track must leave a met1 signal track on either side of it");
     if (t.ripup_passes < 1)
         throw Error(path, 0, "row.ripup_passes must be at least 1");
     return t;

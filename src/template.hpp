@@ -41,6 +41,7 @@ struct Template {
     Coord nmos_finger_max = 0;
     Coord pmos_finger_max = 0;
     int ripup_passes = 0;
+    int bus_resistor_track = 0;
 
     Coord li1_width = 0;
     Coord met1_width = 0;

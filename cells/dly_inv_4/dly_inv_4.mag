@@ -1,0 +1,241 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 544 406 1126
+<< pwell >>
+rect 0 0 368 319
+<< nmos >>
+rect 123 59 153 319
+rect 215 59 245 319
+<< pmos >>
+rect 123 580 153 980
+rect 215 580 245 980
+<< ndiff >>
+rect 63 59 123 85
+rect 153 59 215 85
+rect 245 59 305 85
+rect 63 85 75 119
+rect 109 85 123 119
+rect 153 85 167 119
+rect 201 85 215 119
+rect 245 85 259 119
+rect 293 85 305 119
+rect 63 119 123 153
+rect 153 119 215 153
+rect 245 119 305 153
+rect 63 153 75 187
+rect 109 153 123 187
+rect 153 153 167 187
+rect 201 153 215 187
+rect 245 153 259 187
+rect 293 153 305 187
+rect 63 187 123 221
+rect 153 187 215 221
+rect 245 187 305 221
+rect 63 221 75 255
+rect 109 221 123 255
+rect 153 221 167 255
+rect 201 221 215 255
+rect 245 221 259 255
+rect 293 221 305 255
+rect 63 255 123 319
+rect 153 255 215 319
+rect 245 255 305 319
+<< pdiff >>
+rect 63 580 123 629
+rect 153 580 215 629
+rect 245 580 305 629
+rect 63 629 75 663
+rect 109 629 123 663
+rect 153 629 167 663
+rect 201 629 215 663
+rect 245 629 259 663
+rect 293 629 305 663
+rect 63 663 123 697
+rect 153 663 215 697
+rect 245 663 305 697
+rect 63 697 75 731
+rect 109 697 123 731
+rect 153 697 167 731
+rect 201 697 215 731
+rect 245 697 259 731
+rect 293 697 305 731
+rect 63 731 123 765
+rect 153 731 215 765
+rect 245 731 305 765
+rect 63 765 75 799
+rect 109 765 123 799
+rect 153 765 167 799
+rect 201 765 215 799
+rect 245 765 259 799
+rect 293 765 305 799
+rect 63 799 123 833
+rect 153 799 215 833
+rect 245 799 305 833
+rect 63 833 75 867
+rect 109 833 123 867
+rect 153 833 167 867
+rect 201 833 215 867
+rect 245 833 259 867
+rect 293 833 305 867
+rect 63 867 123 901
+rect 153 867 215 901
+rect 245 867 305 901
+rect 63 901 75 935
+rect 109 901 123 935
+rect 153 901 167 935
+rect 201 901 215 935
+rect 245 901 259 935
+rect 293 901 305 935
+rect 63 935 123 980
+rect 153 935 215 980
+rect 245 935 305 980
+<< ndiffc >>
+rect 75 85 109 119
+rect 167 85 201 119
+rect 259 85 293 119
+rect 75 153 109 187
+rect 167 153 201 187
+rect 259 153 293 187
+rect 75 221 109 255
+rect 167 221 201 255
+rect 259 221 293 255
+<< pdiffc >>
+rect 75 629 109 663
+rect 167 629 201 663
+rect 259 629 293 663
+rect 75 697 109 731
+rect 167 697 201 731
+rect 259 697 293 731
+rect 75 765 109 799
+rect 167 765 201 799
+rect 259 765 293 799
+rect 75 833 109 867
+rect 167 833 201 867
+rect 259 833 293 867
+rect 75 901 109 935
+rect 167 901 201 935
+rect 259 901 293 935
+<< poly >>
+rect 123 33 153 59
+rect 215 33 245 59
+rect 123 319 153 341
+rect 215 319 245 477
+rect 111 341 165 357
+rect 111 357 121 391
+rect 155 357 165 391
+rect 111 391 165 407
+rect 123 407 153 580
+rect 203 477 257 493
+rect 203 493 213 527
+rect 247 493 257 527
+rect 203 527 257 543
+rect 215 543 245 580
+rect 123 980 153 1006
+rect 215 980 245 1006
+<< polycont >>
+rect 121 357 155 391
+rect 213 493 247 527
+<< locali >>
+rect 167 68 201 85
+rect 75 69 109 85
+rect 259 69 293 85
+rect 75 119 109 153
+rect 167 119 201 153
+rect 259 119 293 153
+rect 75 187 109 221
+rect 167 187 201 221
+rect 259 187 293 221
+rect 75 255 109 289
+rect 167 255 201 271
+rect 259 255 293 289
+rect 259 323 293 425
+rect 105 357 121 391
+rect 155 357 171 391
+rect 121 391 155 493
+rect 259 425 339 459
+rect 305 459 339 561
+rect 121 493 213 527
+rect 247 493 263 527
+rect 259 561 305 595
+rect 75 595 109 629
+rect 259 595 339 611
+rect 259 611 293 629
+rect 167 613 201 629
+rect 75 663 109 697
+rect 167 663 201 697
+rect 259 663 293 697
+rect 75 731 109 765
+rect 167 731 201 765
+rect 259 731 293 765
+rect 75 799 109 833
+rect 167 799 201 833
+rect 259 799 293 833
+rect 75 867 109 901
+rect 167 867 201 901
+rect 259 867 293 901
+rect 75 935 109 951
+rect 167 935 201 1020
+rect 259 935 293 951
+<< viali >>
+rect 167 34 201 68
+rect 75 289 109 323
+rect 259 289 293 323
+rect 75 561 109 595
+rect 305 561 339 595
+rect 167 1020 201 1054
+<< metal1 >>
+rect 0 -96 368 34
+rect 0 34 167 68
+rect 201 34 368 68
+rect 0 68 368 96
+rect 63 283 121 289
+rect 247 283 305 289
+rect 63 289 75 323
+rect 109 289 121 292
+rect 247 289 259 292
+rect 293 289 305 323
+rect 109 292 259 320
+rect 109 320 121 323
+rect 247 320 259 323
+rect 63 323 121 329
+rect 247 323 305 329
+rect 63 555 121 561
+rect 293 555 351 561
+rect 63 561 75 595
+rect 109 561 121 564
+rect 293 561 305 564
+rect 339 561 351 595
+rect 109 564 305 592
+rect 109 592 121 595
+rect 293 592 305 595
+rect 63 595 121 601
+rect 293 595 351 601
+rect 0 992 368 1020
+rect 0 1020 167 1054
+rect 201 1020 368 1054
+rect 0 1054 368 1184
+<< labels >>
+flabel locali s 121 425 155 459 0 FreeSans 200 0 0 0 A
+port 1 nsew signal input
+flabel locali s 305 561 339 595 0 FreeSans 200 0 0 0 Y
+port 2 nsew signal output
+flabel metal1 s 0 992 368 1184 0 FreeSans 200 0 0 0 VPWR
+port 3 nsew power bidirectional abutment
+flabel metal1 s 0 -96 368 96 0 FreeSans 200 0 0 0 VGND
+port 4 nsew ground bidirectional abutment
+flabel nwell s 29 1037 63 1071 0 FreeSans 200 0 0 0 VPB
+port 5 nsew power bidirectional
+flabel pwell s 29 17 63 51 0 FreeSans 200 0 0 0 VNB
+port 6 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 368 1088
+string GENERATOR beadline
+string LEFclass CORE
+string LEFsite beadline16
+string LEFsymmetry X Y
+string MASKHINTS_NSDM 0 0 368 544
+string MASKHINTS_PSDM 0 555 368 1088
+<< end >>
