@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 BEADLINE := build/cmake/beadline
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tool layouts stream views check test signoff clean
+.PHONY: all tool layouts stream views check test signoff sizings clean
 
 all: layouts stream
 
@@ -41,6 +41,28 @@ views: layouts
 	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.mag cells/$$cell/$$cell.mag; done
 	$(MAKE) stream
 	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.lef cells/$$cell/$$cell.lef; done
+
+# sizings for the stage bench, and a twin of dly_nand2_1 with EN on a plain pin, extracted with and without
+# wire resistance; nand_plain_c is nand_plain under another name
+SIZINGS := nand_l025 nand_w130 nand_plain
+
+build/sizings/%.slice: benches/sizings/%.slice
+	@mkdir -p $(@D)
+	cp $< $@
+
+build/sizings/nand_plain_c.slice: benches/sizings/nand_plain.slice
+	@mkdir -p $(@D)
+	sed 's/^cell nand_plain$$/cell nand_plain_c/' $< > $@
+
+define sizing_rule
+build/sizings/$(1)/$(1).mag: build/sizings/$(1).slice tech/template.toml $(BEADLINE)
+	@mkdir -p $$(@D)
+	$(BEADLINE) -t tech/template.toml -o $$@ $$<
+endef
+$(foreach cell,$(SIZINGS) nand_plain_c,$(eval $(call sizing_rule,$(cell))))
+
+sizings: $(foreach cell,$(SIZINGS) nand_plain_c,build/sizings/$(cell)/$(cell).mag)
+	signoff extract benches/sizings/sizings.toml $(SIZINGS) nand_plain_c
 
 test: $(BEADLINE)
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
