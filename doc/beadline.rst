@@ -50,7 +50,7 @@ One statement per line; ``#`` starts a comment. The NAND stage below is an examp
    * - ``tap ntap|ptap NET x K``
      - a well tap on vertical track K (tap cells only)
    * - ``bus NET x K bottom PORT top PORT resistor li1``
-     - control bus column (read, not built yet)
+     - control bus column on vertical track K, with its two ports
 
 The stripes lie on the vertical tracks and the diffusion contacts midway between them, so N stripes of the usual length take N + 2 sites. The first stripe is on vertical track 1, and the first and last contacts lie 0.46 um inside the cell sides. A gate longer than 0.18 um takes a column two sites wide, centred between its contacts.
 
@@ -74,12 +74,25 @@ Pins and ports
 
 A pin is an access point where vertical track K crosses met1 track J, with room for an mcon and its met1 pad, so that a block router can drop a via there. Away from a gate contact it is an li1 bar 0.33 um tall. Each gate contact sits on its stripe's track in one of two rows, track 5 or track 7, and neighbouring stripes take different rows, starting with track 5 on the left. A gate contact is therefore itself an access point, and a pin written on its own gate contact (``pin A x 1 track 5`` in the example) needs no bar. A block router may stack its mcon on the gate licon there: a scratch ``inv_1`` with an mcon and a 0.29 by 0.40 um met1 pad on its A contact passed ``signoff run --only drc,lvs``. beadline's own router never stacks an mcon on a licon. A pin on the same vertical track as a gate contact of another net must keep two tracks from it, because one track leaves 0.09 um of li1 spacing. The tracks between the device rows (5 to 8) hold most pins, because a pin beside a diffusion contact column, 0.23 um away, meets its li1 on every track that the contacts and their strap cover.
 
-A pin on a diffusion net is an output, any other an input. The ports of the ``.mag`` are numbered in the order of the ``pin`` lines, followed by VPWR, VGND, VPB and VNB, and the schematic's ``.subckt`` line must list them in that order. VPB is the n-well and VNB the pwell region, and the schematic puts each transistor body on one of them. The tap cell has only VPWR and VGND.
+A pin on a diffusion net is an output, any other an input. The ports of the ``.mag`` are numbered in the order of the ``pin`` and ``bus`` lines (a bus gives its bottom port and then its top port), followed by VPWR, VGND, VPB and VNB, and the schematic's ``.subckt`` line must list them in that order. VPB is the n-well and VNB the pwell region, and the schematic puts each transistor body on one of them. The tap cell has only VPWR and VGND.
+
+Bus columns
+~~~~~~~~~~~
+
+A ``bus`` line draws a control bus column, the enable of the delay line in ``dly_nand2_1``::
+
+    bus        EN     x 4 bottom EN top EN_TOP resistor li1
+
+The column is li1, 0.29 um wide (li.7) on vertical track K, and runs from the bottom edge to the top edge, the only li1 allowed within 0.17 um of either edge. An rli1 piece (``sky130_fd_pr__res_generic_l1``, 0.29 by 0.34 um) covers track 8 (``row.bus_resistor_track``) and divides the column into two ports, the bottom one on tracks 0 to 7 and the top one on tracks 9 to 15. Rows stacked with alternate flips join the top port of one row to the top port of the next, and the bottom ports likewise. The resistor keeps the two ports apart in Magic's extraction, so the schematic lists it as ``R0 EN EN_TOP sky130_fd_pr__res_generic_l1 w=0.29 l=0.34``.
+
+The bus net must be the name of one of the two ports, and the gates of that net are routed to its part of the column. The other port carries no device. Each port keeps one access point next to the resistor (tracks 7 and 9) for the block router. No other li1 may cross the column, so a net that must pass it is routed over it on met1. The column must keep one pitch from other li1: in ``dly_nand2_1`` it stands on the last vertical track, one contact column past the last diffusion contact.
+
+``lef write`` puts the rli1 piece under neither port, so ``tech/stream.tcl`` adds its rectangle to the LEF as an li1 obstruction.
 
 Refusals
 ~~~~~~~~
 
-The description is refused with its line for an unknown keyword, a truncated or garbled line, a repeated ``cell`` or ``sites``, a net that no device uses, a gate that reaches no diffusion, pin or bus, a device narrower than diff/tap.2 or with a gate outside poly.1a and the two-site column, columns that need more sites than given, a misplaced break, a width step on an uncontacted diffusion, a rail-tied gate with no strap of its rail, and a pin or tap off the grid. A pin that collides with other wiring is refused with the wiring it meets and where:
+The description is refused with its line for an unknown keyword, a truncated or garbled line, a repeated ``cell`` or ``sites``, a net that no device uses, a gate that reaches no diffusion, pin or bus, a device narrower than diff/tap.2 or with a gate outside poly.1a and the two-site column, columns that need more sites than given, a misplaced break, a width step on an uncontacted diffusion, a rail-tied gate with no strap of its rail, a pin or tap off the grid, and a bus whose ports are equal, a supply or a body port, whose net names neither port, whose other port is a device net, that shares its x with a pin or another bus, that lies outside the cell or that meets other fixed li1. A pin that collides with other wiring is refused with the wiring it meets and where:
 
 ::
 
@@ -105,6 +118,7 @@ met1 wire               0.07 by 0.07 um        met1.2
 met1 pad of an mcon     0.145 by 0.115 um      met1.2 (met1.5 along x)
 mcon                    0.085 by 0.085 um      mcon.2, any two cuts
 poly pad                0.135 by 0.165 um      poly.2, any two pads
+li1 of a bus column     0.145 by 0.17 um       li.3 (li.7)
 ======================  =====================  =========================
 
 So two li1 wires of other nets may share a track only two nodes (0.46 um) apart, mcons never stand on neighbouring nodes, met1 pads of two nets never sit on adjacent tracks above one another, and poly pads on neighbouring stripes stay two tracks apart. An mcon never sits on a licon. A pin keeps its mcon site and met1 pad for the block router.

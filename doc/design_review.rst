@@ -41,7 +41,7 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - ``lef write`` leaves the rli1 piece of the bus under no PIN or OBS.
      - blocks the mission
      - The stream script adds an li1 OBS over the rli1 rectangle.
-     - Not built: ``dly_nand2_1`` and bus columns (``plan:beadline:bus_column``).
+     - ``lef:dly_nand2_1`` in ``signoff run signoff/beadline.toml`` (passes with the obstruction), and the stream test of the obstruction in ``tests/``.
    * - R7
      - Generators wrote into the committed folders, so ``rebuilt`` compared a view with itself.
      - degrades a result

@@ -23,7 +23,8 @@ gate contact rows          tracks 5 and 7                   neighbouring stripes
 n-diffusion top            1.595 um                         licon.14 below a poly licon on track 5
 p-diffusion bottom         2.90 um                          diff/tap.8 above the n-well edge
 side keep-out              0.135 um                         no diffusion nearer a side (half of diff/tap.3)
-edge keep-out              0.17 um                          no li1 nearer the top or bottom edge
+edge keep-out              0.17 um                          no li1 nearer the top or bottom edge but a bus column
+bus resistor               track 8, y = 2.72 to 3.06 um     rli1 piece of a bus column, 0.29 um wide (li.7)
 n-well                     y = 2.72 um to 5.63 um           x from 0.19 um outside each side; port VPB
 pwell                      y = 0 to 1.595 um                full cell width; port VNB
 nsdm                       y = 0 to 2.72 um                 Magic mask hint, full cell width
@@ -69,7 +70,7 @@ fill_1    1           0.46 um     new
 fill_4    4           1.84 um     new
 ========  ==========  ==========  =================================
 
-The kit's ``sky130_fd_sc_hd__inv_1`` is also 1.38 um wide, in a row half as tall.
+The kit's ``sky130_fd_sc_hd__inv_1`` is also 1.38 um wide, in a row half as tall. The delay cells are in the cell reference.
 
 Wiring capacitance of inv_1
 ---------------------------
@@ -158,7 +159,7 @@ li.1            0.17 um      li1 width
 li.3            0.17 um      li1 spacing and the li1 routing pitch
 li.5            0.08 um      li1 past a licon in one direction
 li.6            0.0561 um2   li1 area
-li.7            0.29 um      rli1 width
+li.7            0.29 um      rli1 width; bus column width
 mcon.1          0.17 um      mcon size
 mcon.2          0.19 um      mcon spacing, any two nets
 met1.1          0.14 um      met1 width
