@@ -1,0 +1,91 @@
+Cells
+=====
+
+Every cell is drawn by ``beadline`` from ``cells/NAME/NAME.slice`` on the row template and signed off by ``signoff run signoff/beadline.toml``. The schematics (``cells/NAME/NAME.spice``) are written by hand.
+
+===============  =====  ========  ===========  ========================================
+cell             sites  width     area         function
+===============  =====  ========  ===========  ========================================
+``inv_1``        3      1.38 um   7.507 um2    Y = !A
+``tap``          1      0.46 um   2.502 um2    n-tap to VPWR, p-tap to VGND
+``dly_nand2_1``  5      2.30 um   12.512 um2   Y = !(A & EN), with the enable bus
+``dly_inv_4``    4      1.84 um   10.010 um2   Y = !A
+``fill_1``       1      0.46 um   2.502 um2    none
+``fill_4``       4      1.84 um   10.010 um2   none
+===============  =====  ========  ===========  ========================================
+
+The areas are the ``area_um2`` figures of ``signoff run signoff/beadline.toml`` at ``3be170a``.
+
+Delay stage
+-----------
+
+A stage of the delay line is ``dly_nand2_1`` followed by ``dly_inv_4`` in one row. The NAND passes the chain when EN is high and clears it when EN is low. The inverter drives the tap, the next slice's NAND and the sampler.
+
+.. list-table:: Ports of ``dly_nand2_1``
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - direction
+     - place
+   * - A
+     - input
+     - chain input, vertical track 1 at track 7
+   * - EN
+     - input
+     - bus column on vertical track 4, bottom edge to y = 2.72 um
+   * - EN_TOP
+     - input
+     - the same column from y = 3.06 um to the top edge
+   * - Y
+     - output
+     - vertical track 3 at track 6
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - n-well and pwell
+
+.. list-table:: Ports of ``dly_inv_4``
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - direction
+     - place
+   * - A
+     - input
+     - vertical track 1 at track 6
+   * - Y
+     - output
+     - chain output, vertical track 3 at track 8
+   * - VPWR, VGND
+     - supply
+     - met1 rails
+   * - VPB, VNB
+     - body
+     - n-well and pwell
+
+The chain pins are A of the NAND on track 7 and Y of the inverter on track 8. With rows flipped in turn, a pin on track j of one row lies on track 15 - j of the next, so the hop from Y to the next row's A is 16 tracks (5.44 um) in either orientation. Track 8 is free beside the inverter's output only because its outer diffusion contacts are Y, with VPWR and VGND in the middle. A pin on track 8 beside a supply contact column would meet the contact's li1, which starts at y = 3.065 um.
+
+EN enters at the bottom edge and EN_TOP leaves at the top edge of one li1 column, 0.29 um wide, with an rli1 piece between them (0.29 by 0.34 um, about 14 ohm at the typical 12.2 ohm per square). The schematic lists it as ``R0 EN EN_TOP sky130_fd_pr__res_generic_l1 w=0.29 l=0.34``. The EN gate is joined to the EN part on li1. In a block, EN and EN_TOP of every slice are one net and the router shorts each resistor. ``signoff/beadline.toml`` gives the cell ``legal = "!(EN ^ EN_TOP)"``, so that ``logic`` drives the two together. In ``cells/dly_nand2_1/dly_nand2_1.toml`` and in the Verilog, EN_TOP is an input with no arc.
+
+Device sizes
+~~~~~~~~~~~~
+
+=================  ========  ==========  ==========  ========  =============================
+cell               device    W (um)      L (um)      fingers   note
+=================  ========  ==========  ==========  ========  =============================
+``dly_nand2_1``    nMOS A    0.84        0.15        1         next to Y
+``dly_nand2_1``    nMOS EN   0.84        0.15        1         next to VGND
+``dly_nand2_1``    pMOS A    1.26        0.15        1
+``dly_nand2_1``    pMOS EN   1.26        0.15        1
+``dly_inv_4``      nMOS      2 x 1.30    0.15        2         VGND in the middle
+``dly_inv_4``      pMOS      2 x 2.00    0.15        2         VPWR in the middle
+=================  ========  ==========  ==========  ========  =============================
+
+Extraction
+~~~~~~~~~~
+
+``dly_nand2_1`` is signed off with ``parasitics = "c"``, and every other cell with devices with ``"rc"``. The Magic that ``signoff`` runs (8.3.629) stops with a segmentation fault in ``extresist`` on any layout that holds an rli1 resistor. A bare li1 bar with one rli1 piece and two labels fails the same way, so the fault does not depend on the cell. The item stays open in ``signoff/pending`` (``kit:pex:rli1_resistance``).
