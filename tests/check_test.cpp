@@ -331,3 +331,27 @@ TEST(CheckSeparation, FieldPolyAboveDiffusion70Reported) {
     EXPECT_TRUE(reports(field_poly({600, 1570, 1000, 1720}), "poly.4", {600, 1495, 1000, 1500}));
 }
 TEST(CheckSeparation, FieldPolyAtDiffusionCorner70x70Clean) { EXPECT_TRUE(clean(field_poly({1070, 1570, 1220, 1720}))); }
+
+namespace {
+
+// li1 of EN below and of EN_TOP above, as a bus column draws them, with the given shapes between
+Layout bus_ports(Coord gap, std::vector<Shape> between) {
+    Layout l = cell({{Layer::li1, {600, 600, 890, 1000}, "EN"}, {Layer::li1, {600, 1000 + gap, 890, 1400 + gap}, "EN_TOP"}});
+    l.shapes.insert(l.shapes.end(), between.begin(), between.end());
+    return l;
+}
+
+}
+
+TEST(CheckResistor, Rli1_290Clean) { EXPECT_TRUE(clean(cell({{Layer::rli1, {600, 1000, 890, 1340}, ""}}))); }
+TEST(CheckResistor, Rli1_289Reported) {
+    EXPECT_TRUE(reports(cell({{Layer::rli1, {600, 1000, 889, 1340}, ""}}), "li.7", {600, 1000, 889, 1340}));
+}
+TEST(CheckResistor, Rli1_290TallClean) { EXPECT_TRUE(clean(cell({{Layer::rli1, {600, 1000, 1200, 1290}, ""}}))); }
+TEST(CheckResistor, Rli1_289TallReported) {
+    EXPECT_TRUE(reports(cell({{Layer::rli1, {600, 1000, 1200, 1289}, ""}}), "li.7", {600, 1000, 1200, 1289}));
+}
+TEST(CheckResistor, PortsEitherSideOfRli1Clean) {
+    EXPECT_TRUE(clean(bus_ports(340, {{Layer::rli1, {600, 1000, 890, 1340}, ""}})));
+}
+TEST(CheckResistor, PortsTouchingDirectlyReported) { EXPECT_TRUE(reports(bus_ports(0, {}), "short", {600, 999, 890, 1001})); }

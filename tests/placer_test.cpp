@@ -1,5 +1,7 @@
 #include <algorithm>
 #include <memory>
+#include <set>
+#include <tuple>
 
 #include <gtest/gtest.h>
 
@@ -199,4 +201,122 @@ TEST(PlacerNearMiss, PinWalledFromItsContactIsRefusedByName) {
         EXPECT_NE(e.where().find("pin Y at x 2 track 4 (1.150, 1.530) um"), std::string::npos) << e.where();
         EXPECT_NE(e.where().find("no wire can join them"), std::string::npos) << e.where();
     }
+}
+
+namespace {
+
+std::vector<Rect> drawn(const Layout& layout, Layer layer, const std::string& net) {
+    std::vector<Rect> out;
+    for (auto& s : layout.shapes)
+        if (s.layer == layer && s.net == net)
+            out.push_back(s.rect);
+    return out;
+}
+
+std::vector<std::string> label_names(const Layout& layout) {
+    std::vector<std::string> names;
+    for (auto& label : layout.labels)
+        names.push_back(label.net);
+    return names;
+}
+
+const Label* label_of(const Layout& layout, const std::string& net) {
+    for (auto& label : layout.labels)
+        if (label.net == net)
+            return &label;
+    return nullptr;
+}
+
+// the bus of the library NANDs on x 4, with its rli1 piece over track 8
+const Rect bus_bottom{1925, 0, 2215, 2720};
+const Rect bus_resistor{1925, 2720, 2215, 3060};
+const Rect bus_top{1925, 3060, 2215, 5440};
+
+}
+
+TEST(PlacerBus, ColumnOnX4IsCutByRli1OverTrack8) {
+    Placed p = place_file("cells/dly_nand2_1/dly_nand2_1.slice");
+    const Layout& l = p.placement.layout;
+
+    EXPECT_EQ(tech().bus_resistor_track, 8);
+    EXPECT_EQ(tech().node_x(9), 2070);
+    EXPECT_EQ(drawn(l, Layer::rli1, ""), std::vector<Rect>{bus_resistor});
+    EXPECT_EQ(drawn(l, Layer::li1, "EN_TOP"), std::vector<Rect>{bus_top});
+    auto en = drawn(l, Layer::li1, "EN");
+    EXPECT_EQ(std::count(en.begin(), en.end(), bus_bottom), 1);
+    EXPECT_EQ(l.bus_columns, (std::vector<Rect>{{1925, 0, 2215, 5440}}));
+}
+
+TEST(PlacerBus, BusNetOnTopTakesTheUpperPart) {
+    Placed p = place_file("tests/cases/fits/bus_net_on_top.slice");
+    const Layout& l = p.placement.layout;
+
+    EXPECT_EQ(drawn(l, Layer::rli1, ""), std::vector<Rect>{bus_resistor});
+    EXPECT_EQ(drawn(l, Layer::li1, "EN_BOTTOM"), std::vector<Rect>{bus_bottom});
+    auto en = drawn(l, Layer::li1, "EN");
+    EXPECT_EQ(std::count(en.begin(), en.end(), bus_top), 1);
+}
+
+TEST(PlacerBus, PortLabelsSitBesideTheResistor) {
+    for (auto [path, bottom, top] : {std::tuple{"cells/dly_nand2_1/dly_nand2_1.slice", "EN", "EN_TOP"},
+                                     std::tuple{"tests/cases/fits/bus_net_on_top.slice", "EN_BOTTOM", "EN"}}) {
+        SCOPED_TRACE(path);
+        Placed p = place_file(path);
+        const Label* low = label_of(p.placement.layout, bottom);
+        const Label* high = label_of(p.placement.layout, top);
+        ASSERT_NE(low, nullptr);
+        ASSERT_NE(high, nullptr);
+        EXPECT_EQ(low->rect, (Rect{1985, 2465, 2155, 2635}));
+        EXPECT_EQ(high->rect, (Rect{1985, 3145, 2155, 3315}));
+        EXPECT_EQ(low->layer, Layer::li1);
+        EXPECT_EQ(high->layer, Layer::li1);
+    }
+}
+
+TEST(PlacerBus, LabelsKeepTheSliceOrderWithTheBusBetweenPins) {
+    Placed p = place_file("cells/dly_nand2_1/dly_nand2_1.slice");
+    EXPECT_EQ(label_names(p.placement.layout),
+              (std::vector<std::string>{"A", "EN", "EN_TOP", "Y", "VPWR", "VGND", "VPB", "VNB"}));
+}
+
+TEST(PlacerBus, LabelsKeepTheSliceOrderWithTheBusFirst) {
+    Placed p = place_file("tests/cases/fits/bus_net_on_top.slice");
+    EXPECT_EQ(label_names(p.placement.layout),
+              (std::vector<std::string>{"EN_BOTTOM", "EN", "A", "Y", "VPWR", "VGND", "VPB", "VNB"}));
+}
+
+TEST(PlacerStack, ThreeHighStackContactsTheNRowAtItsEndsOnly) {
+    Placed p = place_file("tests/cases/fits/nand3_stack.slice");
+    const Layout& l = p.placement.layout;
+    auto columns_of = [&](Layer contact) {
+        std::set<Coord> xs;
+        for (auto& s : l.shapes)
+            if (s.layer == contact)
+                xs.insert((s.rect.x1 + s.rect.x2) / 2);
+        return xs;
+    };
+
+    EXPECT_EQ(columns_of(Layer::ndiffc), (std::set<Coord>{tech().node_x(2), tech().node_x(8)}));
+    EXPECT_EQ(columns_of(Layer::pdiffc),
+              (std::set<Coord>{tech().node_x(2), tech().node_x(4), tech().node_x(6), tech().node_x(8)}));
+    EXPECT_EQ(channels(l, Layer::nmos).size(), 3u);
+
+    std::set<std::string> internal;
+    for (auto& s : l.shapes)
+        if (s.layer == Layer::ndiff && s.net[0] == '_')
+            internal.insert(s.net);
+    EXPECT_EQ(internal.size(), 2u);
+}
+
+// listed miss: the bus port of a net that the diffusion drives is labelled an input, where a pin of it is an output
+TEST(PlacerBus, DISABLED_BusOnADrivenNetIsRefusedOrAnOutput) {
+    Placed p;
+    try {
+        p = place_file("tests/cases/router/bus_on_output.slice");
+    } catch (const Error&) {
+        return;
+    }
+    const Label* y = label_of(p.placement.layout, "Y");
+    ASSERT_NE(y, nullptr);
+    EXPECT_EQ(y->direction, "output");
 }

@@ -11,6 +11,14 @@
 
 #include "placer.hpp"
 
+namespace beadline {
+
+void PrintTo(const Rect& r, std::ostream* out) {
+    *out << "(" << r.x1 << ", " << r.y1 << ") to (" << r.x2 << ", " << r.y2 << ") nm";
+}
+
+}
+
 namespace beadline_test {
 
 namespace fs = std::filesystem;

@@ -1,12 +1,20 @@
 #pragma once
 
 #include <filesystem>
+#include <ostream>
 #include <string>
 #include <vector>
 
 #include "geometry.hpp"
 #include "router.hpp"
 #include "template.hpp"
+
+namespace beadline {
+
+// rectangles in failure messages
+void PrintTo(const Rect& r, std::ostream* out);
+
+}
 
 namespace beadline_test {
 

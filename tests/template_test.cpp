@@ -10,6 +10,10 @@ using namespace beadline_test;
 
 namespace {
 
+std::string with_bus_resistor_track(int track) {
+    return template_with("bus_resistor_track = 8", "bus_resistor_track = " + std::to_string(track));
+}
+
 std::string refusal(const std::string& text) {
     TemporaryFolder folder;
     std::string file = folder.file("template.toml");
@@ -32,6 +36,9 @@ TEST(Template, ProjectTemplateLoads) {
     EXPECT_EQ(t.rule("li.3"), 170);
     EXPECT_EQ(t.area_rule("li.6"), 56100);
     EXPECT_EQ(t.area_rule("met1.6"), 83000);
+    EXPECT_EQ(t.met1_first, 2);
+    EXPECT_EQ(t.met1_last, 13);
+    EXPECT_EQ(t.bus_resistor_track, 8);
 }
 
 TEST(Template, NmosFingerMaxBelowDerivationIsRefused) {
@@ -72,6 +79,34 @@ TEST(Template, PmosBottomBelowDerivationIsRefused) {
 TEST(Template, PmosFingerMaxDisagreeingIsRefused) {
     std::string why = refusal(template_with("pmos_finger_max = 2.405", "pmos_finger_max = 2.4"));
     EXPECT_NE(why.find("row.pmos_finger_max should be 2.405"), std::string::npos) << why;
+}
+
+TEST(Template, BusResistorOnFirstMet1TrackIsRefused) {
+    std::string why = refusal(with_bus_resistor_track(tech().met1_first));
+    EXPECT_NE(why.find("row.bus_resistor_track must leave a met1 signal track on either side"), std::string::npos) << why;
+}
+
+TEST(Template, BusResistorAboveFirstMet1TrackLoads) {
+    EXPECT_EQ(refusal(with_bus_resistor_track(tech().met1_first + 1)), "");
+}
+
+TEST(Template, BusResistorOnLastMet1TrackIsRefused) {
+    std::string why = refusal(with_bus_resistor_track(tech().met1_last));
+    EXPECT_NE(why.find("row.bus_resistor_track must leave a met1 signal track on either side"), std::string::npos) << why;
+}
+
+TEST(Template, BusResistorBelowLastMet1TrackLoads) {
+    EXPECT_EQ(refusal(with_bus_resistor_track(tech().met1_last - 1)), "");
+}
+
+TEST(Template, MissingBusResistorTrackIsRefused) {
+    std::string why = refusal(template_with("bus_resistor_track = 8", ""));
+    EXPECT_NE(why.find("missing key row.bus_resistor_track"), std::string::npos) << why;
+}
+
+TEST(Template, BusResistorTrackThatIsNotWholeIsRefused) {
+    std::string why = refusal(template_with("bus_resistor_track = 8", "bus_resistor_track = 8.5"));
+    EXPECT_NE(why.find("row.bus_resistor_track is not a whole number"), std::string::npos) << why;
 }
 
 TEST(Template, MissingRuleTableIsRefused) {
