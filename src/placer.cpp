@@ -65,6 +65,7 @@ private:
     void draw_row(Row row);
     void draw_contacts(Row row, const std::string& net, const std::vector<std::pair<int, int>>& places, int line);
     void draw_gates();
+    void reserve_tracks();
     void draw_buses();
     void draw_pins();
     void draw_taps();
@@ -127,6 +128,7 @@ void Placer::check_nets() {
             }
     for (auto& tap : s_.taps)
         device_nets.insert(tap.net);
+    const std::set<std::string> diffusion_nets = driven;
 
     for (auto& p : s_.pins) {
         if (is_supply(p.net))
@@ -150,6 +152,8 @@ void Placer::check_nets() {
                 fail(b.line, "bus port " + port + " is a supply or body port");
         if (device_nets.count(other))
             fail(b.line, "bus port " + other + " is also a device net; only " + b.net + " may be");
+        if (diffusion_nets.count(b.net))
+            fail(b.line, "bus net " + b.net + " is driven by a diffusion; a bus carries an input");
         driven.insert(b.net);
     }
     for (auto& r : s_.tracks)
@@ -548,13 +552,15 @@ void Placer::draw_gates() {
             add_terminal(net, nodes);
 }
 
-void Placer::draw_pins() {
+void Placer::reserve_tracks() {
     for (const TrackNet& r : s_.tracks) {
         if (r.track < t_.met1_first || r.track > t_.met1_last)
             fail(r.line, "track " + std::to_string(r.track) + " is not a met1 signal track");
         grid_.reserve_track(r.track, grid_.net_id(r.net));
     }
+}
 
+void Placer::draw_pins() {
     std::set<std::string> diffusion_nets;
     for (auto& joints : joints_)
         for (auto& j : joints) {
@@ -841,6 +847,7 @@ Placement Placer::run() {
         draw_gates();
     }
     draw_taps();
+    reserve_tracks();
     draw_buses();
     draw_pins();
     join_near_misses();

@@ -25,11 +25,17 @@ proc check_text {layout} {
     set lines [split [read $handle] "\n"]
     close $handle
     set number 0
+    set scaled 0
     foreach line $lines {
         incr number
-        if {[regexp {^<< (\S+) >>$} $line -> type]} {
+        if {[string match "magscale *" $line]} {
+            set scaled 1
+        } elseif {[regexp {^<< (\S+) >>$} $line -> type]} {
             if {$type ni {labels properties end} && [tech layers $type] eq ""} {
                 fail "$layout:$number: unknown type $type"
+            }
+            if {$type eq "rlocali" && !$scaled} {
+                fail "$layout:$number: rlocali before the magscale line"
             }
         } elseif {[string match "rect *" $line] && ![regexp {^rect -?\d+ -?\d+ -?\d+ -?\d+$} $line]} {
             fail "$layout:$number: bad rect"
@@ -74,9 +80,6 @@ proc resistor_obstruction {layout} {
             set scale [expr {0.01 * $numerator / $denominator}]
         } elseif {[regexp {^<< (\S+) >>$} $line -> type]} {
         } elseif {$type eq "rlocali" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            if {$scale eq ""} {
-                fail "$layout holds rlocali before its magscale line"
-            }
             lappend rects [format "        RECT %.3f %.3f %.3f %.3f ;" \
                 [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
         }

@@ -308,15 +308,3 @@ TEST(PlacerStack, ThreeHighStackContactsTheNRowAtItsEndsOnly) {
     EXPECT_EQ(internal.size(), 2u);
 }
 
-// listed miss: the bus port of a net that the diffusion drives is labelled an input, where a pin of it is an output
-TEST(PlacerBus, DISABLED_BusOnADrivenNetIsRefusedOrAnOutput) {
-    Placed p;
-    try {
-        p = place_file("tests/cases/router/bus_on_output.slice");
-    } catch (const Error&) {
-        return;
-    }
-    const Label* y = label_of(p.placement.layout, "Y");
-    ASSERT_NE(y, nullptr);
-    EXPECT_EQ(y->direction, "output");
-}

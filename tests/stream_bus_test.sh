@@ -94,7 +94,7 @@ order_named)
         echo "stream.tcl passed rlocali above magscale"
         exit 1
     fi
-    grep -q "rlocali before its magscale line" "$work/log" || { echo "the failure does not name the rlocali order"; cat "$work/log"; exit 1; }
+    grep -q "rlocali before the magscale line" "$work/log" || { echo "the failure does not name the rlocali order"; cat "$work/log"; exit 1; }
     ;;
 *)
     echo "usage: $0 obstruction|two BEADLINE|joined|order|order_named"
