@@ -92,7 +92,7 @@ The bus net must be the name of one of the two ports, and the gates of that net 
 Refusals
 ~~~~~~~~
 
-The description is refused with its line for an unknown keyword, a truncated or garbled line, a repeated ``cell`` or ``sites``, a net that no device uses, a gate that reaches no diffusion, pin or bus, a device narrower than diff/tap.2 or with a gate outside poly.1a and the two-site column, columns that need more sites than given, a misplaced break, a width step on an uncontacted diffusion, a rail-tied gate with no strap of its rail, a pin or tap off the grid, and a bus whose ports are equal, a supply or a body port, whose net names neither port, whose other port is a device net, that shares its x with a pin or another bus, that lies outside the cell or that meets other fixed li1. A pin that collides with other wiring is refused with the wiring it meets and where:
+The description is refused with its line for an unknown keyword, a truncated or garbled line, a repeated ``cell`` or ``sites``, a net that no device uses, a gate that reaches no diffusion, pin or bus, a device narrower than diff/tap.2 or with a gate outside poly.1a and the two-site column, columns that need more sites than given, a misplaced break, a width step on an uncontacted diffusion, a rail-tied gate with no strap of its rail, a pin or tap off the grid, and a bus whose ports are equal, a supply or a body port, whose net names neither port or is driven by a diffusion, whose other port is a device net, that shares its x with a pin or another bus, that lies outside the cell, that meets other fixed li1 or whose access point falls on a met1 track kept for another net. A pin that collides with other wiring is refused with the wiring it meets and where:
 
 ::
 

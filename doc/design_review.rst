@@ -41,7 +41,7 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - ``lef write`` leaves the rli1 piece of the bus under no PIN or OBS.
      - blocks the mission
      - The stream script adds an li1 OBS over the rli1 rectangle.
-     - ``lef:dly_nand2_1`` in ``signoff run signoff/beadline.toml`` (passes with the obstruction), and the stream test of the obstruction in ``tests/``.
+     - ``lef:dly_nand2_1`` in ``signoff run signoff/beadline.toml`` (passes with the obstruction), and the ctest ``Stream.ResistorObstruction``, which finds exactly the rli1 rectangle as an li1 obstruction in the LEF.
    * - R7
      - Generators wrote into the committed folders, so ``rebuilt`` compared a view with itself.
      - degrades a result
