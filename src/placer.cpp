@@ -629,16 +629,14 @@ void Placer::draw_buses() {
 
         for (int j = 0; j < t_.tracks; ++j) {
             Node n{node, j};
-            const std::string& net = j < cut ? b.bottom : b.top;
-            int id = grid_.net_id(net);
-            std::vector<std::pair<int, Node>> hits = grid_.collisions(Plane::li1, n, id, fp);
-            if (j == cut) {
-                hits.clear();
-                for (const std::string& end : {b.bottom, b.top})
-                    for (auto& hit : grid_.collisions(Plane::li1, n, grid_.net_id(end), fp))
-                        if (grid_.net_name(hit.first) != b.bottom && grid_.net_name(hit.first) != b.top)
-                            hits.push_back(hit);
-            }
+            int id = grid_.net_id(j < cut ? b.bottom : b.top);
+            auto hits = grid_.collisions(Plane::li1, n, id, fp);
+            hits.erase(std::remove_if(hits.begin(), hits.end(),
+                                      [&](auto& hit) {
+                                          const std::string& name = grid_.net_name(hit.first);
+                                          return name == b.bottom || name == b.top;
+                                      }),
+                       hits.end());
             if (!hits.empty()) {
                 auto it = shape_names_.find(hits.front().second);
                 std::string what = it != shape_names_.end() ? it->second : "li1 of " + grid_.net_name(hits.front().first);
