@@ -1,0 +1,812 @@
+#!/usr/bin/env python3
+"""Device mismatch Monte Carlo of one delay stage (dly_nand2_1 into dly_inv_4) as loaded in the line, against a sensitivity estimate."""
+
+import argparse
+import itertools
+import json
+import math
+import os
+import queue
+import random
+import re
+import shutil
+import statistics
+import sys
+import threading
+import time
+from concurrent.futures import FIRST_EXCEPTION, Future, wait
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import ngspice
+from wiring_cap import NetlistError, statements
+from wiring_cap_hand import HandError, read_tech
+
+ROOT = Path(__file__).resolve().parents[1]
+
+VDD = 1.8
+TEMPERATURE = 25
+NOMINAL = "tt"
+MISMATCH = "tt_mm"
+
+NAND_PORTS = ("A", "EN", "EN_TOP", "Y", "VPWR", "VGND", "VPB", "VNB")
+INV_PORTS = ("A", "Y", "VPWR", "VGND", "VPB", "VNB")
+
+SAMPLER = "sky130_fd_sc_hd__dfxtp_1"
+SAMPLER_PIN = "D"
+LIBERTY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+MAGIC_TECH = Path("sky130A") / "libs.tech" / "magic" / "sky130A.tech"
+
+# one row hop of met1 at its minimum width (met1.1)
+HOP_LENGTH_UM = 5.44
+HOP_WIDTH_UM = 0.14
+
+# input edges of the driver slice, and the run length
+START_RISE = 100e-12
+START_FALL = 1100e-12
+START_RAMP = 40e-12
+STOP_TIME = 2200e-12
+TIME_STEP = 1e-12
+
+DELAYS = ("rise", "fall")
+SLEWS = ("a_rise", "a_fall", "y_rise", "y_fall")
+
+# single devices: drain at VDD/2, Vgs swept, threshold taken at the current of the nominal device at |Vgs| = VDD/2
+DEVICE_BIAS = VDD / 2
+DEVICE_SWEEP_STEP = 0.002
+DEVICES_PER_PARSE = 100
+DEVICE_PARSES_PER_RUN = 5
+
+DEFAULT_SAMPLES = 200
+DEFAULT_DEVICE_SAMPLES = 500
+DEFAULT_SEED = 1
+AGREEMENT = 0.25
+DECIDED_AT = 3.0
+
+FET_MODEL = re.compile(r"^sky130_fd_pr__(?P<kind>[np])fet_\w+$", re.IGNORECASE)
+SIZE_KEYS = ("w", "l", "nf", "m", "mult")
+
+
+class BenchError(Exception):
+    pass
+
+
+# netlists
+
+class Device:
+    def __init__(self, cell, index, name, nodes, model, parameters):
+        self.cell = cell
+        self.index = index
+        self.name = name
+        self.nodes = nodes
+        self.model = model
+        self.parameters = parameters
+        self.kind = FET_MODEL.match(model).group("kind")
+
+    @property
+    def gate(self):
+        return self.nodes[1]
+
+    @property
+    def size(self):
+        values = {key: self.parameters[key] for key in SIZE_KEYS if key in self.parameters}
+        return (self.model.lower(),) + tuple(sorted(values.items()))
+
+    @property
+    def label(self):
+        return f"{self.cell.name} {self.name}"
+
+
+class Cell:
+    def __init__(self, path, ports_wanted):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise BenchError(f"no netlist {self.path}")
+        try:
+            lines = [text for _, text in statements(self.path)]
+        except NetlistError as error:
+            raise BenchError(str(error)) from None
+
+        heads = [index for index, text in enumerate(lines) if text.split()[0].lower() == ".subckt"]
+        if len(heads) != 1:
+            raise BenchError(f"{self.path}: expected one subcircuit, found {len(heads)}")
+        head = heads[0]
+        ends = [index for index in range(head + 1, len(lines)) if lines[index].split()[0].lower() == ".ends"]
+        if not ends:
+            raise BenchError(f"{self.path}: subcircuit has no .ends")
+        fields = lines[head].split()
+        if len(fields) < 2:
+            raise BenchError(f"{self.path}: subcircuit has no name")
+        self.name = fields[1]
+        self.ports = [field for field in fields[2:] if "=" not in field]
+        self.body = lines[head + 1:ends[0]]
+
+        if sorted(port.upper() for port in self.ports) != sorted(ports_wanted):
+            raise BenchError(
+                f"{self.path}: ports of {self.name} are {' '.join(self.ports)}, "
+                f"expected {' '.join(ports_wanted)} in any order")
+
+        self.devices = []
+        for index, text in enumerate(self.body):
+            fields = text.split()
+            if fields[0][0].lower() != "x":
+                continue
+            positional = [field for field in fields[1:] if "=" not in field]
+            if not positional or not FET_MODEL.match(positional[-1]):
+                continue
+            if len(positional) != 5:
+                raise BenchError(f"{self.path}: cannot parse '{text}': expected four nodes and a model")
+            parameters = {}
+            for field in fields[1:]:
+                if "=" in field:
+                    key, value = field.split("=", 1)
+                    parameters[key.lower()] = value
+            self.devices.append(Device(self, index, fields[0], positional[:4], positional[-1], parameters))
+        kinds = {device.kind for device in self.devices}
+        if kinds != {"n", "p"}:
+            raise BenchError(f"{self.path}: {self.name} holds no nfet and pfet pair of the kit")
+
+    def instance(self, label, nets, name=None, extra=()):
+        ordered = [nets[port.upper()] for port in self.ports]
+        return f"X{label} {' '.join(ordered + list(extra))} {name or self.name}"
+
+    def shifted_copy(self, name):
+        """The subcircuit renamed, with a gate shift port for each device (V(gate) = V(net) + V(port))."""
+        controls = [f"shift_{number}" for number in range(len(self.devices))]
+        lines = [f".subckt {name} {' '.join(self.ports + controls)}"]
+        by_index = {device.index: number for number, device in enumerate(self.devices)}
+        for index, text in enumerate(self.body):
+            if index not in by_index:
+                lines.append(text)
+                continue
+            number = by_index[index]
+            device = self.devices[number]
+            fields = text.split()
+            positional = [position for position, field in enumerate(fields) if "=" not in field]
+            fields[positional[2]] = f"shifted_gate_{number}"
+            lines.append(" ".join(fields))
+            lines.append(f"Eshift_{number} shifted_gate_{number} {device.gate} shift_{number} 0 1")
+        lines.append(f".ends {name}")
+        return "\n".join(lines), controls
+
+
+class Sizing:
+    def __init__(self, name, nand_path, inv_path):
+        if not re.fullmatch(r"\w[\w.-]*", name):
+            raise BenchError(f"sizing name '{name}' must be a word")
+        self.name = name
+        self.nand = Cell(nand_path, NAND_PORTS)
+        self.inv = Cell(inv_path, INV_PORTS)
+        if self.nand.name.lower() == self.inv.name.lower():
+            raise BenchError(f"sizing {name}: both netlists define {self.nand.name}")
+
+    @property
+    def devices(self):
+        return self.nand.devices + self.inv.devices
+
+
+def parse_sizing(text):
+    parts = text.split(":")
+    if len(parts) != 3 or not all(parts):
+        raise BenchError(f"--sizing takes NAME:NAND.spice:INV.spice, not '{text}'")
+    return Sizing(*parts)
+
+
+# loads
+
+def kit_file(relative):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    path = Path(root) / relative
+    if not path.is_file():
+        raise BenchError(f"no kit file {path}")
+    return path
+
+
+def sampler_capacitance(path=None):
+    """Input capacitance of the sampler's D pin in farads, from the kit's tt Liberty."""
+    path = Path(path) if path else kit_file(LIBERTY)
+    unit = None
+    cell = None
+    pin = None
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        for line in handle:
+            text = line.strip()
+            if unit is None:
+                match = re.match(r'capacitive_load_unit\s*\(\s*([\d.eE+-]+)\s*,\s*"?(\w+)"?\s*\)', text)
+                if match:
+                    scale = {"ff": 1e-15, "pf": 1e-12}.get(match.group(2).lower())
+                    if scale is None:
+                        raise BenchError(f"{path}: unknown capacitance unit {match.group(2)}")
+                    unit = float(match.group(1)) * scale
+            match = re.match(r'cell\s*\(\s*"?([\w]+)"?\s*\)', text)
+            if match:
+                cell = match.group(1)
+                pin = None
+                continue
+            if cell != SAMPLER:
+                continue
+            match = re.match(r'pin\s*\(\s*"?(\w+)"?\s*\)', text)
+            if match:
+                pin = match.group(1)
+                continue
+            match = re.match(r"capacitance\s*:\s*([\d.eE+-]+)\s*;", text)
+            if match and pin == SAMPLER_PIN:
+                if unit is None:
+                    raise BenchError(f"{path}: no capacitive_load_unit before {SAMPLER}")
+                return float(match.group(1)) * unit
+    raise BenchError(f"{path}: no capacitance of pin {SAMPLER_PIN} of {SAMPLER}")
+
+
+def hop_capacitance(path=None):
+    """Capacitance in farads of one row hop on met1, from the default extract style of the kit's Magic tech file."""
+    path = Path(path) if path else kit_file(MAGIC_TECH)
+    try:
+        values = read_tech(str(path))
+    except HandError as error:
+        raise BenchError(str(error)) from None
+    area = values[("area", "met1")][0]
+    perimeter = values[("perimeter", "met1")][0]
+    attofarads = area * HOP_LENGTH_UM * HOP_WIDTH_UM + perimeter * 2 * (HOP_LENGTH_UM + HOP_WIDTH_UM)
+    return attofarads * 1e-18, area, perimeter
+
+
+# decks
+
+def start_source():
+    points = [
+        (0, 0),
+        (START_RISE, 0),
+        (START_RISE + START_RAMP, VDD),
+        (START_FALL, VDD),
+        (START_FALL + START_RAMP, 0),
+    ]
+    return "Vstart start 0 pwl(" + " ".join(f"{time_:.6g} {volts:g}" for time_, volts in points) + ")"
+
+
+def line_netlist(sizing, loads, section, dut=None):
+    """The kit's models, the cells, the supplies and three loaded slices; dut replaces the middle slice's instances."""
+    sampler, hop = loads
+    lines = [
+        f"* stage {sizing.name}: driver slice, device under test, next slice",
+        f"* sampler D input {sampler * 1e15:.4g} fF: pin {SAMPLER_PIN} of {SAMPLER}, kit Liberty tt_025C_1v80",
+        f"* hop {hop * 1e15:.4g} fF: met1 {HOP_WIDTH_UM} um by {HOP_LENGTH_UM} um, area and perimeter "
+        "capacitance of the default extract style of the kit's Magic tech file, no coupling",
+        ngspice.library_line(section),
+        f".include {sizing.nand.path.resolve()}",
+        f".include {sizing.inv.path.resolve()}",
+        f".temp {TEMPERATURE}",
+        f"Vpwr vpwr 0 {VDD}",
+        f"Ven en 0 {VDD}",
+        start_source(),
+    ]
+    for slice_, (source, middle, tap) in enumerate((("start", "n0", "tap0"), ("tap0", "n1", "tap1"), ("tap1", "n2", "tap2"))):
+        rails = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
+        nand_nets = dict(rails, A=source, EN="en", EN_TOP="en", Y=middle)
+        inv_nets = dict(rails, A=middle, Y=tap)
+        if slice_ == 1 and dut is not None:
+            lines.append(dut(nand_nets, inv_nets))
+        else:
+            lines.append(sizing.nand.instance(f"nand{slice_}", nand_nets))
+            lines.append(sizing.inv.instance(f"inv{slice_}", inv_nets))
+        lines.append(f"Csampler{slice_} {tap} 0 {sampler:.6g}")
+        lines.append(f"Chop{slice_} {tap} 0 {hop:.6g}")
+    return lines
+
+
+def stage_measurements():
+    return [
+        ngspice.delay("rise", "tap0", "rise", "tap1", "rise", VDD),
+        ngspice.delay("fall", "tap0", "fall", "tap1", "fall", VDD),
+        ngspice.slew("a_rise", "tap0", "rise", VDD),
+        ngspice.slew("a_fall", "tap0", "fall", VDD),
+        ngspice.slew("y_rise", "tap1", "rise", VDD),
+        ngspice.slew("y_fall", "tap1", "fall", VDD),
+    ]
+
+
+def transient(label):
+    return [
+        "save v(tap0) v(tap1)",
+        f"echo sample {label}",
+        f"tran {TIME_STEP:g} {STOP_TIME:g}",
+        *stage_measurements(),
+        "destroy all",
+    ]
+
+
+def monte_carlo_deck(sizing, loads, seeds):
+    lines = line_netlist(sizing, loads, MISMATCH)
+    lines.append(".control")
+    for seed in seeds:
+        # mc_source parses the deck again, so each sample draws its own agauss values from its own seed
+        lines += [f"setseed {seed}", "mc_source", *transient(seed)]
+    lines += [".endc", ".end"]
+    return "\n".join([f"stage_mc {sizing.name} mismatch samples"] + lines) + "\n"
+
+
+def sensitivity_deck(sizing, loads, shifts):
+    """Nominal run, then each DUT device with its gate shifted by minus and plus one sigma."""
+    nand_text, nand_controls = sizing.nand.shifted_copy("dut_nand")
+    inv_text, inv_controls = sizing.inv.shifted_copy("dut_inv")
+
+    def dut(nand_nets, inv_nets):
+        nand = sizing.nand.instance("nand1", nand_nets, "dut_nand", [f"nand_{c}" for c in nand_controls])
+        inv = sizing.inv.instance("inv1", inv_nets, "dut_inv", [f"inv_{c}" for c in inv_controls])
+        return "\n".join([nand, inv])
+
+    lines = line_netlist(sizing, loads, NOMINAL, dut)
+    lines += [nand_text, inv_text]
+    sources = [f"nand_{c}" for c in nand_controls] + [f"inv_{c}" for c in inv_controls]
+    lines += [f"V{source} {source} 0 0" for source in sources]
+    lines.append(".control")
+    lines += transient("nominal")
+    for number, (source, shift) in enumerate(zip(sources, shifts)):
+        # a gate lowered by sigma stands for delvto raised by sigma, in either polarity
+        for sign, label in ((-1, "plus"), (1, "minus")):
+            lines.append(f"alter V{source} dc = {sign * shift:.6g}")
+            lines += transient(f"{label}_{number}")
+        lines.append(f"alter V{source} dc = 0")
+    lines += [".endc", ".end"]
+    return "\n".join([f"stage_mc {sizing.name} sensitivity"] + lines) + "\n"
+
+
+def device_line(name, size, gate, drain):
+    model, *values = size
+    parameters = " ".join(f"{key}={value}" for key, value in values)
+    return [f"Vd{name} d{name} 0 {drain:g}", f"X{name} d{name} {gate} 0 0 {model} {parameters}"]
+
+
+def copies_per_parse(sizes):
+    return max(1, DEVICES_PER_PARSE // len(sizes))
+
+
+def device_mc_deck(sizes, seeds):
+    """Vgs at constant current of copies of each size; the current is the nominal one at |Vgs| = |Vds| = VDD/2."""
+    copies = copies_per_parse(sizes)
+    lines = ["stage_mc device thresholds", ngspice.library_line(MISMATCH), f".temp {TEMPERATURE}",
+             f"Vgn gn 0 {DEVICE_BIAS:g}", "Egp gp 0 gn 0 -1"]
+    measures = []
+    for number, size in enumerate(sizes):
+        kind = FET_MODEL.match(size[0]).group("kind")
+        sign = 1 if kind == "n" else -1
+        for copy in range(copies):
+            name = f"{number}_{copy}"
+            lines += device_line(name, size, "gn" if kind == "n" else "gp", sign * DEVICE_BIAS)
+            measures.append(f"meas dc vgs_{name} when i(vd{name})=$reference_{number}")
+
+    # the reference op runs with the mismatch switched off, then each seed parses the deck again
+    lines += [".control", "alterparam mismatch_factor=0", "mc_source", "op"]
+    for number in range(len(sizes)):
+        lines += [f'set reference_{number} = "$&i(vd{number}_0)"', f"echo reference {number} $reference_{number}"]
+    lines += ["destroy all", "alterparam mismatch_factor=1"]
+    for seed in seeds:
+        lines += [f"setseed {seed}", "mc_source", f"echo sample {seed}",
+                  f"dc vgn 0 {VDD:g} {DEVICE_SWEEP_STEP:g}", *measures, "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# runs
+
+def parse_references(log, count):
+    currents = []
+    for number in range(count):
+        match = re.search(rf"^reference {number} (\S+)\s*$", log, re.MULTILINE)
+        if match is None:
+            raise BenchError(f"no reference current of device size {number}")
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise BenchError(f"cannot parse '{match.group(0)}'") from None
+        if not math.isfinite(value) or value == 0:
+            raise BenchError(f"reference current of device size {number} is {match.group(1)}")
+        currents.append(value)
+    return currents
+
+
+def sample_seeds(seed, purpose, count):
+    """Distinct ngspice seeds for one run, so that two base seeds never share a sample."""
+    generator = random.Random(f"{purpose} {seed}")
+    seeds = []
+    while len(seeds) < count:
+        value = generator.randrange(1, 2**31 - 1)
+        if value not in seeds:
+            seeds.append(value)
+    return seeds
+
+
+def split(items, parts):
+    return [items[index::parts] for index in range(parts) if items[index::parts]]
+
+
+class Runner:
+    """A fixed number of worker threads, each running one ngspice process at a time; lower priority numbers go first."""
+
+    def __init__(self, work, workers):
+        self.work = Path(work)
+        self.workers = workers
+        self.queue = queue.PriorityQueue()
+        self.order = itertools.count()
+        self.closed = False
+        self.failure = None
+        self.threads = [threading.Thread(target=self.serve, daemon=True) for _ in range(workers)]
+        for thread in self.threads:
+            thread.start()
+
+    def folder(self, name):
+        return self.work / "runs" / name
+
+    def serve(self):
+        while True:
+            _, _, task = self.queue.get()
+            if task is None:
+                return
+            future, function, arguments = task
+            if not future.set_running_or_notify_cancel():
+                continue
+            try:
+                result = function(*arguments)
+            except BaseException as error:
+                # one failure ends the study, so nothing queued is started
+                self.failure = self.failure or error
+                self.cancel()
+                future.set_exception(error)
+            else:
+                future.set_result(result)
+
+    def submit(self, priority, function, *arguments, future=None):
+        future = future or Future()
+        if self.closed:
+            future.cancel()
+            return future
+        self.queue.put((priority, next(self.order), (future, function, arguments)))
+        return future
+
+    def gather(self, futures):
+        wait(futures, return_when=FIRST_EXCEPTION)
+        for future in futures:
+            if future.done() and not future.cancelled() and future.exception() is not None:
+                self.cancel()
+                raise self.failure or future.exception()
+        if any(future.cancelled() for future in futures):
+            raise self.failure or BenchError("a run was cancelled")
+        return [future.result() for future in futures]
+
+    def cancel(self):
+        self.closed = True
+        stops = []
+        while True:
+            try:
+                item = self.queue.get_nowait()
+            except queue.Empty:
+                break
+            if item[2] is None:
+                stops.append(item)
+            else:
+                item[2][0].cancel()
+        for item in stops:
+            self.queue.put(item)
+
+    def close(self):
+        self.cancel()
+        for _ in self.threads:
+            self.queue.put((math.inf, next(self.order), None))
+        for thread in self.threads:
+            thread.join()
+
+
+FIRST = 0
+LATER = 1
+
+
+def run_samples(deck, folder, labels):
+    log = ngspice.run(deck, folder)
+    return ngspice.samples(log, DELAYS + SLEWS, labels)
+
+
+def monte_carlo_futures(runner, sizing, loads, samples, seed):
+    seeds = sample_seeds(seed, "stage", samples)
+    futures = []
+    for part, chunk in enumerate(split(seeds, runner.workers)):
+        deck = monte_carlo_deck(sizing, loads, chunk)
+        futures.append(runner.submit(LATER, run_samples, deck, runner.folder(f"{sizing.name}_mc_{part}"), chunk))
+    return seeds, futures
+
+
+def merge(results):
+    merged = {}
+    for result in results:
+        merged.update(result)
+    return merged
+
+
+def run_devices(sizes, seeds, folder):
+    copies = copies_per_parse(sizes)
+    names = tuple(f"vgs_{number}_{copy}" for number in range(len(sizes)) for copy in range(copies))
+    log = ngspice.run(device_mc_deck(sizes, seeds), folder)
+    return parse_references(log, len(sizes)), ngspice.samples(log, names, seeds)
+
+
+def device_futures(runner, sizes, samples, seed):
+    parses = max(2, math.ceil(samples / copies_per_parse(sizes)))
+    seeds = sample_seeds(seed, "device", parses)
+    runs = max(1, min(runner.workers, math.ceil(parses / DEVICE_PARSES_PER_RUN)))
+    futures = []
+    for part, chunk in enumerate(split(seeds, runs)):
+        futures.append(runner.submit(FIRST, run_devices, sizes, chunk, runner.folder(f"device_mc_{part}")))
+    return seeds, futures
+
+
+def device_sigmas(sizes, seeds, results):
+    """Sigma of the threshold of each size, as the spread of Vgs at constant current over its copies."""
+    copies = copies_per_parse(sizes)
+    currents = results[0][0]
+    merged = merge(samples for _, samples in results)
+    sigmas = []
+    for number in range(len(sizes)):
+        values = [merged[str(seed)][f"vgs_{number}_{copy}"] for seed in seeds for copy in range(copies)]
+        sigmas.append({
+            "count": len(values),
+            "sigma": statistics.stdev(values),
+            "mean_vgs": statistics.mean(values),
+            "current": abs(currents[number]),
+        })
+    return sigmas
+
+
+def sensitivity_labels(count):
+    return ["nominal"] + [f"{sign}_{number}" for number in range(count) for sign in ("plus", "minus")]
+
+
+def sensitivity(sizing, loads, shifts, folder):
+    results = run_samples(sensitivity_deck(sizing, loads, shifts), folder, sensitivity_labels(len(shifts)))
+    return sensitivity_figures(results, shifts)
+
+
+def sensitivity_figures(results, shifts):
+    nominal = results["nominal"]
+    devices = []
+    for number in range(len(shifts)):
+        plus, minus = results[f"plus_{number}"], results[f"minus_{number}"]
+        change = {key: (plus[key] - minus[key]) / 2 for key in DELAYS}
+        change["stage"] = (change["rise"] + change["fall"]) / 2
+        devices.append(change)
+    total = {key: math.sqrt(sum(device[key] ** 2 for device in devices)) for key in ("rise", "fall", "stage")}
+    return nominal, devices, total
+
+
+# figures
+
+def describe(values):
+    mean = statistics.mean(values)
+    sigma = statistics.stdev(values) if len(values) > 1 else float("nan")
+    return {"mean": mean, "sigma": sigma}
+
+
+def compare(figures, total, count):
+    """Ratio of the sensitivity estimate to the Monte Carlo sigma; decided when the band holds DECIDED_AT standard errors of sigma."""
+    relative_error = 1 / math.sqrt(2 * (count - 1)) if count > 1 else math.inf
+    agreement = {}
+    for key in ("rise", "fall", "stage"):
+        sigma = figures[key]["sigma"]
+        ratio = total[key] / sigma if sigma > 0 else math.inf
+        agreement[key] = {"sensitivity": total[key], "ratio": ratio}
+    decided = DECIDED_AT * relative_error <= AGREEMENT
+    agreed = all(abs(item["ratio"] - 1) <= AGREEMENT for item in agreement.values())
+    return agreement, relative_error, decided, agreed
+
+
+def verdict(summary):
+    if not summary["decided"]:
+        return (f"{summary['sizing']}: {summary['samples']} samples leave sigma "
+                f"{summary['sigma_relative_error'] * 100:.1f}% uncertain, too much to decide "
+                f"agreement within {AGREEMENT * 100:.0f}%")
+    if not summary["agreed"]:
+        ratios = ", ".join(f"{key} {item['ratio']:.3f}" for key, item in summary["sensitivity"].items())
+        return (f"{summary['sizing']}: sensitivity estimate and Monte Carlo sigma differ "
+                f"by more than {AGREEMENT * 100:.0f}% ({ratios})")
+    return None
+
+
+def summarise(sizing, seeds, samples, nominal, devices, total, shifts, sigma_of_size, sizes):
+    rise = [sample["rise"] for sample in samples]
+    fall = [sample["fall"] for sample in samples]
+    stage = [(r + f) / 2 for r, f in zip(rise, fall)]
+    figures = {"rise": describe(rise), "fall": describe(fall), "stage": describe(stage)}
+    count = len(samples)
+    agreement, relative_error, decided, agreed = compare(figures, total, count)
+
+    return {
+        "sizing": sizing.name,
+        "nand": str(sizing.nand.path),
+        "inv": str(sizing.inv.path),
+        "samples": count,
+        "sigma_relative_error": relative_error,
+        "delay": figures,
+        "sigma_over_mean": figures["stage"]["sigma"] / figures["stage"]["mean"],
+        "slew_mean": {key: statistics.mean(sample[key] for sample in samples) for key in SLEWS},
+        "nominal": nominal,
+        "sensitivity": agreement,
+        "devices": [
+            {
+                "device": device.label,
+                "model": device.model,
+                "size": dict(device.size[1:]),
+                "sigma_vth": shifts[number],
+                "sigma_vth_samples": sigma_of_size[sizes.index(device.size)]["count"],
+                "delay_change": devices[number],
+            }
+            for number, device in enumerate(sizing.devices)
+        ],
+        "decided": decided,
+        "agreed": agreed,
+        "each_sample": [
+            {"seed": seed, "rise": sample["rise"], "fall": sample["fall"]} for seed, sample in zip(seeds, samples)
+        ],
+    }
+
+
+def picoseconds(value):
+    return f"{value * 1e12:.2f}"
+
+
+def table(summaries):
+    heads = ["sizing", "N", "rise ps", "sigma", "fall ps", "sigma", "stage ps", "sigma", "sigma/mean",
+             "sens rise", "ratio", "sens fall", "ratio", "sens stage", "ratio"]
+    rows = []
+    for summary in summaries:
+        delay = summary["delay"]
+        sense = summary["sensitivity"]
+        rows.append([
+            summary["sizing"], str(summary["samples"]),
+            picoseconds(delay["rise"]["mean"]), picoseconds(delay["rise"]["sigma"]),
+            picoseconds(delay["fall"]["mean"]), picoseconds(delay["fall"]["sigma"]),
+            picoseconds(delay["stage"]["mean"]), picoseconds(delay["stage"]["sigma"]),
+            f"{summary['sigma_over_mean'] * 100:.2f}%",
+            picoseconds(sense["rise"]["sensitivity"]), f"{sense['rise']['ratio']:.3f}",
+            picoseconds(sense["fall"]["sensitivity"]), f"{sense['fall']['ratio']:.3f}",
+            picoseconds(sense["stage"]["sensitivity"]), f"{sense['stage']['ratio']:.3f}",
+        ])
+    widths = [max(len(row[column]) for row in [heads] + rows) for column in range(len(heads))]
+    lines = []
+    for row in [heads] + rows:
+        cells = [row[0].ljust(widths[0])] + [cell.rjust(width) for cell, width in zip(row[1:], widths[1:])]
+        lines.append("  ".join(cells))
+    return "\n".join(lines)
+
+
+def device_table(summary):
+    lines = [f"{summary['sizing']}: delay change for +1 sigma of delvto on each device"]
+    for device in summary["devices"]:
+        change = device["delay_change"]
+        size = " ".join(f"{key}={value}" for key, value in device["size"].items())
+        lines.append(
+            f"  {device['device']:<24} {size:<18} sigma {device['sigma_vth'] * 1e3:6.2f} mV"
+            f"  rise {change['rise'] * 1e12:+7.3f} ps  fall {change['fall'] * 1e12:+7.3f} ps")
+    return "\n".join(lines)
+
+
+# driver
+
+def sizes_of(sizings):
+    sizes = []
+    for sizing in sizings:
+        for device in sizing.devices:
+            if device.size not in sizes:
+                sizes.append(device.size)
+    return sizes
+
+
+def study(sizings, samples, device_samples, seed, workers, work):
+    loads = (sampler_capacitance(), hop_capacitance()[0])
+    sizes = sizes_of(sizings)
+
+    runner = Runner(work, workers)
+    try:
+        device_seeds, devices_done = device_futures(runner, sizes, device_samples, seed)
+        started = {sizing.name: monte_carlo_futures(runner, sizing, loads, samples, seed) for sizing in sizings}
+        pending = {sizing.name: Future() for sizing in sizings}
+        outcome = {}
+        once = threading.Lock()
+
+        # the thread that finishes the last device run queues the sensitivity runs ahead of the remaining chunks
+        def after_devices(_):
+            if not all(future.done() for future in devices_done) or not once.acquire(blocking=False):
+                return
+            try:
+                outcome["sigmas"] = device_sigmas(sizes, device_seeds, [future.result() for future in devices_done])
+                for sizing in sizings:
+                    shifts = [outcome["sigmas"][sizes.index(device.size)]["sigma"] for device in sizing.devices]
+                    folder = runner.folder(f"{sizing.name}_sensitivity")
+                    runner.submit(FIRST, sensitivity, sizing, loads, shifts, folder, future=pending[sizing.name])
+                    outcome[sizing.name] = shifts
+            except BaseException as error:
+                for future in pending.values():
+                    if not future.done():
+                        future.set_exception(error)
+
+        for future in devices_done:
+            future.add_done_callback(after_devices)
+
+        summaries = []
+        for sizing in sizings:
+            seeds, futures = started[sizing.name]
+            merged = merge(runner.gather(futures + [pending[sizing.name]])[:-1])
+            results = [merged[str(seed_)] for seed_ in seeds]
+            nominal, devices, total = pending[sizing.name].result()
+            summaries.append(summarise(sizing, seeds, results, nominal, devices, total,
+                                       outcome[sizing.name], outcome["sigmas"], sizes))
+    finally:
+        runner.close()
+
+    sigmas = outcome["sigmas"]
+    sizes_out = [{"model": size[0], "size": dict(size[1:]), **sigmas[number]} for number, size in enumerate(sizes)]
+    return {"loads": {"sampler_d": loads[0], "hop": loads[1]}, "sizes": sizes_out, "sizings": summaries}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sizing", action="append", metavar="NAME:NAND.spice:INV.spice", required=True,
+                        help="extracted netlists of one sizing; repeat for each sizing")
+    parser.add_argument("--samples", type=int, default=DEFAULT_SAMPLES, help="Monte Carlo samples of each sizing")
+    parser.add_argument("--device-samples", type=int, default=DEFAULT_DEVICE_SAMPLES,
+                        help="Monte Carlo copies of each device size for its threshold sigma")
+    parser.add_argument("--seed", type=int, default=DEFAULT_SEED, help="base seed of every sample")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    parser.add_argument("--work", default=str(ROOT / "build" / "stage_mc"), help="folder of the run folders")
+    parser.add_argument("--json", default=None, help="figures file (default WORK/stage_mc.json)")
+    parser.add_argument("--devices", action="store_true", help="also print each device's delay change")
+    options = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        if options.samples < 2 or options.device_samples < 2 or options.workers < 1:
+            raise BenchError("--samples and --device-samples must be at least 2, --workers at least 1")
+        sizings = [parse_sizing(text) for text in options.sizing]
+        names = [sizing.name for sizing in sizings]
+        if len(set(names)) != len(names):
+            raise BenchError("two sizings share a name")
+        work = Path(options.work)
+        output = Path(options.json) if options.json else work / "stage_mc.json"
+        if output.exists():
+            output.unlink()
+        shutil.rmtree(work / "runs", ignore_errors=True)
+        figures = study(sizings, options.samples, options.device_samples, options.seed, options.workers, work)
+    except (BenchError, ngspice.SimulationError) as error:
+        print(f"stage_mc: {error}", file=sys.stderr)
+        return 1
+
+    elapsed = time.monotonic() - started
+    summaries = figures["sizings"]
+    print(table(summaries))
+    if options.devices:
+        for summary in summaries:
+            print(device_table(summary))
+    print(f"{options.samples} samples of each sizing from seed {options.seed}, "
+          f"{options.device_samples} copies of each device size, {options.workers} workers, {elapsed:.0f} s")
+
+    figures.update({
+        "seed": options.seed,
+        "device_samples": options.device_samples,
+        "workers": options.workers,
+        "seconds": elapsed,
+        "corner": {"models": MISMATCH, "vdd": VDD, "temperature": TEMPERATURE},
+        "agreement": AGREEMENT,
+    })
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(json.dumps(figures, indent=2) + "\n")
+
+    status = 0
+    for summary in summaries:
+        message = verdict(summary)
+        if message:
+            print(f"stage_mc: {message}", file=sys.stderr)
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

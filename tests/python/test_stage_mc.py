@@ -1,0 +1,224 @@
+import math
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "stage"
+STAGE_MC = ROOT / "benches" / "stage_mc.py"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import stage_mc
+
+NAND = CASES / "nand2_stand_in.spice"
+INV = CASES / "inv_4_stand_in.spice"
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return stage_mc.Sizing("stand_in", NAND, INV)
+
+
+@pytest.fixture(scope="module")
+def loads():
+    return stage_mc.sampler_capacitance(), stage_mc.hop_capacitance()[0]
+
+
+def run(*arguments):
+    return subprocess.run(
+        [sys.executable, str(STAGE_MC), *map(str, arguments)],
+        capture_output=True,
+        text=True,
+        timeout=600,
+    )
+
+
+# netlists and loads
+
+def test_stand_in_cells(sizing):
+    assert sizing.nand.name == "dly_nand2_1"
+    assert sizing.inv.name == "dly_inv_4"
+    assert [device.kind for device in sizing.nand.devices] == ["p", "p", "n", "n"]
+    assert [device.gate for device in sizing.nand.devices] == ["A", "EN", "A", "EN"]
+    assert [device.kind for device in sizing.inv.devices] == ["p", "p", "n", "n"]
+    assert sizing.nand.devices[2].size == ("sky130_fd_pr__nfet_01v8", ("l", "0.15"), ("w", "0.84"))
+
+
+def test_wrong_ports_are_refused():
+    with pytest.raises(stage_mc.BenchError, match="expected A EN EN_TOP Y VPWR VGND VPB VNB"):
+        stage_mc.Sizing("wrong", CASES / "nand2_wrong_ports.spice", INV)
+
+
+def test_shifted_copy(sizing):
+    text, controls = sizing.nand.shifted_copy("dut_nand")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt dut_nand A EN EN_TOP Y VPWR VGND VPB VNB shift_0 shift_1 shift_2 shift_3"
+    assert controls == ["shift_0", "shift_1", "shift_2", "shift_3"]
+    assert lines[5].startswith("X2 Y shifted_gate_2 mid VNB sky130_fd_pr__nfet_01v8 ")
+    assert lines[6] == "Eshift_2 shifted_gate_2 A shift_2 0 1"
+    assert lines[-1] == ".ends dut_nand"
+
+
+def test_sampler_capacitance():
+    # capacitance : 0.0016780000 under pin ("D") of sky130_fd_sc_hd__dfxtp_1, in pF
+    assert stage_mc.sampler_capacitance() == pytest.approx(1.678e-15, rel=1e-6)
+
+
+def test_hop_capacitance():
+    # 25.78 aF/um2 over 0.14 by 5.44 um, and 40.57 aF/um along 2 (5.44 + 0.14) um
+    farads, area, perimeter = stage_mc.hop_capacitance()
+    assert (area, perimeter) == (25.78, 40.57)
+    assert farads == pytest.approx(472.38e-18, rel=1e-4)
+
+
+# device thresholds
+
+def expected_sigma(kind, width, length):
+    """One sigma of delvto from the kit's matching constants and the delvto expressions of the two models."""
+    if kind == "n":
+        geometry = (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+        return 3.356e-3 / math.sqrt(width * length) * geometry
+    return 5.856e-3 / math.sqrt(width * length)
+
+
+def test_threshold_sigma_against_the_model_expression(sizing, tmp_path):
+    pfet, nfet = sizing.nand.devices[0], sizing.nand.devices[2]
+    sizes = [nfet.size, pfet.size]
+    seeds = list(range(1, 7))
+    results = [stage_mc.run_devices(sizes, seeds, tmp_path / "devices")]
+    sigmas = stage_mc.device_sigmas(sizes, seeds, results)
+    assert [item["count"] for item in sigmas] == [300, 300]
+
+    # Vgs at constant current moves by 1.06 (nMOS) and 0.89 (pMOS) times delvto at VDD/2, because the
+    # models' mobility term moves with the threshold too; 300 copies leave about 4% on each sigma
+    for item, kind, width in ((sigmas[0], "n", 0.84), (sigmas[1], "p", 1.26)):
+        ratio = item["sigma"] / expected_sigma(kind, width, 0.15)
+        assert 0.8 < ratio < 1.2, (kind, item["sigma"], ratio)
+
+
+# stage
+
+def test_same_seed_same_numbers(sizing, loads, tmp_path):
+    results = {}
+
+    def sample(name, seeds):
+        deck = stage_mc.monte_carlo_deck(sizing, loads, seeds)
+        results[name] = stage_mc.run_samples(deck, tmp_path / name, seeds)
+
+    threads = [
+        threading.Thread(target=sample, args=("forward", [1, 2])),
+        threading.Thread(target=sample, args=("backward", [2, 1])),
+    ]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+
+    assert set(results) == {"forward", "backward"}
+    assert results["forward"] == results["backward"]
+    first, second = results["forward"]["1"], results["forward"]["2"]
+    for key in stage_mc.DELAYS:
+        assert first[key] != second[key]
+
+
+def crossings(times, volts, level):
+    found = []
+    for index in range(1, len(times)):
+        before, after = volts[index - 1] - level, volts[index] - level
+        if before < 0 <= after or before >= 0 > after:
+            fraction = before / (before - after)
+            found.append((times[index - 1] + fraction * (times[index] - times[index - 1]), "rise" if after >= 0 else "fall"))
+    return found
+
+
+def test_stage_delay_and_sensitivity_senses(sizing, loads, tmp_path):
+    shifts = [0.02] * len(sizing.devices)
+    deck = stage_mc.sensitivity_deck(sizing, loads, shifts)
+    head, tail = deck.split("destroy all\n", 1)
+    deck = head + "set wr_singlescale\nset wr_vecnames\nwrdata taps.txt v(tap0) v(tap1)\ndestroy all\n" + tail
+    folder = tmp_path / "sensitivity"
+    results = stage_mc.run_samples(deck, folder, stage_mc.sensitivity_labels(len(shifts)))
+    nominal, devices, total = stage_mc.sensitivity_figures(results, shifts)
+
+    # the nominal run's delays again, from the waveform and without ngspice's meas
+    rows = (folder / "taps.txt").read_text().split("\n")
+    assert rows[0].split() == ["time", "v(tap0)", "v(tap1)"]
+    table = [list(map(float, row.split())) for row in rows[1:] if row.strip()]
+    times = [row[0] for row in table]
+    tap0 = crossings(times, [row[1] for row in table], stage_mc.VDD / 2)
+    tap1 = crossings(times, [row[2] for row in table], stage_mc.VDD / 2)
+
+    # the driver slice does not invert, so tap0 and tap1 both rise first and fall once
+    assert [sense for _, sense in tap0] == ["rise", "fall"]
+    assert [sense for _, sense in tap1] == ["rise", "fall"]
+    rise = tap1[0][0] - tap0[0][0]
+    fall = tap1[1][0] - tap0[1][0]
+    assert nominal["rise"] == pytest.approx(rise, rel=2e-3)
+    assert nominal["fall"] == pytest.approx(fall, rel=2e-3)
+    assert 20e-12 < fall < rise < 300e-12
+
+    # a higher threshold slows the nMOS pull-down of the NAND (rising stage) and speeds its pMOS (falling stage)
+    nand_pull_up, nand_enable_up, nand_pull_down, nand_enable_down = devices[:4]
+    assert nand_pull_down["rise"] > 0.5e-12
+    assert abs(nand_pull_down["fall"]) < 0.1 * nand_pull_down["rise"]
+    assert nand_enable_down["rise"] > 0
+    assert nand_pull_up["fall"] < -0.3e-12
+    assert abs(nand_pull_up["rise"]) < 0.1 * abs(nand_pull_up["fall"])
+    assert abs(nand_enable_up["rise"]) < 0.01e-12 and abs(nand_enable_up["fall"]) < 0.01e-12
+    assert all(device["rise"] < 0 for device in devices[4:6])
+    assert all(device["fall"] > 0 for device in devices[6:])
+    assert total["stage"] == pytest.approx(math.sqrt(sum(device["stage"] ** 2 for device in devices)))
+
+
+def test_agreement_band():
+    figures = {key: {"mean": 90e-12, "sigma": 1e-12} for key in ("rise", "fall", "stage")}
+    near = {"rise": 1.2e-12, "fall": 0.8e-12, "stage": 1.0e-12}
+    far = {"rise": 1.3e-12, "fall": 1.0e-12, "stage": 1.0e-12}
+    assert stage_mc.compare(figures, near, 400)[2:] == (True, True)
+    assert stage_mc.compare(figures, far, 400)[2:] == (True, False)
+    assert stage_mc.compare(figures, near, 20)[2:] == (False, True)
+    _, error, _, _ = stage_mc.compare(figures, near, 201)
+    assert error == pytest.approx(0.05)
+
+
+# the script's failures
+
+def refused(result, message, work):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+    assert not (work / "stage_mc.json").exists()
+
+
+def small(work, nand, inv):
+    return ("--sizing", f"case:{nand}:{inv}", "--samples", 4, "--device-samples", 4, "--workers", 2, "--work", work)
+
+
+def test_script_refuses_a_missing_netlist(tmp_path):
+    result = run(*small(tmp_path, tmp_path / "absent.spice", INV))
+    refused(result, f"no netlist {tmp_path / 'absent.spice'}", tmp_path)
+
+
+def test_script_fails_on_an_ngspice_error(tmp_path):
+    result = run(*small(tmp_path, CASES / "nand2_unknown_model.spice", INV))
+    refused(result, "ngspice exited with 1", tmp_path)
+
+
+def test_script_fails_when_a_measurement_never_triggers(tmp_path):
+    result = run(*small(tmp_path, NAND, CASES / "inv_4_stuck.spice"))
+    refused(result, "never triggered", tmp_path)
+
+
+def test_script_refuses_a_malformed_sizing(tmp_path):
+    result = run("--sizing", f"{NAND}:{INV}", "--work", tmp_path)
+    refused(result, "--sizing takes NAME:NAND.spice:INV.spice", tmp_path)
+
+
+def test_script_with_too_few_samples_is_undecided(tmp_path):
+    result = run(*small(tmp_path, NAND, INV))
+    assert result.returncode == 1
+    assert "too much to decide agreement within 25%" in result.stderr
+    assert result.stdout.splitlines()[0].split()[:3] == ["sizing", "N", "rise"]

@@ -16,9 +16,9 @@ The design is described in the reference manual under `doc/`.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, abutment, originality, rebuilt views) |
-| Magic, netgen, ngspice, KLayout | run by `signoff` and by the stream script |
+| Magic, netgen, ngspice, KLayout | run by `signoff` and by the stream script, and ngspice by the benches too |
 | CMake, g++, Boost, toml++, GoogleTest | the `beadline` tool and its tests (`.ci/run` installs them) |
-| Python 3 with pytest and the klayout module | the wiring capacitance scripts under `benches/` and their tests |
+| Python 3 with pytest and the klayout module | the wiring capacitance scripts and the stage mismatch bench under `benches/`, and their tests |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
 
