@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 BEADLINE := build/cmake/beadline
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tool layouts stream views check test signoff sizings clean
+.PHONY: all tool layouts stream views check test signoff sizings stage-mc stage-sizings clean
 
 all: layouts stream
 
@@ -63,6 +63,20 @@ $(foreach cell,$(SIZINGS) nand_plain_c,$(eval $(call sizing_rule,$(cell))))
 
 sizings: $(foreach cell,$(SIZINGS) nand_plain_c,build/sizings/$(cell)/$(cell).mag)
 	signoff extract benches/sizings/sizings.toml $(SIZINGS) nand_plain_c
+
+# stage mismatch bench on the library's delay cells, and the comparison of the sizings
+stage-mc: all
+	signoff extract signoff/beadline.toml dly_nand2_1 dly_inv_4
+	python3 benches/stage_mc.py
+
+stage-sizings: all sizings
+	signoff extract signoff/beadline.toml dly_nand2_1 dly_inv_4
+	python3 benches/stage_mc.py --samples 1000 --devices --work build/stage_sizings \
+		--sizing base:build/extracted/dly_nand2_1.spice:build/extracted/dly_inv_4.spice \
+		--sizing l025:build/extracted/nand_l025.spice:build/extracted/dly_inv_4.spice \
+		--sizing w130:build/extracted/nand_w130.spice:build/extracted/dly_inv_4.spice \
+		--sizing plain_rc:build/extracted/nand_plain.spice:build/extracted/dly_inv_4.spice \
+		--sizing plain_c:build/extracted/nand_plain_c.spice:build/extracted/dly_inv_4.spice
 
 test: $(BEADLINE)
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)

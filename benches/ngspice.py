@@ -25,6 +25,10 @@ ERROR_LINES = re.compile(
     re.IGNORECASE,
 )
 
+# the kit's li1 resistor model sets tref, which ngspice's resistor model does not know; it only moves the
+# reference temperature of that resistor's coefficients, so the warning is let through
+KNOWN_LINES = {"unrecognized parameter (tref) - ignored"}
+
 MEAS_FAILED = re.compile(r"^\s*meas\s+\w+\s+(?P<name>\w+)\s.*failed!?\s*$", re.IGNORECASE)
 MEAS_RESULT = re.compile(
     r"^(?P<name>\w+)\s*=\s*(?P<value>\S+)(?:\s+targ=\s*(?P<target>\S+)\s+trig=\s*(?P<trigger>\S+))?\s*$"
@@ -107,7 +111,7 @@ def run(deck, folder, timeout=3600):
                 raise SimulationError(f"measurement {failed.group('name')} never triggered in {folder}")
     for stream in (result.stdout, result.stderr):
         for line in stream.splitlines():
-            if ERROR_LINES.search(line):
+            if ERROR_LINES.search(line) and line.strip() not in KNOWN_LINES:
                 raise SimulationError(f"ngspice reported '{line.strip()}' in {folder}")
     return result.stdout
 

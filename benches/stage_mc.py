@@ -58,6 +58,9 @@ DEVICE_SWEEP_STEP = 0.002
 DEVICES_PER_PARSE = 100
 DEVICE_PARSES_PER_RUN = 5
 
+EXTRACTED = ROOT / "build" / "extracted"
+LIBRARY_SIZING = f"base:{EXTRACTED / 'dly_nand2_1.spice'}:{EXTRACTED / 'dly_inv_4.spice'}"
+
 DEFAULT_SAMPLES = 200
 DEFAULT_DEVICE_SAMPLES = 500
 DEFAULT_SEED = 1
@@ -99,7 +102,7 @@ class Device:
 
 
 class Cell:
-    def __init__(self, path, ports_wanted):
+    def __init__(self, path, ports_wanted, optional=()):
         self.path = Path(path)
         if not self.path.is_file():
             raise BenchError(f"no netlist {self.path}")
@@ -122,10 +125,13 @@ class Cell:
         self.ports = [field for field in fields[2:] if "=" not in field]
         self.body = lines[head + 1:ends[0]]
 
-        if sorted(port.upper() for port in self.ports) != sorted(ports_wanted):
+        found = sorted(port.upper() for port in self.ports)
+        allowed = [sorted(ports_wanted)] + [sorted(set(ports_wanted) - {port}) for port in optional]
+        if found not in allowed:
+            without = "".join(f", {port} optional" for port in optional)
             raise BenchError(
                 f"{self.path}: ports of {self.name} are {' '.join(self.ports)}, "
-                f"expected {' '.join(ports_wanted)} in any order")
+                f"expected {' '.join(ports_wanted)} in any order{without}")
 
         self.devices = []
         for index, text in enumerate(self.body):
@@ -176,7 +182,8 @@ class Sizing:
         if not re.fullmatch(r"\w[\w.-]*", name):
             raise BenchError(f"sizing name '{name}' must be a word")
         self.name = name
-        self.nand = Cell(nand_path, NAND_PORTS)
+        # a NAND with EN on a plain pin has no EN_TOP
+        self.nand = Cell(nand_path, NAND_PORTS, optional=("EN_TOP",))
         self.inv = Cell(inv_path, INV_PORTS)
         if self.nand.name.lower() == self.inv.name.lower():
             raise BenchError(f"sizing {name}: both netlists define {self.nand.name}")
@@ -749,8 +756,9 @@ def study(sizings, samples, device_samples, seed, workers, work):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--sizing", action="append", metavar="NAME:NAND.spice:INV.spice", required=True,
-                        help="extracted netlists of one sizing; repeat for each sizing")
+    parser.add_argument("--sizing", action="append", metavar="NAME:NAND.spice:INV.spice",
+                        help="extracted netlists of one sizing; repeat for each sizing (default: the library's "
+                             "cells as base, from build/extracted/)")
     parser.add_argument("--samples", type=int, default=DEFAULT_SAMPLES, help="Monte Carlo samples of each sizing")
     parser.add_argument("--device-samples", type=int, default=DEFAULT_DEVICE_SAMPLES,
                         help="Monte Carlo copies of each device size for its threshold sigma")
@@ -765,7 +773,7 @@ def main(argv=None):
     try:
         if options.samples < 2 or options.device_samples < 2 or options.workers < 1:
             raise BenchError("--samples and --device-samples must be at least 2, --workers at least 1")
-        sizings = [parse_sizing(text) for text in options.sizing]
+        sizings = [parse_sizing(text) for text in options.sizing or [LIBRARY_SIZING]]
         names = [sizing.name for sizing in sizings]
         if len(set(names)) != len(names):
             raise BenchError("two sizings share a name")

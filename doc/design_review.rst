@@ -76,7 +76,7 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - A Monte Carlo cross-check within a factor of two cannot catch a factor of two.
      - degrades a result
      - A sensitivity estimate from extra simulations, within 25%.
-     - ``benches/stage_mc.py`` fails outside 25% or when its sample count leaves the result undecided. It runs on stand-in netlists until the two delay cells are extracted (``plan:test:mc_sensitivity``).
+     - ``benches/stage_mc.py`` (``make stage-mc``) fails outside 25% or when its sample count leaves the result undecided. On the extracted cells the estimate is 0.84 to 0.96 of the Monte Carlo sigma (stage mismatch bench document).
    * - P1
      - No bench clocks STOP or reads Q. With taps 80 ps apart and STOP reaching bits 8 to 15 20 ps later than bits 0 to 7, the step from bit 7 to 8 is 60 ps (a DNL of -0.25 LSB) and the benches report 0. Sampler offset and a reversed Q order pass as well.
      - degrades a result

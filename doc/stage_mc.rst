@@ -5,12 +5,14 @@ Stage mismatch bench
 
 ::
 
-    python3 benches/stage_mc.py --sizing NAME:NAND.spice:INV.spice [--sizing ...] [--samples 200] [--seed 1] [--devices]
+    python3 benches/stage_mc.py [--sizing NAME:NAND.spice:INV.spice ...] [--samples 200] [--seed 1] [--devices]
+
+Without ``--sizing`` it runs the library's cells from ``build/extracted/``. ``make stage-mc`` extracts them and runs the default, and ``make stage-sizings`` runs the comparison below with 1000 samples of each sizing.
 
 Testbench
 ---------
 
-The device under test is the middle one of three slices, so that its input edge comes from a real stage and its output drives the next slice. Every tap carries the sampler's input and one hop of wire between rows. EN and EN_TOP of every NAND are on one net held at 1.8 V.
+The device under test is the middle one of three slices, so that its input edge comes from a real stage and its output drives the next slice. Every tap carries the sampler's input and one hop of wire between rows. Every slice holds the NAND of the sizing under study. EN and EN_TOP of every NAND are on one net held at 1.8 V.
 
 ==================  ==================================================================================
 element             value
@@ -39,16 +41,43 @@ Sensitivity estimate
 
 Each device of the stage under test in turn has its gate driven through a voltage source in series, which stands for a threshold shift. The delay change for one sigma is half the difference between the runs with the gate lowered and raised by one sigma, and the estimate is the root sum of squares of these changes over the eight devices. The runs use section ``tt``, with the mismatch off.
 
-The sigma of each device size is measured by a Monte Carlo of copies of that device alone (500 by default). Its drain is held at 0.9 V, and the gate voltage is found at which it draws the current of the nominal device at a gate voltage of 0.9 V, which is roughly where a gate sits at the 50% point of its input. The spread of that gate voltage includes how the models' mobility term moves with the threshold, so it differs from the spread of ``delvto`` itself.
+The sigma of each device size is measured by a Monte Carlo of copies of that device alone (500 by default). Its drain is held at 0.9 V, and the gate voltage is found at which it draws the current of the nominal device at a gate voltage of 0.9 V, which is roughly where a gate sits at the 50% point of its input. The spread of that gate voltage is the sigma used. It differs from the spread of ``delvto`` itself, by as much as 12% for the pMOS at L = 0.15 um, and the delvto spread is kept as a hand check in the tests.
 
-=================  =============  ===============  ==================
-device             current        delvto spread    Vgs spread (500)
-=================  =============  ===============  ==================
-nfet 0.84 / 0.15   27.7 uA        24.3 mV          25.1 mV
-nfet 1.30 / 0.15   47.5 uA        16.0 mV          17.0 mV
-pfet 1.26 / 0.15   13.7 uA        13.5 mV          11.7 mV
-pfet 2.00 / 0.15   20.0 uA        10.7 mV           9.6 mV
-=================  =============  ===============  ==================
+.. list-table::
+   :header-rows: 1
+
+   * - device (W / L in um)
+     - current at 0.9 V
+     - delvto spread
+     - Vgs spread (504 copies)
+   * - nfet 0.84 / 0.15
+     - 27.7 uA
+     - 24.3 mV
+     - 24.6 mV
+   * - nfet 1.30 / 0.15
+     - 47.5 uA
+     - 16.0 mV
+     - 15.8 mV
+   * - nfet 0.84 / 0.25
+     - 20.3 uA
+     - 14.5 mV
+     - 14.5 mV
+   * - pfet 1.26 / 0.15
+     - 13.7 uA
+     - 13.5 mV
+     - 11.8 mV
+   * - pfet 1.95 / 0.15
+     - 19.6 uA
+     - 10.8 mV
+     - 9.6 mV
+   * - pfet 2.00 / 0.15
+     - 20.0 uA
+     - 10.7 mV
+     - 9.7 mV
+   * - pfet 1.26 / 0.25
+     - 1.4 uA
+     - 10.4 mV
+     - 10.9 mV
 
 The driver and the next slice vary in the Monte Carlo but not in the estimate. They move the stage delay through the input slew and the load.
 
@@ -57,26 +86,56 @@ The bench fails when the estimate and the Monte Carlo sigma of the rise, fall or
 Results
 -------
 
-The default run holds 200 samples, so sigma is known to about 5%. It took 66 s on four of the eight cores of the development machine.
+The default run holds 200 samples of the library's cells, so sigma is known to about 5%. It took 72 s on four of the eight cores of the development machine, and the estimate came to 0.88 (rise), 0.93 (fall) and 0.89 (stage) of the Monte Carlo sigma.
 
-The cells are not extracted yet. Until they are, the bench runs on stand-in netlists in ``tests/cases/stage/`` that hold the devices of the two slices and no wiring.
+The sizings of the stage bench compare the library's NAND (base) with a longer one (l025, L = 0.25 um) and a wider one (w130, 1.95 and 1.30 um), each driving the library's ``dly_inv_4``. plain_rc and plain_c are the base NAND with EN on an ordinary pin, extracted with and without wire resistance. The run below holds 1000 samples of each sizing (sigma known to about 2%) and took 1070 s on four cores.
 
 .. list-table::
    :header-rows: 1
 
    * - sizing
-     - N
      - rise (ps)
      - fall (ps)
      - stage (ps)
      - sigma of rise, fall, stage (ps)
      - sigma / mean
      - estimate / sigma (rise, fall, stage)
-   * - stand-in
-     - 200
-     - 94.09
-     - 86.58
-     - 90.33
-     - 2.12, 1.17, 1.17
+   * - base
+     - 113.05
+     - 102.73
+     - 107.89
+     - 2.37, 1.41, 1.35
+     - 1.26%
+     - 0.888, 0.907, 0.884
+   * - l025
+     - 151.93
+     - 169.32
+     - 160.63
+     - 2.03, 2.67, 1.64
+     - 1.02%
+     - 0.891, 0.960, 0.915
+   * - w130
+     - 94.57
+     - 84.39
+     - 89.48
+     - 1.21, 0.95, 0.75
+     - 0.84%
+     - 0.894, 0.907, 0.889
+   * - plain_rc
+     - 122.92
+     - 113.23
+     - 118.08
+     - 2.54, 1.62, 1.46
+     - 1.24%
+     - 0.880, 0.855, 0.872
+   * - plain_c
+     - 112.84
+     - 102.35
+     - 107.60
+     - 2.41, 1.51, 1.39
      - 1.29%
-     - 0.877, 0.975, 0.904
+     - 0.870, 0.839, 0.860
+
+The wider NAND is both the fastest and the best matched. The NAND's own wire resistance adds 10.5 ps (10%) to the stage delay (plain_rc against plain_c), and the capacitance-only extraction of ``dly_nand2_1`` leaves it out. The bus column itself changes the stage delay by 0.3 ps (base against plain_c).
+
+The estimate is 9% to 16% below the Monte Carlo sigma for every sizing and edge, well outside the 2% error of the sigmas, so part of the spread has a source that the estimate lacks. The driver and the next slice are candidates, as are the terms beyond first order. Neither was examined.

@@ -96,6 +96,12 @@ def test_error_line_with_exit_status_zero(tmp_path):
         ngspice.run(deck("bad_resistor.spice", stop="2n"), tmp_path / "run")
 
 
+def test_tref_warning_of_the_kit_passes(tmp_path):
+    log = ngspice.run(deck("tref_resistor.spice", stop="2n"), tmp_path / "run")
+    assert "unrecognized parameter (tref) - ignored" in (tmp_path / "run" / "deck.err").read_text()
+    assert "No. of Data Rows" in log
+
+
 def test_measurement_that_never_triggers(tmp_path):
     # in falls once only
     statement = ngspice.delay("second", "in", "fall", "out", "fall", VDD).replace("fall=1", "fall=2", 1)

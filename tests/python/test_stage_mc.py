@@ -47,8 +47,15 @@ def test_stand_in_cells(sizing):
     assert sizing.nand.devices[2].size == ("sky130_fd_pr__nfet_01v8", ("l", "0.15"), ("w", "0.84"))
 
 
+def test_nand_without_en_top():
+    sizing = stage_mc.Sizing("plain", ROOT / "benches" / "sizings" / "nand_plain.spice", INV)
+    assert sizing.nand.ports == ["A", "EN", "Y", "VPWR", "VGND", "VPB", "VNB"]
+    nets = {port: port.lower() for port in stage_mc.NAND_PORTS}
+    assert sizing.nand.instance("n", nets) == "Xn a en y vpwr vgnd vpb vnb nand_plain"
+
+
 def test_wrong_ports_are_refused():
-    with pytest.raises(stage_mc.BenchError, match="expected A EN EN_TOP Y VPWR VGND VPB VNB"):
+    with pytest.raises(stage_mc.BenchError, match="expected A EN EN_TOP Y VPWR VGND VPB VNB in any order, EN_TOP optional"):
         stage_mc.Sizing("wrong", CASES / "nand2_wrong_ports.spice", INV)
 
 
@@ -92,8 +99,8 @@ def test_threshold_sigma_against_the_model_expression(sizing, tmp_path):
     sigmas = stage_mc.device_sigmas(sizes, seeds, results)
     assert [item["count"] for item in sigmas] == [300, 300]
 
-    # Vgs at constant current moves by 1.06 (nMOS) and 0.89 (pMOS) times delvto at VDD/2, because the
-    # models' mobility term moves with the threshold too; 300 copies leave about 4% on each sigma
+    # at VDD/2 the spread of Vgs at constant current came out 1.01 (nMOS) and 0.88 (pMOS) times the spread of
+    # delvto over 504 copies; 300 copies leave about 4% on each sigma
     for item, kind, width in ((sigmas[0], "n", 0.84), (sigmas[1], "p", 1.26)):
         ratio = item["sigma"] / expected_sigma(kind, width, 0.15)
         assert 0.8 < ratio < 1.2, (kind, item["sigma"], ratio)
