@@ -50,6 +50,11 @@ STOP_TIME = 2200e-12
 TIME_STEP = 1e-12
 
 DELAYS = ("rise", "fall")
+
+# driver, device under test and next slice: input, NAND output and tap of each
+SLICES = (("start", "n0", "tap0"), ("tap0", "n1", "tap1"), ("tap1", "n2", "tap2"))
+SLICE_NAMES = ("driver", "dut", "next")
+DUT_SLICE = 1
 SLEWS = ("a_rise", "a_fall", "y_rise", "y_fall")
 
 # single devices: drain at VDD/2, Vgs swept, threshold taken at the current of the nominal device at |Vgs| = VDD/2
@@ -273,8 +278,9 @@ def start_source():
     return "Vstart start 0 pwl(" + " ".join(f"{time_:.6g} {volts:g}" for time_, volts in points) + ")"
 
 
-def line_netlist(sizing, loads, section, dut=None):
-    """The kit's models, the cells, the supplies and three loaded slices; dut replaces the middle slice's instances."""
+def line_netlist(sizing, loads, section, slice_instances=None):
+    """The kit's models, the cells, the supplies and three loaded slices; slice_instances(index, nand_nets, inv_nets)
+    may give a slice's instances in place of the plain cells."""
     sampler, hop = loads
     lines = [
         f"* stage {sizing.name}: driver slice, device under test, next slice",
@@ -289,12 +295,12 @@ def line_netlist(sizing, loads, section, dut=None):
         f"Ven en 0 {VDD}",
         start_source(),
     ]
-    for slice_, (source, middle, tap) in enumerate((("start", "n0", "tap0"), ("tap0", "n1", "tap1"), ("tap1", "n2", "tap2"))):
+    for slice_, (source, middle, tap) in enumerate(SLICES):
         rails = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
         nand_nets = dict(rails, A=source, EN="en", EN_TOP="en", Y=middle)
         inv_nets = dict(rails, A=middle, Y=tap)
-        if slice_ == 1 and dut is not None:
-            lines.append(dut(nand_nets, inv_nets))
+        if slice_instances is not None:
+            lines.append(slice_instances(slice_, nand_nets, inv_nets))
         else:
             lines.append(sizing.nand.instance(f"nand{slice_}", nand_nets))
             lines.append(sizing.inv.instance(f"inv{slice_}", inv_nets))
@@ -335,18 +341,24 @@ def monte_carlo_deck(sizing, loads, seeds):
 
 
 def sensitivity_deck(sizing, loads, shifts):
-    """Nominal run, then each DUT device with its gate shifted by minus and plus one sigma."""
-    nand_text, nand_controls = sizing.nand.shifted_copy("dut_nand")
-    inv_text, inv_controls = sizing.inv.shifted_copy("dut_inv")
+    """Nominal run, then each device of the three slices with its gate shifted by minus and plus one sigma; shifts
+    follow sensitivity_devices."""
+    nand_text, nand_controls = sizing.nand.shifted_copy("shifted_nand")
+    inv_text, inv_controls = sizing.inv.shifted_copy("shifted_inv")
+    sources = []
 
-    def dut(nand_nets, inv_nets):
-        nand = sizing.nand.instance("nand1", nand_nets, "dut_nand", [f"nand_{c}" for c in nand_controls])
-        inv = sizing.inv.instance("inv1", inv_nets, "dut_inv", [f"inv_{c}" for c in inv_controls])
+    def slice_instances(slice_, nand_nets, inv_nets):
+        nand_sources = [f"s{slice_}_nand_{control}" for control in nand_controls]
+        inv_sources = [f"s{slice_}_inv_{control}" for control in inv_controls]
+        sources.extend(nand_sources + inv_sources)
+        nand = sizing.nand.instance(f"nand{slice_}", nand_nets, "shifted_nand", nand_sources)
+        inv = sizing.inv.instance(f"inv{slice_}", inv_nets, "shifted_inv", inv_sources)
         return "\n".join([nand, inv])
 
-    lines = line_netlist(sizing, loads, NOMINAL, dut)
+    lines = line_netlist(sizing, loads, NOMINAL, slice_instances)
+    if len(sources) != len(shifts):
+        raise BenchError(f"sizing {sizing.name}: {len(shifts)} shifts for {len(sources)} devices")
     lines += [nand_text, inv_text]
-    sources = [f"nand_{c}" for c in nand_controls] + [f"inv_{c}" for c in inv_controls]
     lines += [f"V{source} {source} 0 0" for source in sources]
     lines.append(".control")
     lines += transient("nominal")
@@ -358,6 +370,11 @@ def sensitivity_deck(sizing, loads, shifts):
         lines.append(f"alter V{source} dc = 0")
     lines += [".endc", ".end"]
     return "\n".join([f"stage_mc {sizing.name} sensitivity"] + lines) + "\n"
+
+
+def sensitivity_devices(sizing):
+    """Every device that the Monte Carlo varies, slice by slice, as (slice name, device)."""
+    return [(name, device) for name in SLICE_NAMES for device in sizing.devices]
 
 
 def device_line(name, size, gate, drain):
@@ -574,6 +591,8 @@ def sensitivity(sizing, loads, shifts, folder):
 
 
 def sensitivity_figures(results, shifts):
+    """Nominal delays, each device's delay change for one sigma, and their root sum of squares over every device and
+    over the device under test alone."""
     nominal = results["nominal"]
     devices = []
     for number in range(len(shifts)):
@@ -581,8 +600,13 @@ def sensitivity_figures(results, shifts):
         change = {key: (plus[key] - minus[key]) / 2 for key in DELAYS}
         change["stage"] = (change["rise"] + change["fall"]) / 2
         devices.append(change)
-    total = {key: math.sqrt(sum(device[key] ** 2 for device in devices)) for key in ("rise", "fall", "stage")}
-    return nominal, devices, total
+    per_slice = len(devices) // len(SLICE_NAMES)
+    dut = devices[DUT_SLICE * per_slice:(DUT_SLICE + 1) * per_slice]
+
+    def root_sum(changes):
+        return {key: math.sqrt(sum(change[key] ** 2 for change in changes)) for key in ("rise", "fall", "stage")}
+
+    return nominal, devices, root_sum(devices), root_sum(dut)
 
 
 # figures
@@ -618,7 +642,7 @@ def verdict(summary):
     return None
 
 
-def summarise(sizing, seeds, samples, nominal, devices, total, shifts, sigma_of_size, sizes):
+def summarise(sizing, seeds, samples, nominal, devices, total, dut_total, shifts, sigma_of_size, sizes):
     rise = [sample["rise"] for sample in samples]
     fall = [sample["fall"] for sample in samples]
     stage = [(r + f) / 2 for r, f in zip(rise, fall)]
@@ -637,8 +661,11 @@ def summarise(sizing, seeds, samples, nominal, devices, total, shifts, sigma_of_
         "slew_mean": {key: statistics.mean(sample[key] for sample in samples) for key in SLEWS},
         "nominal": nominal,
         "sensitivity": agreement,
+        "sensitivity_dut_only": {key: {"sensitivity": dut_total[key], "ratio": dut_total[key] / figures[key]["sigma"]}
+                                 for key in ("rise", "fall", "stage")},
         "devices": [
             {
+                "slice": slice_name,
                 "device": device.label,
                 "model": device.model,
                 "size": dict(device.size[1:]),
@@ -646,7 +673,7 @@ def summarise(sizing, seeds, samples, nominal, devices, total, shifts, sigma_of_
                 "sigma_vth_samples": sigma_of_size[sizes.index(device.size)]["count"],
                 "delay_change": devices[number],
             }
-            for number, device in enumerate(sizing.devices)
+            for number, (slice_name, device) in enumerate(sensitivity_devices(sizing))
         ],
         "decided": decided,
         "agreed": agreed,
@@ -662,7 +689,7 @@ def picoseconds(value):
 
 def table(summaries):
     heads = ["sizing", "N", "rise ps", "sigma", "fall ps", "sigma", "stage ps", "sigma", "sigma/mean",
-             "sens rise", "ratio", "sens fall", "ratio", "sens stage", "ratio"]
+             "sens rise", "ratio", "sens fall", "ratio", "sens stage", "ratio", "dut only"]
     rows = []
     for summary in summaries:
         delay = summary["delay"]
@@ -676,6 +703,7 @@ def table(summaries):
             picoseconds(sense["rise"]["sensitivity"]), f"{sense['rise']['ratio']:.3f}",
             picoseconds(sense["fall"]["sensitivity"]), f"{sense['fall']['ratio']:.3f}",
             picoseconds(sense["stage"]["sensitivity"]), f"{sense['stage']['ratio']:.3f}",
+            f"{summary['sensitivity_dut_only']['stage']['ratio']:.3f}",
         ])
     widths = [max(len(row[column]) for row in [heads] + rows) for column in range(len(heads))]
     lines = []
@@ -691,7 +719,7 @@ def device_table(summary):
         change = device["delay_change"]
         size = " ".join(f"{key}={value}" for key, value in device["size"].items())
         lines.append(
-            f"  {device['device']:<24} {size:<18} sigma {device['sigma_vth'] * 1e3:6.2f} mV"
+            f"  {device['slice']:<7} {device['device']:<24} {size:<18} sigma {device['sigma_vth'] * 1e3:6.2f} mV"
             f"  rise {change['rise'] * 1e12:+7.3f} ps  fall {change['fall'] * 1e12:+7.3f} ps")
     return "\n".join(lines)
 
@@ -726,7 +754,8 @@ def study(sizings, samples, device_samples, seed, workers, work):
             try:
                 outcome["sigmas"] = device_sigmas(sizes, device_seeds, [future.result() for future in devices_done])
                 for sizing in sizings:
-                    shifts = [outcome["sigmas"][sizes.index(device.size)]["sigma"] for device in sizing.devices]
+                    shifts = [outcome["sigmas"][sizes.index(device.size)]["sigma"]
+                              for _, device in sensitivity_devices(sizing)]
                     folder = runner.folder(f"{sizing.name}_sensitivity")
                     runner.submit(FIRST, sensitivity, sizing, loads, shifts, folder, future=pending[sizing.name])
                     outcome[sizing.name] = shifts
@@ -743,8 +772,8 @@ def study(sizings, samples, device_samples, seed, workers, work):
             seeds, futures = started[sizing.name]
             merged = merge(runner.gather(futures + [pending[sizing.name]])[:-1])
             results = [merged[str(seed_)] for seed_ in seeds]
-            nominal, devices, total = pending[sizing.name].result()
-            summaries.append(summarise(sizing, seeds, results, nominal, devices, total,
+            nominal, devices, total, dut_total = pending[sizing.name].result()
+            summaries.append(summarise(sizing, seeds, results, nominal, devices, total, dut_total,
                                        outcome[sizing.name], outcome["sigmas"], sizes))
     finally:
         runner.close()

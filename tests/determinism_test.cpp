@@ -112,7 +112,7 @@ TEST(Determinism, Nand3Stack) { expect_same_bytes_twice(case_path("fits", "nand3
 
 TEST(Determinism, EverySizingTwice) {
     auto slices = sizing_slices();
-    ASSERT_EQ(slices.size(), 3u);
+    ASSERT_EQ(slices.size(), 6u);
     for (auto& slice : slices) {
         SCOPED_TRACE(slice);
         expect_same_bytes_twice(slice);
@@ -129,7 +129,7 @@ TEST(GeneratedCell, Nand3StackPassesShapeCheck) { expect_clean(case_path("fits",
 
 TEST(GeneratedCell, EverySizingPassesShapeCheck) {
     auto slices = sizing_slices();
-    ASSERT_EQ(slices.size(), 3u);
+    ASSERT_EQ(slices.size(), 6u);
     for (auto& slice : slices) {
         SCOPED_TRACE(slice);
         expect_clean(slice);

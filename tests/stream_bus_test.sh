@@ -71,10 +71,10 @@ two)
 joined)
     # an unlabelled li1 bar by the left edge, which Magic writes as its own obstruction
     layout
-    sed -i 's/^<< locali >>$/<< locali >>\nrect 20 400 54 470/' "$work/cells/$cell/$cell.mag"
+    sed -i 's/^<< locali >>$/<< locali >>\nrect 20 640 54 710/' "$work/cells/$cell/$cell.mag"
     stream "$cell with an unlabelled li1 bar"
     test "$(grep -c '^  OBS$' "$lef")" = 1 || { echo "the LEF holds other than one OBS"; cat "$lef"; exit 1; }
-    for rect in "$resistor" "        RECT 0.100 2.000 0.270 2.350 ;"; do
+    for rect in "$resistor" "        RECT 0.100 3.200 0.270 3.550 ;"; do
         obstructions | grep -q -x -- "$rect" || { echo "OBS lacks '$rect'"; cat "$lef"; exit 1; }
     done
     ;;

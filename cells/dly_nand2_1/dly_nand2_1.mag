@@ -7,15 +7,27 @@ rect -38 544 498 1126
 << pwell >>
 rect 0 0 460 319
 << nmos >>
-rect 123 151 153 319
-rect 215 151 245 319
+rect 123 59 153 319
+rect 215 59 245 319
 << pmos >>
-rect 123 580 153 832
-rect 215 580 245 832
+rect 123 580 153 970
+rect 215 580 245 970
 << ndiff >>
-rect 63 151 123 221
-rect 153 151 215 319
-rect 245 151 305 221
+rect 63 59 123 85
+rect 153 59 215 319
+rect 245 59 305 85
+rect 63 85 75 119
+rect 109 85 123 119
+rect 245 85 259 119
+rect 293 85 305 119
+rect 63 119 123 153
+rect 245 119 305 153
+rect 63 153 75 187
+rect 109 153 123 187
+rect 245 153 259 187
+rect 293 153 305 187
+rect 63 187 123 221
+rect 245 187 305 221
 rect 63 221 75 255
 rect 109 221 123 255
 rect 245 221 259 255
@@ -50,10 +62,32 @@ rect 153 765 167 799
 rect 201 765 215 799
 rect 245 765 259 799
 rect 293 765 305 799
-rect 63 799 123 832
-rect 153 799 215 832
-rect 245 799 305 832
+rect 63 799 123 833
+rect 153 799 215 833
+rect 245 799 305 833
+rect 63 833 75 867
+rect 109 833 123 867
+rect 153 833 167 867
+rect 201 833 215 867
+rect 245 833 259 867
+rect 293 833 305 867
+rect 63 867 123 901
+rect 153 867 215 901
+rect 245 867 305 901
+rect 63 901 75 935
+rect 109 901 123 935
+rect 153 901 167 935
+rect 201 901 215 935
+rect 245 901 259 935
+rect 293 901 305 935
+rect 63 935 123 970
+rect 153 935 215 970
+rect 245 935 305 970
 << ndiffc >>
+rect 75 85 109 119
+rect 259 85 293 119
+rect 75 153 109 187
+rect 259 153 293 187
 rect 75 221 109 255
 rect 259 221 293 255
 << pdiffc >>
@@ -66,9 +100,15 @@ rect 259 697 293 731
 rect 75 765 109 799
 rect 167 765 201 799
 rect 259 765 293 799
+rect 75 833 109 867
+rect 167 833 201 867
+rect 259 833 293 867
+rect 75 901 109 935
+rect 167 901 201 935
+rect 259 901 293 935
 << poly >>
-rect 123 125 153 151
-rect 215 125 245 151
+rect 123 33 153 59
+rect 215 33 245 59
 rect 123 319 153 341
 rect 215 319 245 477
 rect 111 341 165 357
@@ -81,31 +121,41 @@ rect 203 493 213 527
 rect 247 493 257 527
 rect 203 527 257 543
 rect 215 543 245 580
-rect 123 832 153 858
-rect 215 832 245 858
+rect 123 970 153 996
+rect 215 970 245 996
 << polycont >>
 rect 121 357 155 391
 rect 213 493 247 527
 << locali >>
-rect 385 0 443 493
-rect 259 68 293 221
-rect 75 205 109 221
-rect 75 255 109 289
+rect 385 0 443 289
+rect 259 68 293 85
+rect 75 69 109 85
+rect 75 119 109 153
+rect 259 119 293 153
+rect 75 187 109 221
+rect 259 187 293 221
+rect 109 221 155 255
+rect 75 255 155 271
 rect 259 255 293 271
-rect 105 357 121 391
+rect 121 271 155 289
+rect 385 289 397 323
+rect 431 289 443 323
+rect 385 323 443 544
+rect 29 357 121 391
 rect 155 357 171 391
-rect 121 391 155 543
-rect 213 391 247 493
-rect 305 409 339 425
+rect 247 357 293 391
+rect 29 391 63 543
+rect 259 391 293 409
+rect 259 409 339 425
+rect 155 425 201 459
+rect 259 425 305 459
+rect 167 459 201 493
 rect 305 459 339 475
-rect 197 493 213 527
+rect 167 493 213 527
 rect 247 493 263 527
-rect 385 493 397 527
-rect 431 493 443 527
-rect 385 527 443 544
+rect 167 595 201 629
 rect 385 612 443 1088
 rect 75 613 109 629
-rect 167 613 201 629
 rect 259 613 293 629
 rect 75 663 109 697
 rect 167 663 201 697
@@ -113,18 +163,25 @@ rect 259 663 293 697
 rect 75 731 109 765
 rect 167 731 201 765
 rect 259 731 293 765
-rect 75 799 109 1020
+rect 75 799 109 833
 rect 167 799 201 833
-rect 259 799 293 1020
+rect 259 799 293 833
+rect 75 867 109 901
+rect 167 867 201 901
+rect 259 867 293 901
+rect 75 935 109 1020
+rect 167 935 201 951
+rect 259 935 293 1020
 << rlocali >>
 rect 385 544 443 612
 << viali >>
 rect 259 34 293 68
-rect 75 289 109 323
+rect 121 289 155 323
+rect 397 289 431 323
 rect 213 357 247 391
+rect 121 425 155 459
 rect 305 425 339 459
-rect 397 493 431 527
-rect 167 833 201 867
+rect 167 561 201 595
 rect 75 1020 109 1054
 rect 259 1020 293 1054
 << metal1 >>
@@ -132,50 +189,50 @@ rect 0 -96 460 34
 rect 0 34 259 68
 rect 293 34 460 68
 rect 0 68 460 96
-rect 63 283 121 289
-rect 63 289 75 323
-rect 109 289 121 292
-rect 109 292 336 320
-rect 109 320 121 323
-rect 308 320 336 419
-rect 63 323 121 329
+rect 32 224 290 252
+rect 32 252 60 428
+rect 262 252 290 292
+rect 109 283 167 289
+rect 385 283 443 289
+rect 109 289 121 323
+rect 155 289 167 323
+rect 385 289 397 292
+rect 431 289 443 323
+rect 262 292 397 320
+rect 385 320 397 323
+rect 109 323 167 329
+rect 385 323 443 329
+rect 124 329 152 360
 rect 201 351 259 357
 rect 201 357 213 360
 rect 247 357 259 391
-rect 32 360 213 388
-rect 32 388 60 564
+rect 124 360 213 388
 rect 201 388 213 391
 rect 201 391 259 397
+rect 109 419 167 425
 rect 293 419 351 425
-rect 293 425 305 428
+rect 109 425 121 428
+rect 155 425 167 459
+rect 293 425 305 459
 rect 339 425 351 459
-rect 216 428 305 456
-rect 216 456 244 564
-rect 293 456 305 459
+rect 32 428 121 456
+rect 109 456 121 459
+rect 109 459 167 465
 rect 293 459 351 465
-rect 385 487 443 493
-rect 385 493 397 527
-rect 431 493 443 527
-rect 385 527 443 533
-rect 400 533 428 564
-rect 32 564 106 592
-rect 170 564 244 592
-rect 308 564 428 592
-rect 78 592 106 904
-rect 170 592 198 827
-rect 308 592 336 904
-rect 155 827 213 833
-rect 155 833 167 867
-rect 201 833 213 867
-rect 155 867 213 873
-rect 78 904 336 932
+rect 308 465 336 496
+rect 170 496 336 524
+rect 170 524 198 555
+rect 155 555 213 561
+rect 155 561 167 595
+rect 201 561 213 595
+rect 155 595 213 601
 rect 0 992 460 1020
 rect 0 1020 75 1054
 rect 109 1020 259 1054
 rect 293 1020 460 1054
 rect 0 1054 460 1184
 << labels >>
-flabel locali s 121 493 155 527 0 FreeSans 200 0 0 0 A
+flabel locali s 29 493 63 527 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
 flabel locali s 397 493 431 527 0 FreeSans 200 0 0 0 EN
 port 2 nsew signal input

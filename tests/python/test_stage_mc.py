@@ -142,13 +142,16 @@ def crossings(times, volts, level):
 
 
 def test_stage_delay_and_sensitivity_senses(sizing, loads, tmp_path):
-    shifts = [0.02] * len(sizing.devices)
+    shifts = [0.02] * len(stage_mc.sensitivity_devices(sizing))
     deck = stage_mc.sensitivity_deck(sizing, loads, shifts)
     head, tail = deck.split("destroy all\n", 1)
     deck = head + "set wr_singlescale\nset wr_vecnames\nwrdata taps.txt v(tap0) v(tap1)\ndestroy all\n" + tail
     folder = tmp_path / "sensitivity"
     results = stage_mc.run_samples(deck, folder, stage_mc.sensitivity_labels(len(shifts)))
-    nominal, devices, total = stage_mc.sensitivity_figures(results, shifts)
+    nominal, every, total, dut_total = stage_mc.sensitivity_figures(results, shifts)
+    count = len(sizing.devices)
+    assert len(every) == 3 * count
+    driver, devices, following = every[:count], every[count:2 * count], every[2 * count:]
 
     # the nominal run's delays again, from the waveform and without ngspice's meas
     rows = (folder / "taps.txt").read_text().split("\n")
@@ -177,7 +180,12 @@ def test_stage_delay_and_sensitivity_senses(sizing, loads, tmp_path):
     assert abs(nand_enable_up["rise"]) < 0.01e-12 and abs(nand_enable_up["fall"]) < 0.01e-12
     assert all(device["rise"] < 0 for device in devices[4:6])
     assert all(device["fall"] > 0 for device in devices[6:])
-    assert total["stage"] == pytest.approx(math.sqrt(sum(device["stage"] ** 2 for device in devices)))
+    assert dut_total["stage"] == pytest.approx(math.sqrt(sum(device["stage"] ** 2 for device in devices)))
+    assert total["stage"] == pytest.approx(math.sqrt(sum(device["stage"] ** 2 for device in every)))
+
+    # the neighbouring slices move the stage less than its own devices do
+    assert max(abs(device["stage"]) for device in driver + following) < max(abs(device["stage"]) for device in devices)
+    assert total["stage"] > dut_total["stage"]
 
 
 def test_agreement_band():
