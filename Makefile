@@ -92,6 +92,7 @@ signoff: all
 check:
 	@start=$$SECONDS; $(MAKE) --no-print-directory test; echo "unit tests took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory signoff; echo "signoff took $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) --no-print-directory stage-mc; echo "stage bench took $$((SECONDS - start)) s"
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -30,7 +30,7 @@ A stage of the delay line is ``dly_nand2_1`` followed by ``dly_inv_4`` in one ro
      - place
    * - A
      - input
-     - chain input, vertical track 1 at track 7
+     - chain input, vertical track 0 at track 7
    * - EN
      - input
      - bus column on vertical track 4, bottom edge to y = 2.72 um
@@ -77,10 +77,10 @@ Device sizes
 =================  ========  ==========  ==========  ========  =============================
 cell               device    W (um)      L (um)      fingers   note
 =================  ========  ==========  ==========  ========  =============================
-``dly_nand2_1``    nMOS A    0.84        0.15        1         next to Y
-``dly_nand2_1``    nMOS EN   0.84        0.15        1         next to VGND
-``dly_nand2_1``    pMOS A    1.26        0.15        1
-``dly_nand2_1``    pMOS EN   1.26        0.15        1
+``dly_nand2_1``    nMOS A    1.30        0.15        1         next to Y
+``dly_nand2_1``    nMOS EN   1.30        0.15        1         next to VGND
+``dly_nand2_1``    pMOS A    1.95        0.15        1
+``dly_nand2_1``    pMOS EN   1.95        0.15        1
 ``dly_inv_4``      nMOS      2 x 1.30    0.15        2         VGND in the middle
 ``dly_inv_4``      pMOS      2 x 2.00    0.15        2         VPWR in the middle
 =================  ========  ==========  ==========  ========  =============================

@@ -7,7 +7,7 @@ The design is described in the reference manual under `doc/`.
 ## Build and test
 
     make          # builds beadline, generates every cell under build/ and streams GDS and LEF
-    make check    # unit tests (ctest and pytest), signoff run signoff/beadline.toml, and the pending list
+    make check    # unit tests (ctest and pytest), signoff run signoff/beadline.toml, the stage mismatch bench, and the pending list
 
 `make sizings` generates the alternative delay-stage sizings of `benches/sizings/` and extracts them for the stage bench. `make views` copies the generated `.mag` and LEF files to their committed places in `cells/NAME/`. A source change must be committed with its views, because sign-off compares each committed view with the one just built.
 
