@@ -44,7 +44,7 @@ views: layouts
 
 # sizings for the stage bench, and a twin of dly_nand2_1 with EN on a plain pin, extracted with and without
 # wire resistance; nand_plain_c is nand_plain under another name
-SIZINGS := nand_w084 nand_w145 nand_l025 inv_w100 inv_w145 nand_plain
+SIZINGS := nand_w084 nand_w110 nand_l025 inv_w100 inv_f3 nand_plain
 
 build/sizings/%.slice: benches/sizings/%.slice
 	@mkdir -p $(@D)
@@ -74,10 +74,10 @@ stage-sizings: all sizings
 	python3 benches/stage_mc.py --samples 1000 --devices --work build/stage_sizings \
 		--sizing base:build/extracted/dly_nand2_1.spice:build/extracted/dly_inv_4.spice \
 		--sizing nand_w084:build/extracted/nand_w084.spice:build/extracted/dly_inv_4.spice \
-		--sizing nand_w145:build/extracted/nand_w145.spice:build/extracted/dly_inv_4.spice \
+		--sizing nand_w110:build/extracted/nand_w110.spice:build/extracted/dly_inv_4.spice \
 		--sizing nand_l025:build/extracted/nand_l025.spice:build/extracted/dly_inv_4.spice \
 		--sizing inv_w100:build/extracted/dly_nand2_1.spice:build/extracted/inv_w100.spice \
-		--sizing inv_w145:build/extracted/dly_nand2_1.spice:build/extracted/inv_w145.spice \
+		--sizing inv_f3:build/extracted/dly_nand2_1.spice:build/extracted/inv_f3.spice \
 		--sizing plain_rc:build/extracted/nand_plain.spice:build/extracted/dly_inv_4.spice \
 		--sizing plain_c:build/extracted/nand_plain_c.spice:build/extracted/dly_inv_4.spice
 

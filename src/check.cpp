@@ -177,6 +177,14 @@ void Checker::keepouts() {
     for (auto& column : l_.bus_columns)
         near -= box(column);
     report("edge keep-out", near, "li1 within " + std::to_string(edge) + " nm of the top or bottom edge");
+
+    // the same stripe of a row flipped against this one lies end to end with it
+    Coord poly_edge = t_.rule("poly.2") / 2;
+    Region poly_edges;
+    poly_edges.insert(Box(-100000, -100000, l_.width + 100000, poly_edge));
+    poly_edges.insert(Box(-100000, l_.height - poly_edge, l_.width + 100000, l_.height + 100000));
+    report("edge keep-out", region({Layer::poly}) & poly_edges,
+           "poly within " + std::to_string(poly_edge) + " nm of the top or bottom edge");
 }
 
 void Checker::separations() {

@@ -1,5 +1,6 @@
 #include "template.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 
@@ -172,8 +173,11 @@ Template load_template(const std::string& path) {
         throw Error(path, 0, "row.nmos_top should be " + std::to_string(nmos_top / 1000.0) + " um");
     if (t.pmos_bottom != pmos_bottom)
         throw Error(path, 0, "row.pmos_bottom should be " + std::to_string(pmos_bottom / 1000.0) + " um");
-    Coord nmos_max = t.nmos_top - t.side_keepout;
-    Coord pmos_max = t.height - t.side_keepout - t.pmos_bottom;
+    // a row flipped against this one puts the same stripe end to end with it, so the poly end cap keeps half of
+    // poly.2 from the top and bottom edges as well as the diffusion half of diff/tap.3
+    Coord edge_room = std::max(t.side_keepout, t.rule("poly.8") + t.rule("poly.2") / 2);
+    Coord nmos_max = t.nmos_top - edge_room;
+    Coord pmos_max = t.height - edge_room - t.pmos_bottom;
     if (t.nmos_finger_max != nmos_max)
         throw Error(path, 0, "row.nmos_finger_max should be " + std::to_string(nmos_max / 1000.0) + " um");
     if (t.pmos_finger_max != pmos_max)

@@ -245,6 +245,14 @@ TEST(CheckKeepOut, Li1Top170Clean) { EXPECT_TRUE(clean(cell({{Layer::li1, {600, 
 TEST(CheckKeepOut, Li1Top165Reported) {
     EXPECT_TRUE(reports(cell({{Layer::li1, {600, 4875, 770, 5275}, "A"}}), "edge keep-out", {600, 5270, 770, 5275}));
 }
+TEST(CheckKeepOut, PolyBottom105Clean) { EXPECT_TRUE(clean(cell({{Layer::poly, {600, 105, 750, 600}, "G"}}))); }
+TEST(CheckKeepOut, PolyBottom104Reported) {
+    EXPECT_TRUE(reports(cell({{Layer::poly, {600, 104, 750, 600}, "G"}}), "edge keep-out", {600, 104, 750, 105}));
+}
+TEST(CheckKeepOut, PolyTop105Clean) { EXPECT_TRUE(clean(cell({{Layer::poly, {600, 4800, 750, 5335}, "G"}}))); }
+TEST(CheckKeepOut, PolyTop104Reported) {
+    EXPECT_TRUE(reports(cell({{Layer::poly, {600, 4800, 750, 5336}, "G"}}), "edge keep-out", {600, 5335, 750, 5336}));
+}
 TEST(CheckKeepOut, Li1AtEdgeInBusColumnClean) {
     Layout l = cell({{Layer::li1, {600, 0, 770, 400}, "EN"}});
     l.bus_columns.push_back({600, 0, 770, 5440});

@@ -31,8 +31,8 @@ std::string refusal(const std::string& text) {
 TEST(Template, ProjectTemplateLoads) {
     const Template& t = tech();
 
-    EXPECT_EQ(t.nmos_finger_max, 1460);
-    EXPECT_EQ(t.pmos_finger_max, 2405);
+    EXPECT_EQ(t.nmos_finger_max, 1360);
+    EXPECT_EQ(t.pmos_finger_max, 2305);
     EXPECT_EQ(t.rule("li.3"), 170);
     EXPECT_EQ(t.area_rule("li.6"), 56100);
     EXPECT_EQ(t.area_rule("met1.6"), 83000);
@@ -42,13 +42,13 @@ TEST(Template, ProjectTemplateLoads) {
 }
 
 TEST(Template, NmosFingerMaxBelowDerivationIsRefused) {
-    std::string why = refusal(template_with("nmos_finger_max = 1.46", "nmos_finger_max = 1.455"));
-    EXPECT_NE(why.find("row.nmos_finger_max should be 1.46"), std::string::npos) << why;
+    std::string why = refusal(template_with("nmos_finger_max = 1.36", "nmos_finger_max = 1.355"));
+    EXPECT_NE(why.find("row.nmos_finger_max should be 1.36"), std::string::npos) << why;
 }
 
 TEST(Template, NmosFingerMaxAboveDerivationIsRefused) {
-    std::string why = refusal(template_with("nmos_finger_max = 1.46", "nmos_finger_max = 1.465"));
-    EXPECT_NE(why.find("row.nmos_finger_max should be 1.46"), std::string::npos) << why;
+    std::string why = refusal(template_with("nmos_finger_max = 1.36", "nmos_finger_max = 1.365"));
+    EXPECT_NE(why.find("row.nmos_finger_max should be 1.36"), std::string::npos) << why;
 }
 
 TEST(Template, NmosTopFollowsLicon14) {
@@ -77,8 +77,8 @@ TEST(Template, PmosBottomBelowDerivationIsRefused) {
 }
 
 TEST(Template, PmosFingerMaxDisagreeingIsRefused) {
-    std::string why = refusal(template_with("pmos_finger_max = 2.405", "pmos_finger_max = 2.4"));
-    EXPECT_NE(why.find("row.pmos_finger_max should be 2.405"), std::string::npos) << why;
+    std::string why = refusal(template_with("pmos_finger_max = 2.305", "pmos_finger_max = 2.3"));
+    EXPECT_NE(why.find("row.pmos_finger_max should be 2.305"), std::string::npos) << why;
 }
 
 TEST(Template, BusResistorOnFirstMet1TrackIsRefused) {

@@ -7,15 +7,15 @@ rect -38 544 498 1126
 << pwell >>
 rect 0 0 460 319
 << nmos >>
-rect 123 59 153 319
-rect 215 59 245 319
+rect 123 47 153 319
+rect 215 47 245 319
 << pmos >>
-rect 123 580 153 970
-rect 215 580 245 970
+rect 123 580 153 988
+rect 215 580 245 988
 << ndiff >>
-rect 63 59 123 85
-rect 153 59 215 319
-rect 245 59 305 85
+rect 63 47 123 85
+rect 153 47 215 319
+rect 245 47 305 85
 rect 63 85 75 119
 rect 109 85 123 119
 rect 245 85 259 119
@@ -80,9 +80,9 @@ rect 153 901 167 935
 rect 201 901 215 935
 rect 245 901 259 935
 rect 293 901 305 935
-rect 63 935 123 970
-rect 153 935 215 970
-rect 245 935 305 970
+rect 63 935 123 988
+rect 153 935 215 988
+rect 245 935 305 988
 << ndiffc >>
 rect 75 85 109 119
 rect 259 85 293 119
@@ -107,8 +107,8 @@ rect 75 901 109 935
 rect 167 901 201 935
 rect 259 901 293 935
 << poly >>
-rect 123 33 153 59
-rect 215 33 245 59
+rect 123 21 153 47
+rect 215 21 245 47
 rect 123 319 153 341
 rect 215 319 245 477
 rect 111 341 165 357
@@ -121,8 +121,8 @@ rect 203 493 213 527
 rect 247 493 257 527
 rect 203 527 257 543
 rect 215 543 245 580
-rect 123 970 153 996
-rect 215 970 245 996
+rect 123 988 153 1014
+rect 215 988 245 1014
 << polycont >>
 rect 121 357 155 391
 rect 213 493 247 527

@@ -1,6 +1,0 @@
-.subckt inv_w145 A Y VPWR VGND VPB VNB
-XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.45 l=0.15
-XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.45 l=0.15
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.175 l=0.15
-XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.175 l=0.15
-.ends inv_w145
