@@ -63,7 +63,7 @@ A ``|`` between two nets is a break. The diffusions on either side are separate,
 
 Devices may differ in width where they share a contacted diffusion. The diffusion steps beside the wider gate, so that the wider device keeps poly.7 of diffusion along its whole width, and the step takes one more site. Devices in series on an uncontacted diffusion keep one width, and a slice that gives them two is refused with the line of the second column. The reasons for both extra sites are in the row template document.
 
-A column whose width exceeds the largest finger (1.46 um nMOS, 2.405 um pMOS) is split into the smallest odd number of fingers that holds both widths. Each finger takes the column width divided by that number, rounded down to 5 nm, so a 3.0 um pMOS becomes three fingers of 1.0 um and a 3.01 um one three of 1.0 um as well.
+A column whose width exceeds the largest finger (1.36 um nMOS, 2.305 um pMOS) is split into the smallest odd number of fingers that holds both widths. Each finger takes the column width divided by that number, rounded down to 5 nm, so a 3.0 um pMOS becomes three fingers of 1.0 um and a 3.01 um one three of 1.0 um as well.
 
 A gate on VPWR or VGND is a dummy tied to its rail. The router joins its gate contact to a source strap of that rail, so the row must hold a contact of the same rail, and the slice is refused otherwise.
 
@@ -146,6 +146,6 @@ area                   li.6, met1.6
 enclosure              licon.5a and licon.5c, licon.7, licon.8 and licon.8a, li.5, met1.4 and met1.5
 separation             licon.9 (poly licon to psdm), licon.14, poly.4, diff/tap.8, diff/tap.9, diff/tap.10
 transistors            poly.7 (diffusion past the gate), poly.8 (poly past the channel)
-keep-outs              diffusion from the sides, li1 from the top and bottom edges
+keep-outs              diffusion from the sides, li1 and poly from the top and bottom edges
 connectivity           each net one piece, no two nets touching, every label on its net
 =====================  ====================================================================

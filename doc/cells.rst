@@ -77,10 +77,10 @@ Device sizes
 =================  ========  ==========  ==========  ========  =============================
 cell               device    W (um)      L (um)      fingers   note
 =================  ========  ==========  ==========  ========  =============================
-``dly_nand2_1``    nMOS A    1.30        0.15        1         next to Y
-``dly_nand2_1``    nMOS EN   1.30        0.15        1         next to VGND
-``dly_nand2_1``    pMOS A    1.95        0.15        1
-``dly_nand2_1``    pMOS EN   1.95        0.15        1
+``dly_nand2_1``    nMOS A    1.36        0.15        1         next to Y
+``dly_nand2_1``    nMOS EN   1.36        0.15        1         next to VGND
+``dly_nand2_1``    pMOS A    2.04        0.15        1
+``dly_nand2_1``    pMOS EN   2.04        0.15        1
 ``dly_inv_4``      nMOS      2 x 1.30    0.15        2         VGND in the middle
 ``dly_inv_4``      pMOS      2 x 2.00    0.15        2         VPWR in the middle
 =================  ========  ==========  ==========  ========  =============================

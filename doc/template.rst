@@ -24,13 +24,14 @@ n-diffusion top            1.595 um                         licon.14 below a pol
 p-diffusion bottom         2.90 um                          diff/tap.8 above the n-well edge
 side keep-out              0.135 um                         no diffusion nearer a side (half of diff/tap.3)
 edge keep-out              0.17 um                          no li1 nearer the top or bottom edge but a bus column
+poly edge keep-out         0.105 um                         no poly nearer the top or bottom edge (half of poly.2)
 bus resistor               track 8, y = 2.72 to 3.06 um     rli1 piece of a bus column, 0.29 um wide (li.7)
 n-well                     y = 2.72 um to 5.63 um           x from 0.19 um outside each side; port VPB
 pwell                      y = 0 to 1.595 um                full cell width; port VNB
 nsdm                       y = 0 to 2.72 um                 Magic mask hint, full cell width
 psdm                       y = 2.775 um to 5.44 um          Magic mask hint; 0.14 um from a poly licon on track 7
-largest nMOS finger        1.46 um                          n-diffusion top less the side keep-out
-largest pMOS finger        2.405 um                         p-diffusion bottom to the top keep-out
+largest nMOS finger        1.36 um                          poly end cap half of poly.2 from the bottom edge
+largest pMOS finger        2.305 um                         poly end cap half of poly.2 from the top edge
 rip-up passes              12
 =========================  ===============================  =============================================
 
@@ -57,6 +58,8 @@ break (``|``)                      2            two contacts, each with licon.5c
 The width step was tried without its extra site in a scratch build of the generator with the shape check removed. ``signoff run --only drc`` on the resulting two-stage buffer (0.42 and 0.84 um nMOS, 0.64 and 1.26 um pMOS) failed poly.4 in Magic's rules at five places. With the extra site, the same buffer, a NAND2 with a series stack, two inverters on a broken row, a tie cell with its gate on VPWR and a seven-stripe latch passed ``drc``, ``lvs``, ``pex`` (``parasitics = "rc"``), ``lef`` and ``abutment`` in a scratch configuration. None of these scratch cells is in the library.
 
 A column whose width exceeds the largest finger is split into an odd number of fingers, so that the diffusion net written on its right stays on its right.
+
+The largest finger is set by the poly, not by the diffusion. A row flipped against this one puts the same stripe end to end with it across the shared rail, so the poly end cap (poly.8, 0.13 um past the diffusion) must stay half of poly.2 (0.105 um) from the edge, which leaves the diffusion 0.235 um from it. The diffusion alone would need only half of diff/tap.3 (0.135 um). A 1.45 um nMOS, drawn while the limit still followed the diffusion, passed the shape check and every check of ``signoff`` but ``abutment``, which found its poly 0.03 um from that of its flipped copy (poly.2 in both the KLayout deck and Magic). The shape check now keeps poly 0.105 um from the top and bottom edges.
 
 Cell widths
 -----------
@@ -135,10 +138,10 @@ The rule names are those of the SkyWater SKY130 periphery rules as Magic's sky13
 rule            value        used for
 ==============  ===========  ======================================================
 poly.1a         0.15 um      shortest gate, poly width check
-poly.2          0.21 um      poly pads on neighbouring stripes, poly spacing
+poly.2          0.21 um      poly pads on neighbouring stripes, poly spacing; half of it from the top and bottom edges
 poly.4          0.075 um     field poly to diffusion; the width step
 poly.7          0.25 um      diffusion past a gate; the width step
-poly.8          0.13 um      poly end cap
+poly.8          0.13 um      poly end cap; the largest fingers
 diff/tap.1      0.15 um      diffusion width check
 diff/tap.2      0.42 um      narrowest transistor
 diff/tap.3      0.27 um      diffusion spacing; side keep-out is half of it; the break
