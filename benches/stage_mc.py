@@ -792,7 +792,8 @@ def main(argv=None):
     parser.add_argument("--device-samples", type=int, default=DEFAULT_DEVICE_SAMPLES,
                         help="Monte Carlo copies of each device size for its threshold sigma")
     parser.add_argument("--seed", type=int, default=DEFAULT_SEED, help="base seed of every sample")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice processes at once")
+    # the cores this process may run on, which a CI runner or taskset may hold below the machine's count
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
     parser.add_argument("--work", default=str(ROOT / "build" / "stage_mc"), help="folder of the run folders")
     parser.add_argument("--json", default=None, help="figures file (default WORK/stage_mc.json)")
     parser.add_argument("--devices", action="store_true", help="also print each device's delay change")
