@@ -85,7 +85,25 @@ cell               device    W (um)      L (um)      fingers   note
 ``dly_inv_4``      pMOS      2 x 2.00    0.15        2         VPWR in the middle
 =================  ========  ==========  ==========  ========  =============================
 
+The sizes come from the stage mismatch bench (``benches/stage_mc.py``), which runs a stage on the extracted cells between a driver slice and the next slice, with the sampler's input and one row hop on each tap. The comparison below is ``make stage-sizings`` at ``72d4158``, 1000 mismatch samples of each sizing at tt, 1.8 V and 25 C. The stage mismatch bench document gives the testbench and every figure.
+
+==============================  ===========  =============  ===============  ======
+NAND (pMOS / nMOS W, um)        inverter     stage (ps)     sigma (ps)       sigma
+                                                                             / mean
+==============================  ===========  =============  ===============  ======
+1.26 / 0.84                     dly_inv_4    107.89         1.35             1.26%
+1.65 / 1.10                     dly_inv_4    94.35          0.89             0.95%
+1.26 / 0.84, L = 0.25 um        dly_inv_4    160.63         1.64             1.02%
+2.04 / 1.36 (``dly_nand2_1``)   dly_inv_4    88.11          0.70             0.80%
+2.04 / 1.36                     2 x 1.5/1.0  86.41          0.71             0.83%
+2.04 / 1.36                     3 x 2.0/1.3  94.34          0.78             0.83%
+==============================  ===========  =============  ===============  ======
+
+The spread falls and the stage gets faster as the NAND widens, up to the largest nMOS finger of the template (1.36 um), which ``dly_nand2_1`` uses. A wider NAND would take three fingers on each stripe and eight sites instead of five. A longer channel matches better than the 0.84 um NAND it starts from, but it slows the stage by half and takes two more sites. The inverter's size changes the relative spread by about the sampling error of the sigmas (2%), so ``dly_inv_4`` keeps a drive of 2.6 um nMOS and 4.0 um pMOS, as the kit's ``inv_4``, for the wiring of the tap in a block, which the bench models only as one hop.
+
+The Monte Carlo sigma is cross-checked against a sensitivity estimate, the delay change for a one-sigma threshold shift of each device (a source in series with its gate), added in quadrature over every device that the Monte Carlo varies. The estimate lies between 0.86 and 0.97 of the Monte Carlo sigma for every sizing and edge in the run above, within the 25% that the bench requires. On the library's cells, ``make stage-mc`` at ``d282ae3`` (200 samples) gave 0.99 (rise), 0.96 (fall) and 0.95 (stage).
+
 Extraction
 ~~~~~~~~~~
 
-``dly_nand2_1`` is signed off with ``parasitics = "c"``, and every other cell with devices with ``"rc"``. The Magic that ``signoff`` runs (8.3.629) stops with a segmentation fault in ``extresist`` on any layout that holds an rli1 resistor. A bare li1 bar with one rli1 piece and two labels fails the same way, so the fault does not depend on the cell. The item stays open in ``signoff/pending`` (``kit:pex:rli1_resistance``).
+``dly_nand2_1`` is signed off with ``parasitics = "c"``, and every other cell with devices with ``"rc"``. The Magic that ``signoff`` runs (8.3.629) stops with a segmentation fault in ``extresist`` on any layout that holds an rli1 resistor. A bare li1 bar with one rli1 piece and two labels fails the same way, so the fault does not depend on the cell. The item stays open in ``signoff/pending`` (``kit:pex:rli1_resistance``). A twin of ``dly_nand2_1`` with EN on an ordinary pin (``benches/sizings/nand_plain.slice``) holds no resistor, and its stage delay is 96.71 ps extracted with resistance against 88.23 ps without, so the capacitance-only extraction of ``dly_nand2_1`` is about 8.5 ps (10%) fast in the stage (``make stage-sizings`` at ``72d4158``).

@@ -21,7 +21,7 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - Poly pads on stripes 0.46 um apart are 0.19 um apart, under poly.2.
      - blocks the mission
      - Gate contacts in two rows (tracks 5 and 7), alternating between neighbouring stripes. A poly-pad occupancy rule. The largest fingers are derived from the rows.
-     - The ``RouterPolyPad`` unit tests, on each side of poly.2. ``inv_1`` generated and passing ``signoff run``. ``dly_nand2_1`` is not built yet.
+     - The ``RouterPolyPad`` unit tests, on each side of poly.2. ``inv_1``, ``dly_nand2_1`` and ``dly_inv_4`` generated and passing ``signoff run``.
    * - R3
      - The flow buffers every port and resizes after synthesis, so the routed hd TDC holds cells that its synthesised netlist lacks.
      - blocks the comparison
@@ -76,7 +76,7 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - A Monte Carlo cross-check within a factor of two cannot catch a factor of two.
      - degrades a result
      - A sensitivity estimate from extra simulations, within 25%.
-     - ``benches/stage_mc.py`` (``make stage-mc``) fails outside 25% or when its sample count leaves the result undecided. On the extracted cells the estimate is 0.84 to 0.96 of the Monte Carlo sigma (stage mismatch bench document).
+     - ``make stage-mc``, part of ``make check``, fails outside 25% or when its sample count leaves the result undecided. On the library's cells at ``d282ae3`` the estimate is 0.95 to 0.99 of the Monte Carlo sigma, and over the eight sizings of ``make stage-sizings`` at ``72d4158`` it is 0.86 to 0.97 (stage mismatch bench document).
    * - P1
      - No bench clocks STOP or reads Q. With taps 80 ps apart and STOP reaching bits 8 to 15 20 ps later than bits 0 to 7, the step from bit 7 to 8 is 60 ps (a DNL of -0.25 LSB) and the benches report 0. Sampler offset and a reversed Q order pass as well.
      - degrades a result

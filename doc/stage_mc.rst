@@ -7,7 +7,7 @@ Stage mismatch bench
 
     python3 benches/stage_mc.py [--sizing NAME:NAND.spice:INV.spice ...] [--samples 200] [--seed 1] [--devices]
 
-Without ``--sizing`` it runs the library's cells from ``build/extracted/``. ``make stage-mc`` extracts them and runs the default, and ``make stage-sizings`` runs the comparison below with 1000 samples of each sizing.
+Without ``--sizing`` it runs the library's cells from ``build/extracted/``. ``make stage-mc`` extracts them and runs the default, which ``make check`` includes, and ``make stage-sizings`` runs the comparison below with 1000 samples of each sizing.
 
 Testbench
 ---------
@@ -39,61 +39,81 @@ Each sample sets its own seed with ``setseed`` and parses the deck again with ``
 Sensitivity estimate
 --------------------
 
-Each device of the stage under test in turn has its gate driven through a voltage source in series, which stands for a threshold shift. The delay change for one sigma is half the difference between the runs with the gate lowered and raised by one sigma, and the estimate is the root sum of squares of these changes over the eight devices. The runs use section ``tt``, with the mismatch off.
+Each device of the three slices in turn has its gate driven through a voltage source in series, which stands for a threshold shift. The delay change for one sigma is half the difference between the runs with the gate lowered and raised by one sigma, and the estimate is the root sum of squares of these changes over every device that the Monte Carlo varies (24 for the library's cells). The runs use section ``tt``, with the mismatch off. The part of the estimate from the stage under test alone is printed beside it.
 
-The sigma of each device size is measured by a Monte Carlo of copies of that device alone (500 by default). Its drain is held at 0.9 V, and the gate voltage is found at which it draws the current of the nominal device at a gate voltage of 0.9 V, which is roughly where a gate sits at the 50% point of its input. The spread of that gate voltage is the sigma used. It differs from the spread of ``delvto`` itself, by as much as 12% for the pMOS at L = 0.15 um, and the delvto spread is kept as a hand check in the tests.
+The sigma of each device size is measured by a Monte Carlo of copies of that device alone (500 by default). Its drain is held at 0.9 V, and the gate voltage is found at which it draws the current of the nominal device at a gate voltage of 0.9 V, which is roughly where a gate sits at the 50% point of its input. The spread of that gate voltage is the sigma used. The spread of ``delvto`` from the model expression is kept as a hand check in the tests. The two agree within 7% for the nMOS, and the Vgs spread of the pMOS at L = 0.15 um is 12% to 14% below its delvto spread.
 
 .. list-table::
    :header-rows: 1
 
    * - device (W / L in um)
-     - current at 0.9 V
-     - delvto spread
-     - Vgs spread (504 copies)
+     - current at 0.9 V (uA)
+     - delvto spread (mV)
+     - Vgs spread (mV, 504 copies)
    * - nfet 0.84 / 0.15
-     - 27.7 uA
-     - 24.3 mV
-     - 24.6 mV
-   * - nfet 1.30 / 0.15
-     - 47.5 uA
-     - 16.0 mV
-     - 15.8 mV
+     - 27.7
+     - 24.3
+     - 25.1
    * - nfet 0.84 / 0.25
-     - 20.3 uA
-     - 14.5 mV
-     - 14.5 mV
+     - 20.3
+     - 14.5
+     - 15.5
+   * - nfet 1.00 / 0.15
+     - 32.7
+     - 20.4
+     - 20.4
+   * - nfet 1.10 / 0.15
+     - 37.7
+     - 18.6
+     - 19.6
+   * - nfet 1.30 / 0.15
+     - 47.5
+     - 16.0
+     - 16.5
+   * - nfet 1.36 / 0.15
+     - 50.4
+     - 15.4
+     - 15.5
    * - pfet 1.26 / 0.15
-     - 13.7 uA
-     - 13.5 mV
-     - 11.8 mV
-   * - pfet 1.95 / 0.15
-     - 19.6 uA
-     - 10.8 mV
-     - 9.6 mV
-   * - pfet 2.00 / 0.15
-     - 20.0 uA
-     - 10.7 mV
-     - 9.7 mV
+     - 13.7
+     - 13.5
+     - 12.0
    * - pfet 1.26 / 0.25
-     - 1.4 uA
-     - 10.4 mV
-     - 10.9 mV
-
-The driver and the next slice vary in the Monte Carlo but not in the estimate. They move the stage delay through the input slew and the load.
+     - 1.4
+     - 10.4
+     - 10.5
+   * - pfet 1.50 / 0.15
+     - 15.8
+     - 12.3
+     - 10.9
+   * - pfet 1.65 / 0.15
+     - 17.1
+     - 11.8
+     - 10.2
+   * - pfet 2.00 / 0.15
+     - 20.0
+     - 10.7
+     - 9.4
+   * - pfet 2.04 / 0.15
+     - 20.4
+     - 10.6
+     - 9.2
 
 The bench fails when the estimate and the Monte Carlo sigma of the rise, fall or stage delay differ by more than 25%. It also fails when the sample count leaves the result undecided, that is when three standard errors of sigma (about 1 / sqrt(2N) each) exceed 25%, which takes at least 73 samples. The table and the JSON file are written in both cases. A missing netlist, an ngspice error, a measurement that never triggers and a result line that cannot be read stop the run with nothing written.
 
 Results
 -------
 
-The default run holds 200 samples of the library's cells, so sigma is known to about 5%. It took 72 s on four of the eight cores of the development machine, and the estimate came to 0.88 (rise), 0.93 (fall) and 0.89 (stage) of the Monte Carlo sigma.
+The default run holds 200 samples of the library's cells, so sigma is known to about 5%. At ``d282ae3`` it took 68 s on the eight cores of the development machine, with a stage delay of 88.10 ps, a sigma of 0.70 ps, and an estimate of 0.99 (rise), 0.96 (fall) and 0.95 (stage) of the Monte Carlo sigma.
 
-The sizings of the stage bench compare the library's NAND (base) with a longer one (l025, L = 0.25 um) and a wider one (w130, 1.95 and 1.30 um), each driving the library's ``dly_inv_4``. plain_rc and plain_c are the base NAND with EN on an ordinary pin, extracted with and without wire resistance. The run below holds 1000 samples of each sizing (sigma known to about 2%) and took 1070 s on four cores.
+The comparison below is ``make stage-sizings`` at ``72d4158``, 1000 samples of each sizing (sigma known to about 2%) in 1021 s on eight cores. Every sizing drives the next slice and carries the loads above. plain_rc and plain_c are the library's NAND with EN on an ordinary pin, extracted with and without wire resistance.
 
 .. list-table::
    :header-rows: 1
 
    * - sizing
+     - NAND (pMOS / nMOS W in um)
+     - inverter
      - rise (ps)
      - fall (ps)
      - stage (ps)
@@ -101,41 +121,80 @@ The sizings of the stage bench compare the library's NAND (base) with a longer o
      - sigma / mean
      - estimate / sigma (rise, fall, stage)
    * - base
+     - ``dly_nand2_1`` (2.04 / 1.36)
+     - ``dly_inv_4``
+     - 93.27
+     - 82.95
+     - 88.11
+     - 1.12, 0.92, 0.70
+     - 0.80%
+     - 0.939, 0.920, 0.924
+   * - nand_w084
+     - ``nand_w084`` (1.26 / 0.84)
+     - ``dly_inv_4``
      - 113.05
      - 102.73
      - 107.89
      - 2.37, 1.41, 1.35
      - 1.26%
-     - 0.888, 0.907, 0.884
-   * - l025
+     - 0.904, 0.927, 0.901
+   * - nand_w110
+     - ``nand_w110`` (1.65 / 1.10)
+     - ``dly_inv_4``
+     - 99.30
+     - 89.40
+     - 94.35
+     - 1.47, 1.08, 0.89
+     - 0.95%
+     - 0.972, 0.912, 0.945
+   * - nand_l025
+     - ``nand_l025`` (1.26 / 0.84, L 0.25)
+     - ``dly_inv_4``
      - 151.93
      - 169.32
      - 160.63
      - 2.03, 2.67, 1.64
      - 1.02%
-     - 0.891, 0.960, 0.915
-   * - w130
-     - 94.57
-     - 84.39
-     - 89.48
-     - 1.21, 0.95, 0.75
-     - 0.84%
-     - 0.894, 0.907, 0.889
+     - 0.946, 0.939, 0.921
+   * - inv_w100
+     - ``dly_nand2_1``
+     - ``inv_w100`` (2 x 1.5 / 1.0)
+     - 92.62
+     - 80.20
+     - 86.41
+     - 1.10, 0.97, 0.71
+     - 0.83%
+     - 0.951, 0.910, 0.930
+   * - inv_f3
+     - ``dly_nand2_1``
+     - ``inv_f3`` (3 x 2.0 / 1.3)
+     - 96.86
+     - 91.81
+     - 94.34
+     - 1.22, 1.03, 0.78
+     - 0.83%
+     - 0.930, 0.901, 0.902
    * - plain_rc
-     - 122.92
-     - 113.23
-     - 118.08
-     - 2.54, 1.62, 1.46
-     - 1.24%
-     - 0.880, 0.855, 0.872
+     - ``nand_plain``, rc
+     - ``dly_inv_4``
+     - 100.44
+     - 92.99
+     - 96.71
+     - 1.20, 1.07, 0.74
+     - 0.76%
+     - 0.920, 0.872, 0.937
    * - plain_c
-     - 112.84
-     - 102.35
-     - 107.60
-     - 2.41, 1.51, 1.39
-     - 1.29%
-     - 0.870, 0.839, 0.860
+     - ``nand_plain_c``, c
+     - ``dly_inv_4``
+     - 93.37
+     - 83.08
+     - 88.23
+     - 1.15, 0.99, 0.71
+     - 0.80%
+     - 0.913, 0.856, 0.925
 
-The wider NAND is both the fastest and the best matched. The NAND's own wire resistance adds 10.5 ps (10%) to the stage delay (plain_rc against plain_c), and the capacitance-only extraction of ``dly_nand2_1`` leaves it out. The bus column itself changes the stage delay by 0.3 ps (base against plain_c).
+The relative spread falls as the NAND widens: 1.26% at 0.84 um, 0.95% at 1.10 um and 0.80% at 1.36 um, the largest nMOS finger, while the stage gets faster. A longer channel (L = 0.25 um) cuts the threshold spread of the nMOS by 40% but slows the stage by half, so its relative spread (1.02%) stays above that of the wider NAND, and it takes two more sites. The inverter's size moves the relative spread by about the sampling error of the sigmas: the smaller one (two fingers of 1.0 um nMOS) and the larger one (three fingers of 1.3 um) both give 0.83%, against 0.80% for ``dly_inv_4``.
 
-The estimate is 9% to 16% below the Monte Carlo sigma for every sizing and edge, well outside the 2% error of the sigmas, so part of the spread has a source that the estimate lacks. The driver and the next slice are candidates, as are the terms beyond first order. Neither was examined.
+The NAND's own wire resistance adds 8.5 ps (9.6%) to the stage delay (plain_rc against plain_c), and the capacitance-only extraction of ``dly_nand2_1`` leaves it out. The bus column itself changes the stage delay by 0.1 ps (base against plain_c).
+
+The estimate is 3% to 14% below the Monte Carlo sigma across the sizings and edges, and the shortfall is larger than the 2% error of the sigmas. The devices of the driver and of the next slice, which the Monte Carlo varies as well, add less than 0.5% to the estimate, so they do not explain it. The lower Vgs spread of the pMOS and terms beyond first order were not examined.
