@@ -340,9 +340,9 @@ def monte_carlo_deck(sizing, loads, seeds):
     return "\n".join([f"stage_mc {sizing.name} mismatch samples"] + lines) + "\n"
 
 
-def sensitivity_deck(sizing, loads, shifts):
-    """Nominal run, then each device of the three slices with its gate shifted by minus and plus one sigma; shifts
-    follow sensitivity_devices."""
+def sensitivity_deck(sizing, loads, shifts, numbers=None, nominal=True):
+    """Nominal run, then each device of the three slices (or those in numbers) with its gate shifted by minus and
+    plus one sigma; shifts follow sensitivity_devices."""
     nand_text, nand_controls = sizing.nand.shifted_copy("shifted_nand")
     inv_text, inv_controls = sizing.inv.shifted_copy("shifted_inv")
     sources = []
@@ -361,8 +361,11 @@ def sensitivity_deck(sizing, loads, shifts):
     lines += [nand_text, inv_text]
     lines += [f"V{source} {source} 0 0" for source in sources]
     lines.append(".control")
-    lines += transient("nominal")
+    if nominal:
+        lines += transient("nominal")
     for number, (source, shift) in enumerate(zip(sources, shifts)):
+        if numbers is not None and number not in numbers:
+            continue
         # a gate lowered by sigma stands for delvto raised by sigma, in either polarity
         for sign, label in ((-1, "plus"), (1, "minus")):
             lines.append(f"alter V{source} dc = {sign * shift:.6g}")
@@ -585,9 +588,31 @@ def sensitivity_labels(count):
     return ["nominal"] + [f"{sign}_{number}" for number in range(count) for sign in ("plus", "minus")]
 
 
-def sensitivity(sizing, loads, shifts, folder):
-    results = run_samples(sensitivity_deck(sizing, loads, shifts), folder, sensitivity_labels(len(shifts)))
-    return sensitivity_figures(results, shifts)
+def sensitivity_part(sizing, loads, shifts, numbers, nominal, folder):
+    labels = (["nominal"] if nominal else []) + [f"{sign}_{n}" for n in numbers for sign in ("plus", "minus")]
+    return run_samples(sensitivity_deck(sizing, loads, shifts, numbers, nominal), folder, labels)
+
+
+def submit_sensitivity(runner, sizing, loads, shifts, done):
+    """The shifted runs of one sizing split among the workers; done gets the figures once every part is in."""
+    parts = split(list(range(len(shifts))), runner.workers)
+    futures = [
+        runner.submit(FIRST, sensitivity_part, sizing, loads, shifts, part, index == 0,
+                      runner.folder(f"{sizing.name}_sensitivity_{index}"))
+        for index, part in enumerate(parts)
+    ]
+    once = threading.Lock()
+
+    def finish(_):
+        if not all(future.done() for future in futures) or not once.acquire(blocking=False):
+            return
+        try:
+            done.set_result(sensitivity_figures(merge(future.result() for future in futures), shifts))
+        except BaseException as error:
+            done.set_exception(error)
+
+    for future in futures:
+        future.add_done_callback(finish)
 
 
 def sensitivity_figures(results, shifts):
@@ -756,9 +781,8 @@ def study(sizings, samples, device_samples, seed, workers, work):
                 for sizing in sizings:
                     shifts = [outcome["sigmas"][sizes.index(device.size)]["sigma"]
                               for _, device in sensitivity_devices(sizing)]
-                    folder = runner.folder(f"{sizing.name}_sensitivity")
-                    runner.submit(FIRST, sensitivity, sizing, loads, shifts, folder, future=pending[sizing.name])
                     outcome[sizing.name] = shifts
+                    submit_sensitivity(runner, sizing, loads, shifts, pending[sizing.name])
             except BaseException as error:
                 for future in pending.values():
                     if not future.done():

@@ -39,7 +39,7 @@ Each sample sets its own seed with ``setseed`` and parses the deck again with ``
 Sensitivity estimate
 --------------------
 
-Each device of the three slices in turn has its gate driven through a voltage source in series, which stands for a threshold shift. The delay change for one sigma is half the difference between the runs with the gate lowered and raised by one sigma, and the estimate is the root sum of squares of these changes over every device that the Monte Carlo varies (24 for the library's cells). The runs use section ``tt``, with the mismatch off. The part of the estimate from the stage under test alone is printed beside it.
+Each device of the three slices in turn has its gate driven through a voltage source in series, which stands for a threshold shift. The delay change for one sigma is half the difference between the runs with the gate lowered and raised by one sigma, and the estimate is the root sum of squares of these changes over every device that the Monte Carlo varies (24 for the library's cells). The runs use section ``tt``, with the mismatch off, and are split among the workers. The part of the estimate from the stage under test alone is printed beside it.
 
 The sigma of each device size is measured by a Monte Carlo of copies of that device alone (500 by default). Its drain is held at 0.9 V, and the gate voltage is found at which it draws the current of the nominal device at a gate voltage of 0.9 V, which is roughly where a gate sits at the 50% point of its input. The spread of that gate voltage is the sigma used. The spread of ``delvto`` from the model expression is kept as a hand check in the tests. The two agree within 7% for the nMOS, and the Vgs spread of the pMOS at L = 0.15 um is 12% to 14% below its delvto spread.
 
