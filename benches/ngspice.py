@@ -40,14 +40,19 @@ class SimulationError(Exception):
     pass
 
 
-def kit_library():
+def kit_file(relative):
+    """A file of the kit under PDK_ROOT, which must exist."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("PDK_ROOT is not set; it must name the folder that holds sky130A")
-    path = Path(root) / KIT_LIBRARY
+    path = Path(root) / relative
     if not path.is_file():
-        raise SimulationError(f"no model library {path}")
+        raise SimulationError(f"no kit file {path}")
     return path
+
+
+def kit_library():
+    return kit_file(KIT_LIBRARY)
 
 
 def library_line(section):

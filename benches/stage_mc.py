@@ -207,19 +207,9 @@ def parse_sizing(text):
 
 # loads
 
-def kit_file(relative):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set; it must name the folder that holds sky130A")
-    path = Path(root) / relative
-    if not path.is_file():
-        raise BenchError(f"no kit file {path}")
-    return path
-
-
 def sampler_capacitance(path=None):
     """Input capacitance of the sampler's D pin in farads, from the kit's tt Liberty."""
-    path = Path(path) if path else kit_file(LIBERTY)
+    path = Path(path) if path else ngspice.kit_file(LIBERTY)
     unit = None
     cell = None
     pin = None
@@ -254,7 +244,7 @@ def sampler_capacitance(path=None):
 
 def hop_capacitance(path=None):
     """Capacitance in farads of one row hop on met1, from the default extract style of the kit's Magic tech file."""
-    path = Path(path) if path else kit_file(MAGIC_TECH)
+    path = Path(path) if path else ngspice.kit_file(MAGIC_TECH)
     try:
         values = read_tech(str(path))
     except HandError as error:

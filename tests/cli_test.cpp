@@ -24,22 +24,7 @@ TEST_P(ReaderRefusal, NamesFileLineAndReasonAndWritesNothing) {
     EXPECT_TRUE(folder.entries().empty());
 }
 
-namespace {
-
-// cases named DISABLED_ are listed misses and run only on request
-std::vector<std::string> reader_cases(bool misses) {
-    std::vector<std::string> out;
-    for (auto& name : cases("reader"))
-        if ((name.rfind("DISABLED_", 0) == 0) == misses)
-            out.push_back(name);
-    return out;
-}
-
-}
-
-INSTANTIATE_TEST_SUITE_P(Cases, ReaderRefusal, ::testing::ValuesIn(reader_cases(false)),
-                         [](const auto& info) { return info.param; });
-INSTANTIATE_TEST_SUITE_P(DISABLED_Misses, ReaderRefusal, ::testing::ValuesIn(reader_cases(true)),
+INSTANTIATE_TEST_SUITE_P(Cases, ReaderRefusal, ::testing::ValuesIn(cases("reader")),
                          [](const auto& info) { return info.param; });
 
 TEST(ReaderRefusalCases, AtLeastTwelve) { EXPECT_GE(cases("reader").size(), 12u); }
