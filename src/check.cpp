@@ -168,22 +168,22 @@ void Checker::keepouts() {
     Region diffusion = region({Layer::ndiff, Layer::pdiff, Layer::nmos, Layer::pmos, Layer::ntap, Layer::ptap});
     report("side keep-out", diffusion & sides, "diffusion within " + std::to_string(side) + " nm of a side");
 
+    auto edges = [&](Coord depth) {
+        Region band;
+        band.insert(Box(-100000, -100000, l_.width + 100000, depth));
+        band.insert(Box(-100000, l_.height - depth, l_.width + 100000, l_.height + 100000));
+        return band;
+    };
+
     Coord edge = t_.edge_keepout;
-    Region edges;
-    edges.insert(Box(-100000, -100000, l_.width + 100000, edge));
-    edges.insert(Box(-100000, l_.height - edge, l_.width + 100000, l_.height + 100000));
-    Region li = region({Layer::li1, Layer::rli1});
-    Region near = li & edges;
+    Region near = region({Layer::li1, Layer::rli1}) & edges(edge);
     for (auto& column : l_.bus_columns)
         near -= box(column);
     report("edge keep-out", near, "li1 within " + std::to_string(edge) + " nm of the top or bottom edge");
 
     // the same stripe of a row flipped against this one lies end to end with it
     Coord poly_edge = t_.rule("poly.2") / 2;
-    Region poly_edges;
-    poly_edges.insert(Box(-100000, -100000, l_.width + 100000, poly_edge));
-    poly_edges.insert(Box(-100000, l_.height - poly_edge, l_.width + 100000, l_.height + 100000));
-    report("edge keep-out", region({Layer::poly}) & poly_edges,
+    report("edge keep-out", region({Layer::poly}) & edges(poly_edge),
            "poly within " + std::to_string(poly_edge) + " nm of the top or bottom edge");
 }
 

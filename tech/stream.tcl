@@ -13,6 +13,13 @@ proc setting {name default} {
     return $default
 }
 
+proc lines_of {path} {
+    set handle [open $path]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    return $lines
+}
+
 proc written {path} {
     if {![file isfile $path] || [file size $path] == 0} {
         fail "Magic wrote nothing to $path"
@@ -21,9 +28,7 @@ proc written {path} {
 
 # magic reports a bad type or a short rect line and reads on, so refuse them here
 proc check_text {layout} {
-    set handle [open $layout]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [lines_of $layout]
     set number 0
     set scaled 0
     foreach line $lines {
@@ -54,9 +59,7 @@ proc rectangles {values} {
 # Magic 8.3.629 reports "Mask-hint property number of values is not divisible by four.  Truncated." for every
 # MASKHINTS_ line it reads, its own output included, and keeps the values; a hint that came back otherwise fails
 proc check_hints {layout} {
-    set handle [open $layout]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [lines_of $layout]
     foreach line $lines {
         if {[regexp {^string (MASKHINTS_\S+) (.*)$} $line -> name values]} {
             set read [property $name]
@@ -69,9 +72,7 @@ proc check_hints {layout} {
 
 # magic's lef write puts an rli1 resistor under neither port, so the stream covers it with an li1 obstruction
 proc resistor_obstruction {layout} {
-    set handle [open $layout]
-    set lines [split [read $handle] "\n"]
-    close $handle
+    set lines [lines_of $layout]
     set scale ""
     set type ""
     set rects {}
