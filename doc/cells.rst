@@ -99,7 +99,7 @@ NAND (pMOS / nMOS W, um)        inverter     stage (ps)     sigma (ps)       sig
 2.04 / 1.36                     3 x 2.0/1.3  94.34          0.78             0.83%
 ==============================  ===========  =============  ===============  ======
 
-The spread falls and the stage gets faster as the NAND widens, up to the largest nMOS finger of the template (1.36 um), which ``dly_nand2_1`` uses. A wider NAND would take three fingers on each stripe and eight sites instead of five. A longer channel matches better than the 0.84 um NAND it starts from, but it slows the stage by half and takes two more sites. The inverter's size changes the relative spread by about the sampling error of the sigmas (2%), so ``dly_inv_4`` keeps a drive of 2.6 um nMOS and 4.0 um pMOS, as the kit's ``inv_4``, for the wiring of the tap in a block, which the bench models only as one hop.
+The spread falls and the stage gets faster as the NAND widens, up to the largest nMOS finger of the template (1.36 um), which ``dly_nand2_1`` uses. A wider NAND would split each column into three fingers and take at least eight sites instead of five. A longer channel matches better than the 0.84 um NAND it starts from, but it slows the stage by half and takes two more sites. The inverter's size changes the relative spread by about the sampling error of the sigmas (2%), so ``dly_inv_4`` keeps a drive of 2.6 um nMOS and 4.0 um pMOS, as the kit's ``inv_4``, for the wiring of the tap in a block, which the bench models only as one hop.
 
 The Monte Carlo sigma is cross-checked against a sensitivity estimate, the delay change for a one-sigma threshold shift of each device (a source in series with its gate), added in quadrature over every device that the Monte Carlo varies. The estimate lies between 0.86 and 0.97 of the Monte Carlo sigma for every sizing and edge in the run above, within the 25% that the bench requires. On the library's cells, ``make stage-mc`` at ``d282ae3`` (200 samples) gave 0.99 (rise), 0.96 (fall) and 0.95 (stage).
 
