@@ -1,7 +1,7 @@
 CI times
 ========
 
-The times below were measured with ``.ci/run`` on a clean clone of commit ``d0247b9`` with an empty HOME, once limited to two cores (``taskset -c 0,1``) and once on all eight cores of the development machine. The budget is the architecture's, for two cores. Stages that are not built yet have no time.
+The times below were measured with ``.ci/run`` on a clean clone with an empty HOME, limited to two cores (``taskset -c 0,1``) at ``41dc19d`` and on all eight cores of the development machine at ``f3abb8f``, which differs from it only in two refactorings that left every test and view unchanged. The budget is the architecture's, for two cores. Stages that are not built yet have no time.
 
 .. list-table::
    :header-rows: 1
@@ -13,16 +13,16 @@ The times below were measured with ``.ci/run`` on a clean clone of commit ``d024
      - 8 cores
    * - install (apt and pip, packages already present) and build
      - 4 min
-     - 85 s
-     - 46 s
-   * - generate and stream ``inv_1``, ``tap``, ``fill_1`` and ``fill_4``
+     - 100 s
+     - 58 s
+   * - generate and stream the six cells
      - 2 min
-     - 3 s
-     - 2 s
-   * - unit tests (ctest, 232 tests, and pytest, 28 tests)
+     - 5 s
+     - 5 s
+   * - unit tests (ctest, 298 tests, and pytest, 72 tests)
      - (in the above)
-     - 10 s
-     - 8 s
+     - 158 s
+     - 158 s
    * - measure and write two corners
      - 8 min
      - not built
@@ -35,10 +35,14 @@ The times below were measured with ``.ci/run`` on a clean clone of commit ``d024
      - 4 min
      - not built
      - not built
-   * - ``signoff run signoff/beadline.toml``, four cells, one fault
+   * - ``signoff run signoff/beadline.toml``, six cells, six faults
      - 12 min
-     - 19 s
-     - 13 s
+     - 55 s
+     - 24 s
+   * - stage mismatch bench, 200 samples (``make stage-mc``, extraction included)
+     - (no line)
+     - 183 s
+     - 83 s
    * - ``signoff run signoff/tdc16.toml``
      - 10 min
      - not built
@@ -49,7 +53,7 @@ The times below were measured with ``.ci/run`` on a clean clone of commit ``d024
      - not built
    * - whole ``.ci/run``
      - 54 min
-     - 117 s
-     - 68 s
+     - 500 s
+     - 328 s
 
-The install time is that of a machine whose Debian packages and pytest are already installed. A new machine adds the download of CMake, Boost, toml++, GoogleTest and pytest. The unit tests include a run of the stream script in Magic.
+The install time is that of a machine whose Debian packages and pytest are already installed. A new machine adds the download of CMake, Boost, toml++, GoogleTest and pytest. The unit tests include runs of the stream script in Magic. pytest runs its tests one after another, so its 150 s, most of them the ngspice runs of the stage bench's tests, are the same on two and on eight cores.
