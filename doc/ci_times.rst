@@ -40,7 +40,7 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
      - 55 s
      - 24 s
    * - stage mismatch bench, 200 samples (``make stage-mc``, extraction included)
-     - (no line)
+     - none listed
      - 183 s
      - 83 s
    * - ``signoff run signoff/tdc16.toml``
