@@ -98,13 +98,10 @@ TEST(Determinism, EveryCellTwice) {
     }
 }
 
-TEST(Determinism, Inverter) { expect_same_bytes_twice(source_path("cells/inv_1/inv_1.slice")); }
 TEST(Determinism, Tap) { expect_same_bytes_twice(source_path("cells/tap/tap.slice")); }
 TEST(Determinism, Gate064) { expect_same_bytes_twice(source_path("tests/cases/fits/gate_0_64.slice")); }
 TEST(Determinism, Width042) { expect_same_bytes_twice(source_path("tests/cases/fits/width_0_42.slice")); }
 TEST(Determinism, Nand2FourSites) { expect_same_bytes_twice(source_path("tests/cases/fits/nand2_four_sites.slice")); }
-TEST(Determinism, BusNand) { expect_same_bytes_twice(source_path("cells/dly_nand2_1/dly_nand2_1.slice")); }
-TEST(Determinism, SplitInverter) { expect_same_bytes_twice(source_path("cells/dly_inv_4/dly_inv_4.slice")); }
 TEST(Determinism, BusNetOnTop) { expect_same_bytes_twice(case_path("fits", "bus_net_on_top")); }
 TEST(Determinism, BusCrossedOnMet1) { expect_same_bytes_twice(case_path("fits", "bus_crossed_on_met1")); }
 TEST(Determinism, FingersOdd) { expect_same_bytes_twice(case_path("fits", "fingers_odd")); }
@@ -119,11 +116,16 @@ TEST(Determinism, EverySizingTwice) {
     }
 }
 
-TEST(GeneratedCell, InverterPassesShapeCheck) { expect_clean(source_path("cells/inv_1/inv_1.slice")); }
-TEST(GeneratedCell, TapPassesShapeCheck) { expect_clean(source_path("cells/tap/tap.slice")); }
+TEST(GeneratedCell, EveryCellPassesShapeCheck) {
+    auto slices = cell_slices();
+    ASSERT_FALSE(slices.empty());
+    for (auto& slice : slices) {
+        SCOPED_TRACE(slice);
+        expect_clean(slice);
+    }
+}
+
 TEST(GeneratedCell, Nand2FourSitesPassesShapeCheck) { expect_clean(source_path("tests/cases/fits/nand2_four_sites.slice")); }
-TEST(GeneratedCell, BusNandPassesShapeCheck) { expect_clean(source_path("cells/dly_nand2_1/dly_nand2_1.slice")); }
-TEST(GeneratedCell, SplitInverterPassesShapeCheck) { expect_clean(source_path("cells/dly_inv_4/dly_inv_4.slice")); }
 TEST(GeneratedCell, FingersOddPassesShapeCheck) { expect_clean(case_path("fits", "fingers_odd")); }
 TEST(GeneratedCell, Nand3StackPassesShapeCheck) { expect_clean(case_path("fits", "nand3_stack")); }
 
