@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 BEADLINE := build/cmake/beadline
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tool layouts stream views check test signoff sizings stage-mc stage-sizings clean
+.PHONY: all tool layouts stream views lib-views extract lib lib-write check test signoff sizings stage-mc stage-sizings clean
 
 all: layouts stream
 
@@ -29,6 +29,7 @@ build/cells/$(1)/$(1).mag: cells/$(1)/$(1).slice tech/template.toml $(BEADLINE)
 	$(BEADLINE) -t tech/template.toml -o $$@ $$<
 
 build/cells/$(1)/$(1).lef build/gds/$(1).gds &: cells/$(1)/$(1).mag tech/stream.tcl
+	@mkdir -p build/cells/$(1) build/gds
 	CELL=$(1) $(MAGIC) tech/stream.tcl </dev/null >build/stream_$(1).log 2>&1 || { cat build/stream_$(1).log; exit 1; }
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
@@ -41,6 +42,33 @@ views: layouts
 	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.mag cells/$$cell/$$cell.mag; done
 	$(MAKE) stream
 	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.lef cells/$$cell/$$cell.lef; done
+	$(MAKE) lib lib-views
+
+lib-views:
+	mkdir -p lib
+	cp build/lib/beadline__*.lib lib/
+	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.v cells/$$cell/$$cell.v; done
+
+# characterisation: netlists from signoff's extraction, tables from ngspice, then Liberty and Verilog
+EXTRACTED := $(foreach cell,$(CELLS),build/extracted/$(cell).spice)
+CHAR_SOURCES := char/cells.py char/tables.py char/measure.py benches/ngspice.py signoff/beadline.limits.toml \
+	$(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)
+
+$(EXTRACTED) &: $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag cells/$(cell)/$(cell).spice) signoff/beadline.toml
+	signoff extract signoff/beadline.toml $(CELLS)
+
+extract: $(EXTRACTED)
+
+build/char/measured: $(EXTRACTED) $(CHAR_SOURCES)
+	rm -f $@
+	python3 char/measure.py --jobs $(JOBS)
+	touch $@
+
+lib: build/char/measured
+	$(MAKE) --no-print-directory lib-write
+
+lib-write:
+	python3 char/write.py
 
 # sizings for the stage bench, and a twin of dly_nand2_1 with EN on a plain pin, extracted with and without
 # wire resistance; nand_plain_c is nand_plain under another name
@@ -65,12 +93,10 @@ sizings: $(foreach cell,$(SIZINGS) nand_plain_c,build/sizings/$(cell)/$(cell).ma
 	signoff extract benches/sizings/sizings.toml $(SIZINGS) nand_plain_c
 
 # stage mismatch bench on the library's delay cells, and the comparison of the sizings
-stage-mc: all
-	signoff extract signoff/beadline.toml dly_nand2_1 dly_inv_4
+stage-mc: all extract
 	python3 benches/stage_mc.py
 
-stage-sizings: all sizings
-	signoff extract signoff/beadline.toml dly_nand2_1 dly_inv_4
+stage-sizings: all sizings extract
 	python3 benches/stage_mc.py --samples 1000 --devices --work build/stage_sizings \
 		--sizing base:build/extracted/dly_nand2_1.spice:build/extracted/dly_inv_4.spice \
 		--sizing nand_w084:build/extracted/nand_w084.spice:build/extracted/dly_inv_4.spice \
@@ -85,7 +111,7 @@ test: $(BEADLINE)
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
 	python3 -m pytest -q -p no:cacheprovider tests/python
 
-signoff: all
+signoff: all lib
 	signoff run signoff/beadline.toml | tee build/signoff_beadline.txt
 	tail -n 1 build/signoff_beadline.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 

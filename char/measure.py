@@ -1,0 +1,497 @@
+#!/usr/bin/env python3
+"""Measuring step: delay, slew and energy tables, pin capacitance and leakage of each cell, from ngspice."""
+
+import argparse
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import sys
+import time
+import tomllib
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "char"))
+
+import ngspice
+from cells import ViewError, read_cell
+from tables import TableError, loads_pf, slews_ns, slowest
+
+LIMITS = ROOT / "signoff" / "beadline.limits.toml"
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+DELAY_LEVEL = 0.5
+
+# the input edge starts here, after the operating point
+EDGE_START_NS = 0.02
+
+# a deliberately slow guess of the output's 20-80% time (20 ps plus 20 kohm per unit of drive into the
+# load) sets the window and the largest step; the run fails if the output has not settled by the end
+INTRINSIC_NS = 0.02
+OHMS_PER_DRIVE = 20e3
+SETTLE_WINDOWS = 10
+STEPS_PER_EDGE = 50
+SMALLEST_STEP_NS = 0.0005
+SETTLED_SHARE = 0.01
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def read_corners(path=LIMITS):
+    try:
+        document = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CharacterisationError(f"no limits file {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+    corners = []
+    for entry in document.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except KeyError as missing:
+            raise CharacterisationError(f"{path}: a corner has no {missing.args[0]}") from None
+    if not corners:
+        raise CharacterisationError(f"{path} names no corner")
+    return corners
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def file_hash(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+# decks
+
+def header(title, cell, netlist, corner):
+    lines = [
+        f"* {title}",
+        ngspice.library_line(corner.process),
+        f".include {Path(netlist).resolve()}",
+        f".temp {number(corner.temp)}",
+    ]
+    for pin in cell.supplies:
+        level = corner.vdd if pin.direction == "power" else 0.0
+        lines.append(f"vsup_{pin.name} {pin.name} 0 {number(level)}")
+    return lines
+
+
+def instance(cell):
+    return f"xdut {' '.join(cell.ports)} {cell.name}"
+
+
+def power_pins(cell):
+    return [pin.name for pin in cell.supplies if pin.direction == "power"]
+
+
+def table_deck(cell, netlist, corner, arc, output_edge, side):
+    """One table: every slew and load of one arc, one output edge and one side state."""
+    vdd = corner.vdd
+    input_edge = arc.input_edge(output_edge)
+    start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+    switching = [arc.pin] + cell.followers(arc.pin)
+    slews = slews_ns()
+    loads = loads_pf(cell.drive)
+    middle_load = loads[len(loads) // 2]
+
+    lines = header(f"{cell.name} {arc.pin} to {arc.output}, output {output_edge}, {corner.name}", cell, netlist, corner)
+    for pin in cell.inputs:
+        if pin.name in switching:
+            lines.append(f"vpin_{pin.name} {pin.name} 0 pulse({number(start)} {number(end)} {EDGE_START_NS}n 1n 1n 1 2)")
+        else:
+            leader = pin.follows or pin.name
+            lines.append(f"vpin_{pin.name} {pin.name} 0 {number(vdd * side[leader])}")
+    for output in cell.outputs:
+        load = "1f" if output.name == arc.output else f"{number(middle_load)}p"
+        lines.append(f"cload_{output.name} {output.name} 0 {load}")
+    lines.append(instance(cell))
+
+    half = number(DELAY_LEVEL * vdd)
+    first, second = (SLEW_LOW, SLEW_HIGH) if output_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+    rail = vdd if output_edge == "rise" else 0.0
+    resistance = OHMS_PER_DRIVE / cell.drive
+    supplies = power_pins(cell)
+    echoed = ["$&i", "$&j", "$&delay", "$&transition", "$&final", "$&tstart", "$&tstop"]
+    echoed += [f"$&q_{name} $&i0_{name} $&i1_{name}" for name in supplies]
+    echoed += [f"$&q_{name}" for name in switching]
+
+    lines += [
+        ".control",
+        f"compose slews values {' '.join(f'{value}n' for value in slews)}",
+        f"compose loads values {' '.join(f'{value}p' for value in loads)}",
+        "let i = 0",
+        f"while i < {len(slews)}",
+        "  let j = 0",
+        f"  while j < {len(loads)}",
+        "    let ramp = slews[i] / " + number(SLEW_HIGH - SLEW_LOW),
+        "    let load = loads[j]",
+        f"    let guess = {INTRINSIC_NS}n + {number(resistance)} * load",
+        "    let scale = ramp / 10",
+        "    if guess > scale",
+        "      let scale = guess",
+        "    end",
+        f"    let tstart = {EDGE_START_NS}n",
+        f"    let tstop = tstart + ramp + {SETTLE_WINDOWS} * guess",
+        f"    let tmax = scale / {STEPS_PER_EDGE}",
+        f"    if tmax < {SMALLEST_STEP_NS}n",
+        f"      let tmax = {SMALLEST_STEP_NS}n",
+        "    end",
+        "    let tstep = tmax",
+        f"    alter cload_{arc.output} c = load",
+    ]
+    for name in switching:
+        lines.append(f"    alter @vpin_{name}[pulse] = [ {number(start)} {number(end)} {EDGE_START_NS}n $&ramp $&ramp 1 2 ]")
+    lines += [
+        "    tran $&tstep $&tstop 0 $&tmax",
+        f"    meas tran delay trig v({arc.pin}) val={half} {input_edge}=1 targ v({arc.output}) val={half} {output_edge}=1",
+        f"    meas tran transition trig v({arc.output}) val={number(first * vdd)} {output_edge}=1 "
+        f"targ v({arc.output}) val={number(second * vdd)} {output_edge}=1",
+        "    let last = length(time) - 1",
+        f"    let final = v({arc.output})[last] - {number(rail)}",
+    ]
+    for name in supplies:
+        lines += [
+            f"    meas tran q_{name} integ i(vsup_{name}) from=$&tstart to=$&tstop",
+            f"    meas tran i0_{name} find i(vsup_{name}) at={EDGE_START_NS / 2}n",
+            f"    let i1_{name} = vsup_{name.lower()}#branch[last]",
+        ]
+    for name in switching:
+        lines.append(f"    meas tran q_{name} integ i(vpin_{name}) from=0 to=$&tstop")
+    lines += [
+        f"    echo point {' '.join(echoed)}",
+        "    destroy all",
+        "    let j = j + 1",
+        "  end",
+        "  let i = i + 1",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", supplies, switching
+
+
+def static_deck(cell, netlist, corner):
+    """Supply current in every legal input state."""
+    states = list(cell.states())
+    lines = header(f"{cell.name} leakage, {corner.name}", cell, netlist, corner)
+    for pin in cell.inputs:
+        lines.append(f"vpin_{pin.name} {pin.name} 0 0")
+    lines.append(instance(cell))
+    supplies = power_pins(cell)
+    lines.append(".control")
+    for index, state in enumerate(states):
+        for pin in cell.inputs:
+            lines.append(f"alter vpin_{pin.name} dc = {number(corner.vdd * state[pin.name])}")
+        lines.append("op")
+        for name in supplies:
+            lines.append(f"let p_{name} = vsup_{name.lower()}#branch")
+        lines.append(f"echo state {index} {' '.join(f'$&p_{name}' for name in supplies)}")
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", states, supplies
+
+
+# results
+
+POINT = re.compile(r"^point(\s|$)")
+STATE = re.compile(r"^state(\s|$)")
+
+
+def read_points(log, rows, columns, fields):
+    """Every 'point i j ...' line of a table's log, each point exactly once."""
+    found = {}
+    for line in log.splitlines():
+        text = line.strip()
+        if not POINT.match(text):
+            continue
+        parts = text.split()
+        if len(parts) != 3 + fields:
+            raise CharacterisationError(f"cannot read the line '{text}': {len(parts) - 1} values, {2 + fields} wanted")
+        try:
+            row, column = int(float(parts[1])), int(float(parts[2]))
+        except ValueError:
+            raise CharacterisationError(f"cannot read the line '{text}'") from None
+        if not (0 <= row < rows and 0 <= column < columns):
+            raise CharacterisationError(f"point {row} {column} is outside the table")
+        if (row, column) in found:
+            raise CharacterisationError(f"point {row} {column} is given twice")
+        found[(row, column)] = [ngspice.parse_value(value, f"point {row} {column}") for value in parts[3:]]
+    missing = [(row, column) for row in range(rows) for column in range(columns) if (row, column) not in found]
+    if missing:
+        raise CharacterisationError(f"no result for {len(missing)} points, the first {missing[0]}")
+    return found
+
+
+def read_states(log, count, fields):
+    found = {}
+    for line in log.splitlines():
+        text = line.strip()
+        if not STATE.match(text):
+            continue
+        parts = text.split()
+        if len(parts) != 2 + fields:
+            raise CharacterisationError(f"cannot read the line '{text}'")
+        try:
+            index = int(parts[1])
+        except ValueError:
+            raise CharacterisationError(f"cannot read the line '{text}'") from None
+        if not 0 <= index < count or index in found:
+            raise CharacterisationError(f"state {index} is unexpected or given twice")
+        found[index] = [ngspice.parse_value(value, f"state {index}") for value in parts[2:]]
+    if len(found) != count:
+        raise CharacterisationError(f"{count - len(found)} of {count} input states have no result")
+    return found
+
+
+def table_figures(values, supplies, switching, vdd, load_pf, output_edge):
+    """Delay, transition and internal energy of one point, and the charge of each switching input.
+
+    The internal energy is that drawn from the supplies over the window, less leakage and less half
+    the load's C V^2, so that rise plus fall is what the cell itself dissipates, as the kit splits it."""
+    delay, transition, final, start, stop = values[:5]
+    if abs(final) > SETTLED_SHARE * vdd:
+        raise CharacterisationError(
+            f"the output is {final:.3g} V from its rail at the end of the window; it has not settled ({output_edge})"
+        )
+    # with a slow input into a strong stage the output can cross half the supply before the input does,
+    # so a delay may be slightly negative; a transition never is
+    if transition <= 0:
+        raise CharacterisationError(f"the transition {transition:.3g} s is not positive")
+
+    energy = 0.0
+    position = 5
+    for _ in supplies:
+        charge, current_before, current_after = values[position : position + 3]
+        position += 3
+        leakage = 0.5 * (current_before + current_after) * (stop - start)
+        energy += -vdd * (charge - leakage)
+    energy -= 0.5 * load_pf * 1e-12 * vdd * vdd
+    charges = {name: values[position + index] for index, name in enumerate(switching)}
+    return delay * 1e9, transition * 1e9, energy * 1e12, charges
+
+
+@dataclass
+class Unit:
+    cell: object
+    corner: Corner
+    netlist: Path
+    kind: str
+    arc: object = None
+    output_edge: str = None
+    side_index: int = 0
+
+    @property
+    def label(self):
+        if self.kind == "static":
+            return f"{self.cell.name}_{self.corner.name}_leakage"
+        side = f"_s{self.side_index}" if len(self.arc.sides) > 1 else ""
+        return f"{self.cell.name}_{self.corner.name}_{self.arc.pin}_{self.arc.output}_{self.output_edge}{side}"
+
+
+def run_unit(unit, work):
+    folder = Path(work) / unit.label
+    if folder.exists():
+        shutil.rmtree(folder)
+    vdd = unit.corner.vdd
+    if unit.kind == "static":
+        deck, states, supplies = static_deck(unit.cell, unit.netlist, unit.corner)
+        log = ngspice.run(deck, folder)
+        found = read_states(log, len(states), len(supplies))
+        leakage = []
+        for index, state in enumerate(states):
+            power = -vdd * sum(found[index])
+            leakage.append({"state": state, "nw": power * 1e9})
+        return {"leakage": leakage, "runs": 1, "points": len(states)}
+
+    side = unit.arc.sides[unit.side_index]
+    deck, supplies, switching = table_deck(unit.cell, unit.netlist, unit.corner, unit.arc, unit.output_edge, side)
+    log = ngspice.run(deck, folder)
+    slews = slews_ns()
+    loads = loads_pf(unit.cell.drive)
+    found = read_points(log, len(slews), len(loads), 5 + 3 * len(supplies) + len(switching))
+    tables = {"delay_ns": [], "transition_ns": [], "energy_pj": []}
+    charges = {}
+    for row in range(len(slews)):
+        for quantity in tables.values():
+            quantity.append([])
+        for column, load in enumerate(loads):
+            try:
+                delay, transition, energy, point_charges = table_figures(
+                    found[(row, column)], supplies, switching, vdd, load, unit.output_edge
+                )
+            except CharacterisationError as error:
+                raise CharacterisationError(f"{unit.label}, point {row} {column}: {error}") from None
+            tables["delay_ns"][row].append(delay)
+            tables["transition_ns"][row].append(transition)
+            tables["energy_pj"][row].append(energy)
+            charges[(row, column)] = point_charges
+    middle = (len(slews) // 2, len(loads) // 2)
+    capacitance = {name: abs(charge) / vdd * 1e12 for name, charge in charges[middle].items()}
+    return {"side": side, "tables": tables, "capacitance_pf": capacitance, "runs": 1, "points": len(slews) * len(loads)}
+
+
+def plan(cells, corners, netlists):
+    units = []
+    for corner in corners:
+        for cell in cells:
+            if not cell.inputs:
+                continue
+            units.append(Unit(cell, corner, netlists[cell.name], "static"))
+            for output in cell.outputs:
+                for arc in cell.arcs(output.name):
+                    for output_edge in ("rise", "fall"):
+                        for side_index in range(len(arc.sides)):
+                            units.append(Unit(cell, corner, netlists[cell.name], "table", arc, output_edge, side_index))
+    return units
+
+
+def collect(cell, corner, netlist, units, results):
+    """One cell at one corner, with the slowest side state at each point of each table."""
+    slews = slews_ns()
+    record = {
+        "cell": cell.name,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp},
+        "netlist": str(Path(netlist).relative_to(ROOT)) if Path(netlist).is_relative_to(ROOT) else str(netlist),
+        "netlist_sha256": file_hash(netlist),
+        "slews_ns": slews,
+        "loads_pf": loads_pf(cell.drive) if cell.outputs else [],
+        "arcs": [],
+        "capacitance_pf": {},
+        "leakage": [],
+        "runs": 0,
+        "points": 0,
+    }
+    rise_fall = {}
+    for unit in units:
+        result = results[unit.label]
+        record["runs"] += result["runs"]
+        record["points"] += result["points"]
+        if unit.kind == "static":
+            record["leakage"] = result["leakage"]
+            continue
+        key = (unit.arc.pin, unit.arc.output, unit.output_edge)
+        rise_fall.setdefault(key, (unit.arc, []))[1].append((result["side"], result["tables"], result["capacitance_pf"]))
+
+    for (pin, output, output_edge), (arc, candidates) in rise_fall.items():
+        merged, chosen = slowest([(side, tables) for side, tables, _ in candidates])
+        record["arcs"].append(
+            {
+                "pin": pin,
+                "output": output,
+                "sense": arc.sense,
+                "output_edge": output_edge,
+                "sides": [side for side, _, _ in candidates],
+                "chosen": chosen,
+                **merged,
+            }
+        )
+        # an input's rise capacitance is read where that input rises, in the first side state
+        input_edge = arc.input_edge(output_edge)
+        for name, value in candidates[0][2].items():
+            record["capacitance_pf"].setdefault(name, {})[input_edge] = value
+
+    for pin in cell.inputs:
+        measured = record["capacitance_pf"].get(pin.name, {})
+        if set(measured) != {"rise", "fall"}:
+            raise CharacterisationError(f"{cell.name} at {corner.name}: no rise and fall capacitance for {pin.name}")
+    return record
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cells to measure (default: every cell with inputs in the library)")
+    parser.add_argument("--corner", action="append", help="corner name (default: every corner of the limits file)")
+    parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"), help="folder of the extracted netlists")
+    parser.add_argument("--out", default=str(ROOT / "build" / "char"), help="folder for NAME_CORNER.json")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="parallel ngspice runs")
+    parser.add_argument("--limits", default=str(LIMITS), help="limits file with the corners")
+    arguments = parser.parse_args(argv)
+
+    try:
+        names = arguments.cells or library_cells()
+        corners = read_corners(arguments.limits)
+        if arguments.corner:
+            unknown = set(arguments.corner) - {corner.name for corner in corners}
+            if unknown:
+                raise CharacterisationError(f"unknown corner {', '.join(sorted(unknown))}")
+            corners = [corner for corner in corners if corner.name in arguments.corner]
+        out = Path(arguments.out)
+        netlists = {name: Path(arguments.extracted) / f"{name}.spice" for name in names}
+        for name in names:
+            for corner in corners:
+                (out / f"{name}_{corner.name}.json").unlink(missing_ok=True)
+        cells = [read_cell(ROOT, name, netlists[name]) for name in names]
+        units = plan(cells, corners, netlists)
+        if arguments.jobs < 1:
+            raise CharacterisationError("--jobs must be at least 1")
+
+        started = time.monotonic()
+        work = out / "run"
+        results = {}
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            futures = {pool.submit(run_unit, unit, work): unit for unit in units}
+            done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+            for future in done:
+                if future.exception() is not None:
+                    for other in futures:
+                        other.cancel()
+                    raise future.exception()
+            for future, unit in futures.items():
+                results[unit.label] = future.result()
+        elapsed = time.monotonic() - started
+
+        records = []
+        for corner in corners:
+            for cell in cells:
+                own = [unit for unit in units if unit.cell is cell and unit.corner == corner]
+                if own:
+                    records.append(collect(cell, corner, netlists[cell.name], own, results))
+        out.mkdir(parents=True, exist_ok=True)
+        for record in records:
+            path = out / f"{record['cell']}_{record['corner']['name']}.json"
+            temporary = path.with_suffix(".json.part")
+            temporary.write_text(json.dumps(record, indent=1) + "\n")
+            os.replace(temporary, path)
+    except (CharacterisationError, ViewError, TableError, ngspice.SimulationError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+
+    runs = sum(record["runs"] for record in records)
+    points = sum(record["points"] for record in records)
+    print(
+        f"measured {len(records)} cell corners in {elapsed:.1f} s with {arguments.jobs} workers: "
+        f"{runs} ngspice runs, {points} points"
+    )
+    return 0
+
+
+def library_cells():
+    """The signed-off cells that have signal pins."""
+    document = tomllib.loads((ROOT / "signoff" / "beadline.toml").read_text())
+    names = []
+    for name in document["library"]["cells"]:
+        pins = tomllib.loads((ROOT / "cells" / name / f"{name}.toml").read_text()).get("pin", [])
+        if any(pin.get("direction") in ("input", "output") for pin in pins):
+            names.append(name)
+    return names
+
+
+if __name__ == "__main__":
+    sys.exit(main())
