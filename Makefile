@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 BEADLINE := build/cmake/beadline
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tool layouts stream views lib-views extract lib lib-write check test signoff sizings stage-mc stage-sizings clean
+.PHONY: all tool layouts stream views lib-views extract lib lib-write char-benchmark check test signoff sizings stage-mc stage-sizings clean
 
 all: layouts stream
 
@@ -69,6 +69,10 @@ lib: build/char/measured
 
 lib-write:
 	python3 char/write.py
+
+# characterisation time on one core, two and all, each into its own folder
+char-benchmark: extract
+	for jobs in 1 2 $(JOBS); do python3 char/measure.py --jobs $$jobs --out build/char_benchmark/$$jobs; done
 
 # sizings for the stage bench, and a twin of dly_nand2_1 with EN on a plain pin, extracted with and without
 # wire resistance; nand_plain_c is nand_plain under another name

@@ -306,6 +306,13 @@ class Unit:
 
 
 def run_unit(unit, work):
+    started = time.monotonic()
+    result = measure_unit(unit, work)
+    result["seconds"] = round(time.monotonic() - started, 2)
+    return result
+
+
+def measure_unit(unit, work):
     folder = Path(work) / unit.label
     if folder.exists():
         shutil.rmtree(folder)
@@ -377,12 +384,14 @@ def collect(cell, corner, netlist, units, results):
         "leakage": [],
         "runs": 0,
         "points": 0,
+        "seconds": {},
     }
     rise_fall = {}
     for unit in units:
         result = results[unit.label]
         record["runs"] += result["runs"]
         record["points"] += result["points"]
+        record["seconds"][unit.label] = result["seconds"]
         if unit.kind == "static":
             record["leakage"] = result["leakage"]
             continue

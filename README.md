@@ -7,18 +7,20 @@ The design is described in the reference manual under `doc/`.
 ## Build and test
 
     make          # builds beadline, generates every cell under build/ and streams GDS and LEF
-    make check    # unit tests (ctest and pytest), signoff run signoff/beadline.toml, the stage mismatch bench, and the pending list
+    make check    # unit tests (ctest and pytest), characterisation, signoff run signoff/beadline.toml, the stage mismatch bench, and the pending list
 
-`make sizings` generates the alternative delay-stage sizings of `benches/sizings/` and extracts them for the stage bench. `make views` copies the generated `.mag` and LEF files to their committed places in `cells/NAME/`. A source change must be committed with its views, because sign-off compares each committed view with the one just built.
+`make lib` characterises the cells: `signoff extract` writes the extracted netlists to `build/extracted/`, the measuring step (`char/measure.py`) writes the ngspice tables to `build/char/`, and the writing step (`char/write.py`) writes the Liberty files to `build/lib/` and each cell's Verilog model to `build/cells/NAME/`. `make lib-write` runs the writing step alone, in seconds. `make char-benchmark` times the measuring step on one core, two and all.
+
+`make sizings` generates the alternative delay-stage sizings of `benches/sizings/` and extracts them for the stage bench. `make views` copies the generated `.mag`, LEF and Verilog files to their committed places in `cells/NAME/` and the Liberty files to `lib/` (`make lib-views` copies only the last two). A source change must be committed with its views, because sign-off compares each committed view with the one just built.
 
 ## Tools
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, abutment, originality, rebuilt views) |
-| Magic, netgen, ngspice, KLayout | run by `signoff` and by the stream script, and ngspice by the benches too |
+| `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, abutment, originality, logic, Liberty and arcs against ngspice, rebuilt views) |
+| Magic, netgen, ngspice, KLayout | run by `signoff` and by the stream script, and ngspice by the characteriser and the benches too |
 | CMake, g++, Boost, toml++, GoogleTest | the `beadline` tool and its tests (`.ci/run` installs them) |
-| Python 3 with pytest and the klayout module | the wiring capacitance scripts and the stage mismatch bench under `benches/`, and their tests |
+| Python 3 with pytest and the klayout module | the characteriser under `char/`, the wiring capacitance scripts and the stage mismatch bench under `benches/`, and their tests |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
 
