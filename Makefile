@@ -111,7 +111,7 @@ stage-sizings: all sizings extract
 		--sizing plain_rc:build/extracted/nand_plain.spice:build/extracted/dly_inv_4.spice \
 		--sizing plain_c:build/extracted/nand_plain_c.spice:build/extracted/dly_inv_4.spice
 
-test: $(BEADLINE)
+test: $(BEADLINE) extract
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
 	python3 -m pytest -q -p no:cacheprovider tests/python
 
@@ -121,6 +121,7 @@ signoff: all lib
 
 check:
 	@start=$$SECONDS; $(MAKE) --no-print-directory test; echo "unit tests took $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) --no-print-directory lib; echo "characterisation took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory signoff; echo "signoff took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory stage-mc; echo "stage bench took $$((SECONDS - start)) s"
 	@echo "signoff/pending:"

@@ -101,8 +101,11 @@ def power_pins(cell):
     return [pin.name for pin in cell.supplies if pin.direction == "power"]
 
 
-def table_deck(cell, netlist, corner, arc, output_edge, side):
-    """One table: every slew and load of one arc, one output edge and one side state."""
+def table_deck(cell, netlist, corner, arc, output_edge, side, leakage=False):
+    """One table: every slew and load of one arc, one output edge and one side state.
+
+    With leakage, the operating points of every legal input state come first, so that the cell's
+    leakage costs no second load of the models; the sources are then set back."""
     vdd = corner.vdd
     input_edge = arc.input_edge(output_edge)
     start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
@@ -132,8 +135,13 @@ def table_deck(cell, netlist, corner, arc, output_edge, side):
     echoed += [f"$&q_{name} $&i0_{name} $&i1_{name}" for name in supplies]
     echoed += [f"$&q_{name}" for name in switching]
 
+    lines.append(".control")
+    if leakage:
+        lines += leakage_lines(cell, corner)[0]
+        for pin in cell.inputs:
+            level = start if pin.name in switching else vdd * side[pin.follows or pin.name]
+            lines.append(f"alter vpin_{pin.name} dc = {number(level)}")
     lines += [
-        ".control",
         f"compose slews values {' '.join(f'{value}n' for value in slews)}",
         f"compose loads values {' '.join(f'{value}p' for value in loads)}",
         "let i = 0",
@@ -187,15 +195,11 @@ def table_deck(cell, netlist, corner, arc, output_edge, side):
     return "\n".join(lines) + "\n", supplies, switching
 
 
-def static_deck(cell, netlist, corner):
-    """Supply current in every legal input state."""
+def leakage_lines(cell, corner):
+    """Control lines for the supply current in every legal input state."""
     states = list(cell.states())
-    lines = header(f"{cell.name} leakage, {corner.name}", cell, netlist, corner)
-    for pin in cell.inputs:
-        lines.append(f"vpin_{pin.name} {pin.name} 0 0")
-    lines.append(instance(cell))
     supplies = power_pins(cell)
-    lines.append(".control")
+    lines = []
     for index, state in enumerate(states):
         for pin in cell.inputs:
             lines.append(f"alter vpin_{pin.name} dc = {number(corner.vdd * state[pin.name])}")
@@ -204,7 +208,17 @@ def static_deck(cell, netlist, corner):
             lines.append(f"let p_{name} = vsup_{name.lower()}#branch")
         lines.append(f"echo state {index} {' '.join(f'$&p_{name}' for name in supplies)}")
         lines.append("destroy all")
-    lines += [".endc", ".end"]
+    return lines, states, supplies
+
+
+def static_deck(cell, netlist, corner):
+    """Supply current in every legal input state, for a cell with no table to carry it."""
+    lines = header(f"{cell.name} leakage, {corner.name}", cell, netlist, corner)
+    for pin in cell.inputs:
+        lines.append(f"vpin_{pin.name} {pin.name} 0 0")
+    lines.append(instance(cell))
+    control, states, supplies = leakage_lines(cell, corner)
+    lines += [".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n", states, supplies
 
 
@@ -296,6 +310,7 @@ class Unit:
     arc: object = None
     output_edge: str = None
     side_index: int = 0
+    leakage: bool = False
 
     @property
     def label(self):
@@ -320,15 +335,12 @@ def measure_unit(unit, work):
     if unit.kind == "static":
         deck, states, supplies = static_deck(unit.cell, unit.netlist, unit.corner)
         log = ngspice.run(deck, folder)
-        found = read_states(log, len(states), len(supplies))
-        leakage = []
-        for index, state in enumerate(states):
-            power = -vdd * sum(found[index])
-            leakage.append({"state": state, "nw": power * 1e9})
-        return {"leakage": leakage, "runs": 1, "points": len(states)}
+        return {"leakage": leakage_figures(log, states, supplies, vdd), "runs": 1, "points": len(states)}
 
     side = unit.arc.sides[unit.side_index]
-    deck, supplies, switching = table_deck(unit.cell, unit.netlist, unit.corner, unit.arc, unit.output_edge, side)
+    deck, supplies, switching = table_deck(
+        unit.cell, unit.netlist, unit.corner, unit.arc, unit.output_edge, side, leakage=unit.leakage
+    )
     log = ngspice.run(deck, folder)
     slews = slews_ns()
     loads = loads_pf(unit.cell.drive)
@@ -351,21 +363,37 @@ def measure_unit(unit, work):
             charges[(row, column)] = point_charges
     middle = (len(slews) // 2, len(loads) // 2)
     capacitance = {name: abs(charge) / vdd * 1e12 for name, charge in charges[middle].items()}
-    return {"side": side, "tables": tables, "capacitance_pf": capacitance, "runs": 1, "points": len(slews) * len(loads)}
+    result = {"side": side, "tables": tables, "capacitance_pf": capacitance, "runs": 1, "points": len(slews) * len(loads)}
+    if unit.leakage:
+        states = list(unit.cell.states())
+        result["leakage"] = leakage_figures(log, states, supplies, vdd)
+        result["points"] += len(states)
+    return result
+
+
+def leakage_figures(log, states, supplies, vdd):
+    found = read_states(log, len(states), len(supplies))
+    return [{"state": state, "nw": -vdd * sum(found[index]) * 1e9} for index, state in enumerate(states)]
 
 
 def plan(cells, corners, netlists):
+    """Units of work: each table at each corner, the first of a cell's tables carrying its leakage."""
     units = []
     for corner in corners:
         for cell in cells:
-            if not cell.inputs:
+            if not cell.inputs and not cell.outputs:
                 continue
-            units.append(Unit(cell, corner, netlists[cell.name], "static"))
+            tables = []
             for output in cell.outputs:
                 for arc in cell.arcs(output.name):
                     for output_edge in ("rise", "fall"):
                         for side_index in range(len(arc.sides)):
-                            units.append(Unit(cell, corner, netlists[cell.name], "table", arc, output_edge, side_index))
+                            tables.append(Unit(cell, corner, netlists[cell.name], "table", arc, output_edge, side_index))
+            if tables:
+                tables[0].leakage = True
+            else:
+                tables.append(Unit(cell, corner, netlists[cell.name], "static"))
+            units += tables
     return units
 
 
@@ -392,8 +420,9 @@ def collect(cell, corner, netlist, units, results):
         record["runs"] += result["runs"]
         record["points"] += result["points"]
         record["seconds"][unit.label] = result["seconds"]
-        if unit.kind == "static":
+        if "leakage" in result:
             record["leakage"] = result["leakage"]
+        if unit.kind == "static":
             continue
         key = (unit.arc.pin, unit.arc.output, unit.output_edge)
         rise_fall.setdefault(key, (unit.arc, []))[1].append((result["side"], result["tables"], result["capacitance_pf"]))
