@@ -15,7 +15,7 @@ class ViewError(Exception):
     pass
 
 
-# boolean functions, as Liberty writes them: ! binds tightest, then &, ^ and |
+# boolean functions, as Liberty writes them: ! binds tightest, then ^, & and |
 
 TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<constant>[01])|(?P<operator>[!&|^()]))")
 
@@ -35,7 +35,7 @@ def tokens(text):
 
 
 class Expression:
-    BINARY = (("|", "|"), ("^", "^"), ("&", "&"))
+    BINARY = (("|", "|"), ("&", "&"), ("^", "^"))
 
     def __init__(self, text):
         self.text = text
