@@ -225,9 +225,12 @@ def read_points(log, rows, columns, fields):
         if len(parts) != 3 + fields:
             raise CharacterisationError(f"cannot read the line '{text}': {len(parts) - 1} values, {2 + fields} wanted")
         try:
-            row, column = int(float(parts[1])), int(float(parts[2]))
+            row, column = float(parts[1]), float(parts[2])
         except ValueError:
             raise CharacterisationError(f"cannot read the line '{text}'") from None
+        if not (row.is_integer() and column.is_integer()):
+            raise CharacterisationError(f"cannot read the line '{text}'")
+        row, column = int(row), int(column)
         if not (0 <= row < rows and 0 <= column < columns):
             raise CharacterisationError(f"point {row} {column} is outside the table")
         if (row, column) in found:

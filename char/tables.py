@@ -49,6 +49,8 @@ def slowest(candidates):
         raise TableError("no side state to choose from")
     first = candidates[0][1]["delay_ns"]
     rows, columns = len(first), len(first[0]) if first else 0
+    if rows == 0 or columns == 0:
+        raise TableError(f"the delay table of side state {candidates[0][0]} is empty")
     for state, tables in candidates:
         for quantity in QUANTITIES:
             if quantity not in tables:

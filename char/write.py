@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "char"))
 
 from cells import ViewError, read_cell
 from measure import CharacterisationError, library_cells, read_corners
-from tables import QUANTITIES, TableError, shape
+from tables import QUANTITIES, TableError, loads_pf, shape, slews_ns
 
 LIBRARY = "beadline"
 VERILOG_CORNER = "tt_025C_1v80"
@@ -53,6 +53,8 @@ def read_record(path, cell, corner):
         if not math.isclose(record["corner"]["vdd"], corner.vdd) or not math.isclose(record["corner"]["temp"], corner.temp):
             raise WriteError(f"{path} was measured at another voltage or temperature than {corner.name}")
         slews, loads = record["slews_ns"], record["loads_pf"]
+        if not same_index(slews, slews_ns()) or not same_index(loads, loads_pf(cell.drive)):
+            raise WriteError(f"{path}: the slew or load index is not the library's")
         for arc in record["arcs"]:
             for quantity in QUANTITIES:
                 shape(arc[quantity], len(slews), len(loads), f"{path}: {arc['pin']} {arc['output_edge']} {quantity}")
@@ -77,6 +79,10 @@ def read_record(path, cell, corner):
     if sorted(found) != sorted(wanted):
         raise WriteError(f"{path}: the arcs are not those of the function of {cell.name}")
     return record
+
+
+def same_index(values, wanted):
+    return len(values) == len(wanted) and all(math.isclose(value, other, rel_tol=1e-9) for value, other in zip(values, wanted))
 
 
 def sorted_state(state):
