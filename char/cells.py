@@ -262,6 +262,8 @@ def read_pins(path):
     for output, text in document.get("function", {}).items():
         if output not in {pin.name for pin in pins if pin.direction == "output"}:
             raise ViewError(f"{path}: function of {output}, which is not an output")
+        if not isinstance(text, str):
+            raise ViewError(f"{path}: the function of {output} is not text")
         expression = Expression(text)
         strangers = expression.names() - inputs
         if strangers:

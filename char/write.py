@@ -7,6 +7,7 @@ import math
 import os
 import sys
 import tomllib
+from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -69,14 +70,16 @@ def read_record(path, cell, corner):
         for entry in record["leakage"]:
             if not isinstance(entry["nw"], (int, float)) or not math.isfinite(entry["nw"]):
                 raise WriteError(f"{path}: leakage {entry['nw']!r}")
-    except (KeyError, TypeError, IndexError) as error:
+        found = Counter((arc["pin"], arc["output"], arc["output_edge"], arc["sense"]) for arc in record["arcs"])
+    except (KeyError, TypeError, IndexError, AttributeError) as error:
         raise WriteError(f"{path}: missing or malformed field {error}") from None
     except TableError as error:
         raise WriteError(str(error)) from None
 
-    wanted = {(arc.pin, arc.output, edge) for output in cell.outputs for arc in cell.arcs(output.name) for edge in TIMING}
-    found = [(arc["pin"], arc["output"], arc["output_edge"]) for arc in record["arcs"]]
-    if sorted(found) != sorted(wanted):
+    wanted = Counter(
+        (arc.pin, arc.output, edge, arc.sense) for output in cell.outputs for arc in cell.arcs(output.name) for edge in TIMING
+    )
+    if found != wanted:
         raise WriteError(f"{path}: the arcs are not those of the function of {cell.name}")
     return record
 
