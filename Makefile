@@ -107,7 +107,7 @@ stage-sizings: all sizings extract
 		--sizing plain_rc:build/extracted/nand_plain.spice:build/extracted/dly_inv_4.spice \
 		--sizing plain_c:build/extracted/nand_plain_c.spice:build/extracted/dly_inv_4.spice
 
-test: $(BEADLINE)
+test: $(BEADLINE) $(EXTRACTED)
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
 	python3 -m pytest -q -p no:cacheprovider tests/python
 
