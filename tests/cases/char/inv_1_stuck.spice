@@ -1,0 +1,6 @@
+* inv_1 stand-in whose output is held at VGND, so that no output edge is ever measured
+.subckt inv_1 A Y VPWR VGND VPB VNB
+Rhold Y VGND 1k
+Rleak VPWR VGND 1.8e6
+Cin A VGND 2f
+.ends inv_1
