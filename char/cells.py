@@ -234,8 +234,11 @@ def read_pins(path):
     except tomllib.TOMLDecodeError as error:
         raise ViewError(f"{path}: {error}") from None
 
+    entries = document.get("pin", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise ViewError(f"{path}: each pin must be a [[pin]] table")
     pins = []
-    for entry in document.get("pin", []):
+    for entry in entries:
         unknown = set(entry) - PIN_KEYS
         if unknown:
             raise ViewError(f"{path}: pin {entry.get('name')} has unknown keys {', '.join(sorted(unknown))}")
@@ -259,6 +262,8 @@ def read_pins(path):
                 raise ViewError(f"{path}: pin {pin.name} follows a pin that follows another")
 
     functions = {}
+    if not isinstance(document.get("function", {}), dict):
+        raise ViewError(f"{path}: [function] must be one table")
     for output, text in document.get("function", {}).items():
         if output not in {pin.name for pin in pins if pin.direction == "output"}:
             raise ViewError(f"{path}: function of {output}, which is not an output")
