@@ -126,7 +126,9 @@ def test_non_unate_function_is_refused():
         ("follower_in_function.toml", "names the follower EN_TOP"),
         ("garbled_function.toml", "ends too early"),
         ("function_not_text.toml", "the function of Y is not text"),
+        ("function_array.toml", "must be one table"),
         ("unreadable.toml", "unreadable.toml: "),
+        ("pin_table.toml", "each pin must be a \\[\\[pin\\]\\] table"),
         ("absent.toml", "no pin description"),
     ],
 )

@@ -1,0 +1,10 @@
+[[pin]]
+name = "A"
+direction = "input"
+
+[[pin]]
+name = "Y"
+direction = "output"
+
+[[function]]
+Y = "!A"

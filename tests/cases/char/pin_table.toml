@@ -1,0 +1,3 @@
+[pin]
+name = "A"
+direction = "input"
