@@ -15,7 +15,7 @@ class ViewError(Exception):
     pass
 
 
-# boolean functions, as Liberty writes them: ! binds tightest, then &, ^ and |
+# boolean functions, as Liberty writes them: ! binds tightest, then ^, & and |
 
 TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<constant>[01])|(?P<operator>[!&|^()]))")
 
@@ -35,7 +35,7 @@ def tokens(text):
 
 
 class Expression:
-    BINARY = (("|", "|"), ("^", "^"), ("&", "&"))
+    BINARY = (("|", "|"), ("&", "&"), ("^", "^"))
 
     def __init__(self, text):
         self.text = text
@@ -234,8 +234,11 @@ def read_pins(path):
     except tomllib.TOMLDecodeError as error:
         raise ViewError(f"{path}: {error}") from None
 
+    entries = document.get("pin", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise ViewError(f"{path}: each pin must be a [[pin]] table")
     pins = []
-    for entry in document.get("pin", []):
+    for entry in entries:
         unknown = set(entry) - PIN_KEYS
         if unknown:
             raise ViewError(f"{path}: pin {entry.get('name')} has unknown keys {', '.join(sorted(unknown))}")
@@ -259,9 +262,13 @@ def read_pins(path):
                 raise ViewError(f"{path}: pin {pin.name} follows a pin that follows another")
 
     functions = {}
+    if not isinstance(document.get("function", {}), dict):
+        raise ViewError(f"{path}: [function] must be one table")
     for output, text in document.get("function", {}).items():
         if output not in {pin.name for pin in pins if pin.direction == "output"}:
             raise ViewError(f"{path}: function of {output}, which is not an output")
+        if not isinstance(text, str):
+            raise ViewError(f"{path}: the function of {output} is not text")
         expression = Expression(text)
         strangers = expression.names() - inputs
         if strangers:

@@ -7,6 +7,7 @@ import math
 import os
 import sys
 import tomllib
+from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,7 +15,7 @@ sys.path.insert(0, str(ROOT / "char"))
 
 from cells import ViewError, read_cell
 from measure import CharacterisationError, library_cells, read_corners
-from tables import QUANTITIES, TableError, shape
+from tables import QUANTITIES, TableError, loads_pf, shape, slews_ns
 
 LIBRARY = "beadline"
 VERILOG_CORNER = "tt_025C_1v80"
@@ -53,6 +54,8 @@ def read_record(path, cell, corner):
         if not math.isclose(record["corner"]["vdd"], corner.vdd) or not math.isclose(record["corner"]["temp"], corner.temp):
             raise WriteError(f"{path} was measured at another voltage or temperature than {corner.name}")
         slews, loads = record["slews_ns"], record["loads_pf"]
+        if not same_index(slews, slews_ns()) or not same_index(loads, loads_pf(cell.drive)):
+            raise WriteError(f"{path}: the slew or load index is not the library's")
         for arc in record["arcs"]:
             for quantity in QUANTITIES:
                 shape(arc[quantity], len(slews), len(loads), f"{path}: {arc['pin']} {arc['output_edge']} {quantity}")
@@ -67,16 +70,22 @@ def read_record(path, cell, corner):
         for entry in record["leakage"]:
             if not isinstance(entry["nw"], (int, float)) or not math.isfinite(entry["nw"]):
                 raise WriteError(f"{path}: leakage {entry['nw']!r}")
-    except (KeyError, TypeError, IndexError) as error:
+        found = Counter((arc["pin"], arc["output"], arc["output_edge"], arc["sense"]) for arc in record["arcs"])
+    except (KeyError, TypeError, IndexError, AttributeError) as error:
         raise WriteError(f"{path}: missing or malformed field {error}") from None
     except TableError as error:
         raise WriteError(str(error)) from None
 
-    wanted = {(arc.pin, arc.output, edge) for output in cell.outputs for arc in cell.arcs(output.name) for edge in TIMING}
-    found = [(arc["pin"], arc["output"], arc["output_edge"]) for arc in record["arcs"]]
-    if sorted(found) != sorted(wanted):
+    wanted = Counter(
+        (arc.pin, arc.output, edge, arc.sense) for output in cell.outputs for arc in cell.arcs(output.name) for edge in TIMING
+    )
+    if found != wanted:
         raise WriteError(f"{path}: the arcs are not those of the function of {cell.name}")
     return record
+
+
+def same_index(values, wanted):
+    return len(values) == len(wanted) and all(math.isclose(value, other, rel_tol=1e-9) for value, other in zip(values, wanted))
 
 
 def sorted_state(state):
