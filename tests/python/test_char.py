@@ -358,6 +358,8 @@ def ideal(tmp_path_factory):
         patch.setattr(ngspice, "library_line", no_models)
         results = {edge: measure.run_unit(measure.Unit(cell, TT, IDEAL, "table", arc, edge), work) for edge in PULL_OHMS}
         results["static"] = measure.run_unit(measure.Unit(cell, TT, IDEAL, "static"), work)
+        carried = measure.Unit(cell, TT, IDEAL, "table", arc, "fall", leakage=True)
+        results["carried"] = measure.run_unit(carried, work / "carried")
     return results
 
 
@@ -394,6 +396,26 @@ def test_ideal_inverter_capacitance_and_leakage(ideal):
     assert ideal["static"]["leakage"] == [
         {"state": {"A": 0}, "nw": pytest.approx(STAND_IN_LEAKAGE_NW, rel=1e-3)},
         {"state": {"A": 1}, "nw": pytest.approx(STAND_IN_LEAKAGE_NW, rel=1e-3)},
+    ]
+
+
+def test_leakage_carried_by_a_table(ideal):
+    # the sources must be set back after the operating points, so the table is the one measured alone
+    assert ideal["carried"]["leakage"] == ideal["static"]["leakage"]
+    assert ideal["carried"]["tables"] == ideal["fall"]["tables"]
+    assert ideal["carried"]["points"] == ideal["fall"]["points"] + 2
+
+
+def test_plan_puts_leakage_on_the_first_table():
+    buffer = pin_cell("buf_1")
+    tie = cells.Cell("tie_1", [cells.Pin("Y", "output"), cells.Pin("VPWR", "power"), cells.Pin("VGND", "ground")],
+                     {"Y": cells.Expression("1")})
+    filler = cells.Cell("fill_1", [cells.Pin("VPWR", "power"), cells.Pin("VGND", "ground")], {})
+    units = measure.plan([buffer, tie, filler], [TT], {"buf_1": IDEAL, "tie_1": IDEAL, "fill_1": IDEAL})
+    assert [(unit.cell.name, unit.kind, unit.leakage) for unit in units] == [
+        ("buf_1", "table", True),
+        ("buf_1", "table", False),
+        ("tie_1", "static", False),
     ]
 
 
@@ -441,7 +463,7 @@ def test_measuring_step_on_the_stand_in(tmp_path, no_kit_models):
     code, written = run_measure(tmp_path, "inv_1_ideal.spice")
     assert (code, written) == (0, ["inv_1_tt_025C_1v80.json"])
     record = json.loads((tmp_path / "char" / "inv_1_tt_025C_1v80.json").read_text())
-    assert (record["cell"], record["corner"]["name"], record["runs"], record["points"]) == ("inv_1", TT.name, 3, 100)
+    assert (record["cell"], record["corner"]["name"], record["runs"], record["points"]) == ("inv_1", TT.name, 2, 100)
     assert [(arc["pin"], arc["output_edge"], arc["sense"]) for arc in record["arcs"]] == [
         ("A", "rise", "negative_unate"),
         ("A", "fall", "negative_unate"),
