@@ -277,7 +277,7 @@ def read_states(log, count, fields):
     return found
 
 
-def table_figures(values, supplies, switching, vdd, load_pf, output_edge):
+def table_figures(values, supplies, switching, vdd, load_pf, output_edge, slew_ns):
     """Delay, transition and internal energy of one point, and the charge of each switching input.
 
     The internal energy is that drawn from the supplies over the window, less leakage and less half
@@ -288,7 +288,10 @@ def table_figures(values, supplies, switching, vdd, load_pf, output_edge):
             f"the output is {final:.3g} V from its rail at the end of the window; it has not settled ({output_edge})"
         )
     # with a slow input into a strong stage the output can cross half the supply before the input does,
-    # so a delay may be slightly negative; a transition never is
+    # so a delay may be slightly negative, but never earlier than the start of the input's ramp
+    earliest = -0.5 * slew_ns * 1e-9 / (SLEW_HIGH - SLEW_LOW)
+    if delay < earliest:
+        raise CharacterisationError(f"the delay {delay:.3g} s starts before the input's ramp ({earliest:.3g} s)")
     if transition <= 0:
         raise CharacterisationError(f"the transition {transition:.3g} s is not positive")
 
@@ -356,7 +359,7 @@ def measure_unit(unit, work):
         for column, load in enumerate(loads):
             try:
                 delay, transition, energy, point_charges = table_figures(
-                    found[(row, column)], supplies, switching, vdd, load, unit.output_edge
+                    found[(row, column)], supplies, switching, vdd, load, unit.output_edge, slews[row]
                 )
             except CharacterisationError as error:
                 raise CharacterisationError(f"{unit.label}, point {row} {column}: {error}") from None
@@ -467,17 +470,17 @@ def main(argv=None):
 
     try:
         names = arguments.cells or library_cells()
+        out = Path(arguments.out)
+        for name in names:
+            for stale in out.glob(f"{name}_*.json"):
+                stale.unlink()
         corners = read_corners(arguments.limits)
         if arguments.corner:
             unknown = set(arguments.corner) - {corner.name for corner in corners}
             if unknown:
                 raise CharacterisationError(f"unknown corner {', '.join(sorted(unknown))}")
             corners = [corner for corner in corners if corner.name in arguments.corner]
-        out = Path(arguments.out)
         netlists = {name: Path(arguments.extracted) / f"{name}.spice" for name in names}
-        for name in names:
-            for corner in corners:
-                (out / f"{name}_{corner.name}.json").unlink(missing_ok=True)
         cells = [read_cell(ROOT, name, netlists[name]) for name in names]
         units = plan(cells, corners, netlists)
         if arguments.jobs < 1:

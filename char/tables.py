@@ -36,7 +36,7 @@ def shape(table, rows, columns, name):
         raise TableError(f"{name} is not {rows} by {columns}")
     for row in table:
         for value in row:
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise TableError(f"{name} holds {value!r}")
 
 

@@ -62,13 +62,13 @@ def read_record(path, cell, corner):
         for pin in cell.inputs:
             for edge in ("rise", "fall"):
                 value = record["capacitance_pf"][pin.name][edge]
-                if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                     raise WriteError(f"{path}: capacitance of {pin.name} is {value!r}")
         states = [entry["state"] for entry in record["leakage"]]
         if sorted(map(sorted_state, states)) != sorted(map(sorted_state, cell.states())):
             raise WriteError(f"{path}: the leakage states are not every legal input state of {cell.name}")
         for entry in record["leakage"]:
-            if not isinstance(entry["nw"], (int, float)) or not math.isfinite(entry["nw"]):
+            if isinstance(entry["nw"], bool) or not isinstance(entry["nw"], (int, float)) or not math.isfinite(entry["nw"]):
                 raise WriteError(f"{path}: leakage {entry['nw']!r}")
         found = Counter((arc["pin"], arc["output"], arc["output_edge"], arc["sense"]) for arc in record["arcs"])
     except (KeyError, TypeError, IndexError, AttributeError) as error:

@@ -296,7 +296,7 @@ def point(final=0.0, transition=2e-11, supplies=((-1e-13, -1e-6, -2e-6), (-1e-14
 
 
 def test_point_figures():
-    delay, transition, energy, charges = measure.table_figures(point(), ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise")
+    delay, transition, energy, charges = measure.table_figures(point(), ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06)
     assert delay == pytest.approx(0.05)
     assert transition == pytest.approx(0.02)
     assert charges == {"A": 3.6e-15}
@@ -308,17 +308,29 @@ def test_point_figures():
 def test_settling_limit(final, settled):
     # 1% of 1.8 V
     if settled:
-        measure.table_figures(point(final=final), ["VPWR", "VPB"], ["A"], VDD, 0.01, "fall")
+        measure.table_figures(point(final=final), ["VPWR", "VPB"], ["A"], VDD, 0.01, "fall", 0.06)
     else:
         with pytest.raises(measure.CharacterisationError, match="has not settled"):
-            measure.table_figures(point(final=final), ["VPWR", "VPB"], ["A"], VDD, 0.01, "fall")
+            measure.table_figures(point(final=final), ["VPWR", "VPB"], ["A"], VDD, 0.01, "fall", 0.06)
 
 
 @pytest.mark.parametrize("transition", [0.0, -1e-12])
 def test_transition_must_be_positive(transition):
     with pytest.raises(measure.CharacterisationError, match="not positive"):
-        measure.table_figures(point(transition=transition), ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise")
-    measure.table_figures(point(transition=1e-15), ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise")
+        measure.table_figures(point(transition=transition), ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06)
+    measure.table_figures(point(transition=1e-15), ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06)
+
+
+@pytest.mark.parametrize("delay, allowed", [(-4.9e-11, True), (-5.1e-11, False)])
+def test_delay_cannot_precede_the_ramp(delay, allowed):
+    # a 0.06 ns slew is a 0.1 ns ramp, whose 50% crossing is 50 ps after it starts
+    values = point()
+    values[0] = delay
+    if allowed:
+        measure.table_figures(values, ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06)
+    else:
+        with pytest.raises(measure.CharacterisationError, match="before the input's ramp"):
+            measure.table_figures(values, ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06)
 
 
 # measuring step on an ideal inverter
@@ -496,8 +508,8 @@ def test_measuring_step_fails(tmp_path, capsys, no_kit_models, netlist, message)
     ],
 )
 def test_measuring_step_arguments(tmp_path, capsys, no_kit_models, options, message):
-    code, _ = run_measure(tmp_path, "inv_1_ideal.spice", *options)
-    assert code == 1
+    code, written = run_measure(tmp_path, "inv_1_ideal.spice", *options)
+    assert (code, written) == (1, [])
     assert message in capsys.readouterr().err
 
 

@@ -282,6 +282,9 @@ def delete(path):
         (set_value(["arcs", 1, "delay_ns", 0, 6], "0.1"), "holds '0.1'"),
         (set_value(["capacitance_pf", "EN_TOP", "fall"], 0.0), "capacitance of EN_TOP is 0.0"),
         (set_value(["leakage", 2, "nw"], math.nan), "leakage nan"),
+        (set_value(["arcs", 1, "delay_ns", 0, 6], True), "holds True"),
+        (set_value(["capacitance_pf", "A", "rise"], True), "capacitance of A is True"),
+        (set_value(["leakage", 2, "nw"], False), "leakage False"),
     ],
 )
 def test_writing_step_refuses_a_bad_record(tmp_path, capsys, records, change, message):
