@@ -472,8 +472,9 @@ def main(argv=None):
         names = arguments.cells or library_cells()
         out = Path(arguments.out)
         for name in names:
-            for stale in out.glob(f"{name}_*.json"):
-                stale.unlink()
+            stale = [out / f"{name}_{corner}.json" for corner in arguments.corner] if arguments.corner else out.glob(f"{name}_*.json")
+            for path in stale:
+                path.unlink(missing_ok=True)
         corners = read_corners(arguments.limits)
         if arguments.corner:
             unknown = set(arguments.corner) - {corner.name for corner in corners}

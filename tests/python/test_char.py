@@ -498,6 +498,16 @@ def test_measuring_step_fails(tmp_path, capsys, no_kit_models, netlist, message)
     assert message in capsys.readouterr().err
 
 
+def test_one_corner_leaves_the_other(tmp_path, no_kit_models):
+    other = tmp_path / "char" / "inv_1_ss_100C_1v60.json"
+    other.parent.mkdir()
+    other.write_text("{}\n")
+    shutil.copy(CASES / "inv_1_ideal.spice", tmp_path / "inv_1.spice")
+    arguments = ["inv_1", "--corner", "tt_025C_1v80", "--extracted", str(tmp_path), "--out", str(other.parent)]
+    assert measure.main(arguments) == 0
+    assert sorted(path.name for path in other.parent.glob("*.json")) == ["inv_1_ss_100C_1v60.json", "inv_1_tt_025C_1v80.json"]
+
+
 @pytest.mark.parametrize(
     "options, message",
     [
