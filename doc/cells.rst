@@ -69,7 +69,7 @@ A stage of the delay line is ``dly_nand2_1`` followed by ``dly_inv_4`` in one ro
 
 The chain pins are A of the NAND on track 7 and Y of the inverter on track 8. With rows flipped in turn, a pin on track j of one row lies on track 15 - j of the next, so the hop from Y to the next row's A is 16 tracks (5.44 um) in either orientation. Track 8 is free beside the inverter's output only because its outer diffusion contacts are Y, with VPWR and VGND in the middle. A pin on track 8 beside a supply contact column would meet the contact's li1, which starts at y = 3.065 um.
 
-EN enters at the bottom edge and EN_TOP leaves at the top edge of one li1 column, 0.29 um wide, with an rli1 piece between them (0.29 by 0.34 um, about 14 ohm at the typical 12.2 ohm per square). The schematic lists it as ``R0 EN EN_TOP sky130_fd_pr__res_generic_l1 w=0.29 l=0.34``. The EN gate is joined to the EN part on li1. In a block, EN and EN_TOP of every slice are one net and the router shorts each resistor. ``signoff/beadline.toml`` gives the cell ``legal = "!(EN ^ EN_TOP)"``, so that ``logic`` drives the two together. In ``cells/dly_nand2_1/dly_nand2_1.toml`` and in the Verilog, EN_TOP is an input with no arc.
+EN enters at the bottom edge and EN_TOP leaves at the top edge of one li1 column, 0.29 um wide, with an rli1 piece between them (0.29 by 0.34 um, about 14 ohm at the typical 12.2 ohm per square). The schematic lists it as ``R0 EN EN_TOP sky130_fd_pr__res_generic_l1 w=0.29 l=0.34``. The EN gate is joined to the EN part on li1. In a block, EN and EN_TOP of every slice are one net and the router shorts each resistor. ``signoff/beadline.toml`` gives the cell ``legal = "!(EN ^ EN_TOP)"``, so that ``logic`` drives the two together. In ``cells/dly_nand2_1/dly_nand2_1.toml``, EN_TOP has ``follows = "EN"``, so the characteriser drives it with EN, and in the Liberty and the Verilog it is an input with a capacitance and no arc.
 
 Device sizes
 ~~~~~~~~~~~~
@@ -107,3 +107,23 @@ Extraction
 ~~~~~~~~~~
 
 ``dly_nand2_1`` is signed off with ``parasitics = "c"``, and every other cell with devices with ``"rc"``. The Magic that ``signoff`` runs (8.3.629) stops with a segmentation fault in ``extresist`` on any layout that holds an rli1 resistor. A bare li1 bar with one rli1 piece and two labels fails the same way, so the fault does not depend on the cell. The item stays open in ``signoff/pending`` (``kit:pex:rli1_resistance``). A twin of ``dly_nand2_1`` with EN on an ordinary pin (``benches/sizings/nand_plain.slice``) holds no resistor, and its stage delay is 96.71 ps extracted with resistance against 88.23 ps without, so the capacitance-only extraction of ``dly_nand2_1`` is about 8.5 ps (10%) fast in the stage (``make stage-sizings`` at ``72d4158``).
+
+Arcs from A and from EN
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The A input of ``dly_nand2_1`` drives the nMOS next to Y and EN the one next to VGND, so the two inputs have their own tables. The table below compares them (EN less A, over A) at every point of each table, with the number of points at which the two differ by more than the 5% and 2 ps that ``arcs`` allows. It was written by ``python3 char/margins.py dly_nand2_1 A EN`` from the tables of ``make lib`` at ``e3905b0``.
+
+==============  =================  ========  =========  ==============
+corner          table              least     greatest   outside 5%
+==============  =================  ========  =========  ==============
+ss_100C_1v60    cell_rise          +0.9%     +45.3%     34 of 49
+ss_100C_1v60    cell_fall          -7.3%     +29.4%     28 of 49
+ss_100C_1v60    rise_transition    +0.2%     +35.1%     16 of 49
+ss_100C_1v60    fall_transition    -19.5%    +0.1%      18 of 49
+tt_025C_1v80    cell_rise          +0.9%     +43.5%     35 of 49
+tt_025C_1v80    cell_fall          -7.9%     +29.2%     29 of 49
+tt_025C_1v80    rise_transition    -2.6%     +39.2%     19 of 49
+tt_025C_1v80    fall_transition    -16.2%    +0.2%      25 of 49
+==============  =================  ========  =========  ==============
+
+EN is the slower input at light loads, by up to 45% in ``cell_rise``, and the two come within 2% of each other at the heaviest load. In ``cell_fall`` at slow slews and heavy loads, EN is up to 8% faster than A. The ``arc_table_copied`` fault (``tests/faults/arc_table_copied.patch``) makes the writing step copy the A tables onto EN. In the ``faults`` check of ``signoff run signoff/beadline.toml`` at ``e3905b0`` it is caught by ``arcs:dly_nand2_1``. Run by hand on a copy at the same commit, ``arcs`` failed the EN delay at each of the four corner and edge pairs (by 9.6% to 27.6%) and the EN slew at both tt edges.

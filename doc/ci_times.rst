@@ -57,3 +57,32 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
      - 328 s
 
 The install time is that of a machine whose Debian packages and pytest are already installed. A new machine adds the download of CMake, Boost, toml++, GoogleTest and pytest. The unit tests include runs of the stream script in Magic. pytest runs its tests one after another, so its 150 s, most of them the ngspice runs of the stage bench's tests, are the same on two and on eight cores.
+
+Characterisation
+----------------
+
+The measuring step was timed by ``make char-benchmark`` at ``161e61c`` on the development machine, with nothing else running. It characterises ``inv_1``, ``dly_nand2_1`` and ``dly_inv_4`` at both corners (``tap`` and the fill cells have no signal pin and are not simulated) in 16 ngspice runs: 784 transient points and 16 operating points.
+
+=======  ===========  =================
+workers  time (s)     per run (s)
+=======  ===========  =================
+1        172.7        10.8
+2        83.8
+8        21.2
+=======  ===========  =================
+
+A run spends about 9 s loading the kit's models and about 2 s on its 49 transients. The writing step (``make lib-write``) takes 0.3 s.
+
+The architecture allows 8 minutes on two cores for the whole library of ten cells at both corners. The four cells take 84 s of it. The other cells are estimated from these runs and from the flip-flop transients of the design review (0.43 s at tt and 0.83 s at ss each, R10), with 9.5 s of model loading per run:
+
+=========================================  ====  ===========  ==================
+cells                                      runs  transients   CPU time (s)
+=========================================  ====  ===========  ==================
+``inv_1``, ``dly_nand2_1``, ``dly_inv_4``   16    784          173 (measured)
+``buf_8``                                  4     196          50
+``tiehi``, ``tielo``                       4     none         38
+``tdc_samp_dff_1``                         16    804          659
+total                                      40                 920
+=========================================  ====  ===========  ==================
+
+The flip-flop's runs are clock-to-Q (two tables of 49 points), setup and hold for both data edges (four 3 by 3 tables with eight bisection steps a point) and the minimum pulse width (two searches of eight steps) at each corner. On two workers the total is at least 460 s (7.7 minutes), inside the budget but with under 5% to spare. The longest run, an ss constraint table of about 70 s, is short enough that two workers stay busy to the end. The flip-flop takes 72% of the estimate, so its constraint searches are where time must be saved if its transients are slower than the review measured.

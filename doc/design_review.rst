@@ -36,7 +36,7 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - The A and B tables of a two-high stack differ by a few percent, so ``arcs`` may pass an EN table copied from A.
      - degrades a result
      - The fault runs as soon as Liberty exists. A survivor is a listed miss.
-     - Not built (``plan:fault:arc_table_copied``).
+     - The ``arc_table_copied`` fault, caught by ``arcs:dly_nand2_1`` in ``signoff run`` at ``e3905b0``. Each table's A-to-EN margin is in the cells document (Arcs from A and from EN).
    * - R6
      - ``lef write`` leaves the rli1 piece of the bus under no PIN or OBS.
      - blocks the mission
@@ -56,12 +56,12 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - Rebuilding the Liberty fault with the whole characterisation puts CI at about 67 minutes.
      - blocks CI
      - A measuring and a writing step. The fault rebuilds with ``make lib-write``.
-     - Not built (``plan:char:write``).
+     - The ``faults`` check time in the CI times document, with ``arc_table_copied`` rebuilt by ``make lib-write lib-views``.
    * - R10
      - 7 by 7 constraint tables with bisection take 20 to 38 minutes for the flip-flop alone.
      - blocks CI
      - 3 by 3 constraint tables, each search started within 64 ps of its neighbour.
-     - Not built (``plan:cell:tdc_samp_dff_1``, ``plan:char:benchmark``).
+     - The characterisation benchmark of the four first cells in the CI times document, with the projection for the flip-flop. The constraint tables are not built (``plan:cell:tdc_samp_dff_1``).
    * - R11
      - 30 Monte Carlo samples for each macro do not fit the sign-off budget.
      - blocks CI
