@@ -364,9 +364,7 @@ def hand_run(tmp_path_factory, committed_inv):
         ".end",
     ]
     log = ngspice.run("\n".join(lines) + "\n", tmp_path_factory.mktemp("hand") / "run")
-    found = dict(re.findall(r"^(fall_delay|rise_delay|q_light|q_heavy)\s*=\s*(\S+)", log, re.M))
-    assert len(found) == 4, log[-2000:]
-    return {name: float(value) for name, value in found.items()}
+    return ngspice.measurements(log, ["fall_delay", "rise_delay", "q_light", "q_heavy"])
 
 
 @pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])

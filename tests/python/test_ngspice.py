@@ -123,6 +123,13 @@ def test_unparsed_result_line(case, message):
         ngspice.measurements(log, ["rise", "fall"])
 
 
+def test_integral_result_line():
+    log = "charge              =  2.69045e-16 from=  0.00000e+00 to=  5.00000e-09\n"
+    assert ngspice.measurements(log, ["charge"]) == {"charge": 2.69045e-16}
+    with pytest.raises(ngspice.SimulationError, match="cannot parse"):
+        ngspice.measurements("charge = 2.69045e-16 from= 0.0\n", ["charge"])
+
+
 def test_missing_result():
     log = (CASES / "garbled_value.txt").read_text()
     with pytest.raises(ngspice.SimulationError, match="no result for slew"):
