@@ -48,7 +48,7 @@ Conditions
    * - supplies
      - one source for each supply and body pin, VPWR and VPB at the corner's voltage, VGND and VNB at 0 V
 
-The window of each point lasts the ramp plus ten times a deliberately slow estimate of the output's 20% to 80% time (20 ps plus 20 kohm per unit of drive into the load), and the largest time step is a fiftieth of the larger of that estimate and a tenth of the ramp. A point whose output is not within 1% of the supply of its final rail at the end of the window fails the run, so an estimate that is too short is never measured as a result.
+The window of each point lasts the ramp plus ten times a deliberately slow estimate of the output's 20% to 80% time (20 ps plus 20 kohm per unit of drive into the load), and the largest time step is a fiftieth of the larger of that estimate and a tenth of the ramp, but no less than 0.5 ps. A point whose output is not within 1% of the supply of its final rail at the end of the window fails the run, so an estimate that is too short is never measured as a result.
 
 Figures
 -------

@@ -1,7 +1,7 @@
 CI times
 ========
 
-The times below were measured with ``.ci/run`` on a clean clone with an empty HOME, limited to two cores (``taskset -c 0,1``) at ``41dc19d`` and on all eight cores of the development machine at ``f3abb8f``, which differs from it only in two refactorings that left every test and view unchanged. The budget is the architecture's, for two cores. Stages that are not built yet have no time.
+The times below were measured with ``.ci/run`` on a clean clone with an empty HOME at ``6e98b56``, limited to two cores (``taskset -c 0,1``) and on all eight cores of the development machine. The budget is the architecture's, for two cores. Stages that are not built yet have no time.
 
 .. list-table::
    :header-rows: 1
@@ -13,20 +13,20 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
      - 8 cores
    * - install (apt and pip, packages already present) and build
      - 4 min
-     - 100 s
-     - 58 s
+     - 82 s
+     - 53 s
    * - generate and stream the six cells
      - 2 min
+     - 3 s
      - 5 s
-     - 5 s
-   * - unit tests (ctest, 298 tests, and pytest, 72 tests)
+   * - unit tests (ctest, 292 tests, and pytest, 212 tests), extraction included
      - (in the above)
-     - 158 s
-     - 158 s
-   * - measure and write two corners
+     - 128 s
+     - 127 s
+   * - measure and write two corners (``make lib``)
      - 8 min
-     - not built
-     - not built
+     - 67 s
+     - 19 s
    * - place and route ``tdc16``
      - 4 min
      - not built
@@ -35,14 +35,14 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
      - 4 min
      - not built
      - not built
-   * - ``signoff run signoff/beadline.toml``, six cells, six faults
+   * - ``signoff run signoff/beadline.toml``, six cells, seven faults
      - 12 min
-     - 55 s
-     - 24 s
-   * - stage mismatch bench, 200 samples (``make stage-mc``, extraction included)
+     - 47 s
+     - 19 s
+   * - stage mismatch bench, 200 samples (``make stage-mc``)
      - none listed
-     - 183 s
-     - 83 s
+     - 123 s
+     - 55 s
    * - ``signoff run signoff/tdc16.toml``
      - 10 min
      - not built
@@ -53,36 +53,38 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
      - not built
    * - whole ``.ci/run``
      - 54 min
-     - 500 s
-     - 328 s
+     - 450 s
+     - 278 s
 
-The install time is that of a machine whose Debian packages and pytest are already installed. A new machine adds the download of CMake, Boost, toml++, GoogleTest and pytest. The unit tests include runs of the stream script in Magic. pytest runs its tests one after another, so its 150 s, most of them the ngspice runs of the stage bench's tests, are the same on two and on eight cores.
+Within sign-off, the ``faults`` check took 27 s on two cores and 10 s on eight. It includes ``arc_table_copied``, whose copy is rebuilt by ``make lib-write lib-views`` in under a second (R9).
+
+The install time is that of a machine whose Debian packages and pytest are already installed. A new machine adds the download of CMake, Boost, toml++, GoogleTest and pytest. The unit tests include runs of the stream script in Magic. pytest runs its tests one after another, so its 116 s, most of them the ngspice runs of the stage bench's tests, are the same on two and on eight cores.
 
 Characterisation
 ----------------
 
-The measuring step was timed by ``make char-benchmark`` at ``161e61c`` on the development machine, with nothing else running. It characterises ``inv_1``, ``dly_nand2_1`` and ``dly_inv_4`` at both corners (``tap`` and the fill cells have no signal pin and are not simulated) in 16 ngspice runs: 784 transient points and 16 operating points.
+The measuring step was timed by ``make char-benchmark`` at ``980a161`` on the development machine, with nothing else running. It characterises ``inv_1``, ``dly_nand2_1`` and ``dly_inv_4`` at both corners (``tap`` and the fill cells have no signal pin and are not simulated) in 16 ngspice runs: 784 transient points and 16 operating points.
 
 =======  ===========  =================
 workers  time (s)     per run (s)
 =======  ===========  =================
-1        172.7        10.8
-2        83.8
-8        21.2
+1        171.8        10.7
+2        74.8
+8        21.0
 =======  ===========  =================
 
 A run spends about 9 s loading the kit's models and about 2 s on its 49 transients. The writing step (``make lib-write``) takes 0.3 s.
 
-The architecture allows 8 minutes on two cores for the whole library of ten cells at both corners. The four cells take 84 s of it. The other cells are estimated from these runs and from the flip-flop transients of the design review (0.43 s at tt and 0.83 s at ss each, R10), with 9.5 s of model loading per run:
+The architecture allows 8 minutes on two cores for the whole library of ten cells at both corners. The four cells take 75 s of it. The other cells are estimated from these runs and from the flip-flop transients of the design review (0.43 s at tt and 0.83 s at ss each, R10), with 9.5 s of model loading per run:
 
 =========================================  ====  ===========  ==================
 cells                                      runs  transients   CPU time (s)
 =========================================  ====  ===========  ==================
-``inv_1``, ``dly_nand2_1``, ``dly_inv_4``   16    784          173 (measured)
+``inv_1``, ``dly_nand2_1``, ``dly_inv_4``   16    784          172 (measured)
 ``buf_8``                                  4     196          50
 ``tiehi``, ``tielo``                       4     none         38
 ``tdc_samp_dff_1``                         16    804          659
-total                                      40                 920
+total                                      40                 919
 =========================================  ====  ===========  ==================
 
-The flip-flop's runs are clock-to-Q (two tables of 49 points), setup and hold for both data edges (four 3 by 3 tables with eight bisection steps a point) and the minimum pulse width (two searches of eight steps) at each corner. On two workers the total is at least 460 s (7.7 minutes), inside the budget but with under 5% to spare. The longest run, an ss constraint table of about 70 s, is short enough that two workers stay busy to the end. The flip-flop takes 72% of the estimate, so its constraint searches are where time must be saved if its transients are slower than the review measured.
+The flip-flop's runs are clock-to-Q (two tables of 49 points), setup and hold for both data edges (four 3 by 3 tables with eight bisection steps a point) and the minimum pulse width (two searches of eight steps) at each corner. On two workers the total is at least 460 s (7.7 minutes), inside the budget but with about 4% to spare. The longest run, an ss constraint table of about 70 s, is short enough that two workers stay busy to the end. The flip-flop takes 72% of the estimate, so its constraint searches are where time must be saved if its transients are slower than the review measured.
