@@ -312,6 +312,21 @@ def lef_size(path, name):
         raise ViewError(f"{path}: cannot read the SIZE of {name}") from None
 
 
+def library_names(root):
+    """Every cell of the signed-off library, in the configuration's order."""
+    path = Path(root) / "signoff" / "beadline.toml"
+    try:
+        document = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ViewError(f"no configuration {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ViewError(f"{path}: {error}") from None
+    names = document.get("library", {}).get("cells") if isinstance(document.get("library"), dict) else None
+    if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+        raise ViewError(f"{path}: [library] cells must be a list of cell names")
+    return names
+
+
 def read_cell(root, name, netlist=None):
     """A cell from cells/NAME/, with the ports of its extracted netlist where one is given."""
     folder = Path(root) / "cells" / name

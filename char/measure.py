@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "char"))
 
 import ngspice
-from cells import ViewError, read_cell
+from cells import SIGNAL_DIRECTIONS, ViewError, library_names, read_cell, read_pins
 from tables import TableError, loads_pf, slews_ns, slowest
 
 LIMITS = ROOT / "signoff" / "beadline.limits.toml"
@@ -529,11 +529,10 @@ def main(argv=None):
 
 def library_cells():
     """The signed-off cells that have signal pins."""
-    document = tomllib.loads((ROOT / "signoff" / "beadline.toml").read_text())
     names = []
-    for name in document["library"]["cells"]:
-        pins = tomllib.loads((ROOT / "cells" / name / f"{name}.toml").read_text()).get("pin", [])
-        if any(pin.get("direction") in ("input", "output") for pin in pins):
+    for name in library_names(ROOT):
+        pins, _ = read_pins(ROOT / "cells" / name / f"{name}.toml")
+        if any(pin.direction in SIGNAL_DIRECTIONS for pin in pins):
             names.append(name)
     return names
 

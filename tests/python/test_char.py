@@ -137,6 +137,22 @@ def test_bad_pin_description(case, message):
         cells.read_pins(CASES / case)
 
 
+def test_library_names():
+    assert cells.library_names(ROOT)[:4] == ["inv_1", "tap", "dly_nand2_1", "dly_inv_4"]
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [(None, "no configuration"), ("[library\n", "signoff/beadline.toml"), ("[library]\ncells = 'inv_1'\n", "must be a list")],
+)
+def test_bad_library_list(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "signoff").mkdir()
+        (tmp_path / "signoff" / "beadline.toml").write_text(text)
+    with pytest.raises(cells.ViewError, match=message):
+        cells.library_names(tmp_path)
+
+
 def test_netlist_of_another_cell():
     with pytest.raises(cells.ViewError, match="has no subcircuit dly_nand2_1"):
         cells.read_cell(ROOT, "dly_nand2_1", IDEAL)

@@ -170,7 +170,7 @@ def run_write(tmp_path, folder):
 def test_writing_step(tmp_path, records):
     code, written = run_write(tmp_path, records)
     assert code == 0
-    names = write.all_cells()
+    names = cells.library_names(ROOT)
     assert written == sorted(
         [f"lib/beadline__{corner}.lib" for corner in COMMITTED] + [f"verilog/{name}/{name}.v" for name in names]
     )
@@ -179,7 +179,7 @@ def test_writing_step(tmp_path, records):
 def test_specify_delays_of_the_written_models(tmp_path, records):
     assert run_write(tmp_path, records)[0] == 0
     library = read_liberty(tmp_path / "lib" / "beadline__tt_025C_1v80.lib")
-    for name in write.all_cells():
+    for name in cells.library_names(ROOT):
         delays = specify_delays(tmp_path / "verilog" / name / f"{name}.v")
         assert delays == middle_delays(library, name), name
     assert specify_delays(tmp_path / "verilog" / "inv_1" / "inv_1.v") == {("A", "Y"): ("0.133", "0.233")}
@@ -187,7 +187,7 @@ def test_specify_delays_of_the_written_models(tmp_path, records):
 
 def test_specify_delays_of_the_committed_models():
     library = read_liberty(COMMITTED["tt_025C_1v80"])
-    for name in write.all_cells():
+    for name in cells.library_names(ROOT):
         delays = specify_delays(ROOT / "cells" / name / f"{name}.v")
         assert delays == middle_delays(library, name), name
         assert bool(delays) == (name in measure.library_cells()), name
