@@ -39,6 +39,13 @@ STEPS_PER_EDGE = 50
 SMALLEST_STEP_NS = 0.0005
 SETTLED_SHARE = 0.01
 
+# ngspice puts gmin across every junction, and its default of 1e-12 S would add VDD^2 gmin to the leakage of
+# each reverse-biased drain; 1e-18 S is far below the off conductance of the smallest device (about 6e-14 S)
+GMIN_S = 1e-18
+
+# an output that the function drives must be within this share of the supply of its rail at an operating point
+LOGIC_SHARE = 0.1
+
 
 class CharacterisationError(Exception):
     pass
@@ -86,6 +93,7 @@ def header(title, cell, netlist, corner):
         ngspice.library_line(corner.process),
         f".include {Path(netlist).resolve()}",
         f".temp {number(corner.temp)}",
+        f".option gmin={GMIN_S:g}",
     ]
     for pin in cell.supplies:
         level = corner.vdd if pin.direction == "power" else 0.0
@@ -104,8 +112,10 @@ def power_pins(cell):
 def table_deck(cell, netlist, corner, arc, output_edge, side, leakage=False):
     """One table: every slew and load of one arc, one output edge and one side state.
 
-    With leakage, the operating points of every legal input state come first, so that the cell's
-    leakage costs no second load of the models; the sources are then set back."""
+    Operating points at the input vectors before and after the edge come first: they show that the output
+    switches as the function says and give the leakage on either side of the edge. With leakage, the
+    operating points of every legal input state come first as well, so that the cell's leakage costs no
+    second load of the models. The sources are then set back."""
     vdd = corner.vdd
     input_edge = arc.input_edge(output_edge)
     start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
@@ -132,15 +142,17 @@ def table_deck(cell, netlist, corner, arc, output_edge, side, leakage=False):
     resistance = OHMS_PER_DRIVE / cell.drive
     supplies = power_pins(cell)
     echoed = ["$&i", "$&j", "$&delay", "$&transition", "$&final", "$&tstart", "$&tstop"]
-    echoed += [f"$&q_{name} $&i0_{name} $&i1_{name}" for name in supplies]
+    echoed += [f"$&q_{name}" for name in supplies]
     echoed += [f"$&q_{name}" for name in switching]
 
     lines.append(".control")
     if leakage:
         lines += leakage_lines(cell, corner)[0]
-        for pin in cell.inputs:
-            level = start if pin.name in switching else vdd * side[pin.follows or pin.name]
-            lines.append(f"alter vpin_{pin.name} dc = {number(level)}")
+    vectors = edge_vectors(cell, arc, output_edge, side)
+    for index, vector in enumerate(vectors):
+        lines += operating_lines(cell, vector, corner, f"vector {index}", supplies)
+    for pin in cell.inputs:
+        lines.append(f"alter vpin_{pin.name} dc = {number(vdd * vectors[0][pin.name])}")
     lines += [
         f"compose slews values {' '.join(f'{value}n' for value in slews)}",
         f"compose loads values {' '.join(f'{value}p' for value in loads)}",
@@ -175,11 +187,7 @@ def table_deck(cell, netlist, corner, arc, output_edge, side, leakage=False):
         f"    let final = v({arc.output})[last] - {number(rail)}",
     ]
     for name in supplies:
-        lines += [
-            f"    meas tran q_{name} integ i(vsup_{name}) from=$&tstart to=$&tstop",
-            f"    meas tran i0_{name} find i(vsup_{name}) at={EDGE_START_NS / 2}n",
-            f"    let i1_{name} = vsup_{name.lower()}#branch[last]",
-        ]
+        lines.append(f"    meas tran q_{name} integ i(vsup_{name}) from=$&tstart to=$&tstop")
     for name in switching:
         lines.append(f"    meas tran q_{name} integ i(vpin_{name}) from=0 to=$&tstop")
     lines += [
@@ -195,19 +203,41 @@ def table_deck(cell, netlist, corner, arc, output_edge, side, leakage=False):
     return "\n".join(lines) + "\n", supplies, switching
 
 
+def edge_vectors(cell, arc, output_edge, side):
+    """The input state before and after the edge, followers at their leader's value."""
+    input_edge = arc.input_edge(output_edge)
+    vectors = []
+    for value in ((0, 1) if input_edge == "rise" else (1, 0)):
+        vector = {}
+        for pin in cell.inputs:
+            leader = pin.follows or pin.name
+            vector[pin.name] = value if leader == arc.pin else side[leader]
+        vectors.append(vector)
+    return vectors
+
+
+def operating_lines(cell, state, corner, label, supplies):
+    """Control lines for one operating point, echoing the supply currents and then the outputs."""
+    lines = [f"alter vpin_{pin.name} dc = {number(corner.vdd * state[pin.name])}" for pin in cell.inputs]
+    lines.append("op")
+    fields = []
+    for name in supplies:
+        lines.append(f"let p_{name} = vsup_{name.lower()}#branch")
+        fields.append(f"$&p_{name}")
+    for output in cell.outputs:
+        lines.append(f"let o_{output.name} = v({output.name})")
+        fields.append(f"$&o_{output.name}")
+    lines += [f"echo {label} {' '.join(fields)}", "destroy all"]
+    return lines
+
+
 def leakage_lines(cell, corner):
-    """Control lines for the supply current in every legal input state."""
+    """Control lines for the supply current and the outputs in every legal input state."""
     states = list(cell.states())
     supplies = power_pins(cell)
     lines = []
     for index, state in enumerate(states):
-        for pin in cell.inputs:
-            lines.append(f"alter vpin_{pin.name} dc = {number(corner.vdd * state[pin.name])}")
-        lines.append("op")
-        for name in supplies:
-            lines.append(f"let p_{name} = vsup_{name.lower()}#branch")
-        lines.append(f"echo state {index} {' '.join(f'$&p_{name}' for name in supplies)}")
-        lines.append("destroy all")
+        lines += operating_lines(cell, state, corner, f"state {index}", supplies)
     return lines, states, supplies
 
 
@@ -225,7 +255,6 @@ def static_deck(cell, netlist, corner):
 # results
 
 POINT = re.compile(r"^point(\s|$)")
-STATE = re.compile(r"^state(\s|$)")
 
 
 def read_points(log, rows, columns, fields):
@@ -256,11 +285,13 @@ def read_points(log, rows, columns, fields):
     return found
 
 
-def read_states(log, count, fields):
+def read_states(log, count, fields, kind="state"):
+    """Every 'state k ...' (or 'vector k ...') line of a log, each operating point exactly once."""
+    marker = re.compile(rf"^{kind}(\s|$)")
     found = {}
     for line in log.splitlines():
         text = line.strip()
-        if not STATE.match(text):
+        if not marker.match(text):
             continue
         parts = text.split()
         if len(parts) != 2 + fields:
@@ -270,18 +301,36 @@ def read_states(log, count, fields):
         except ValueError:
             raise CharacterisationError(f"cannot read the line '{text}'") from None
         if not 0 <= index < count or index in found:
-            raise CharacterisationError(f"state {index} is unexpected or given twice")
-        found[index] = [ngspice.parse_value(value, f"state {index}") for value in parts[2:]]
+            raise CharacterisationError(f"{kind} {index} is unexpected or given twice")
+        found[index] = [ngspice.parse_value(value, f"{kind} {index}") for value in parts[2:]]
     if len(found) != count:
-        raise CharacterisationError(f"{count - len(found)} of {count} input states have no result")
+        raise CharacterisationError(f"{count - len(found)} of {count} input {kind}s have no result")
     return found
 
 
-def table_figures(values, supplies, switching, vdd, load_pf, output_edge, slew_ns):
+def logic_fault(cell, states, found, supplies, vdd, context):
+    """The first output that is not at the rail its function gives, as a message; None if every one is."""
+    for index, state in enumerate(states):
+        levels = found[index][len(supplies):]
+        for output, level in zip(cell.outputs, levels):
+            function = cell.functions[output.name]
+            wanted = cell.evaluate(function, state)
+            if abs(level - vdd * wanted) > LOGIC_SHARE * vdd:
+                vector = " ".join(f"{name}={value}" for name, value in state.items())
+                return (
+                    f"{cell.name}: the function {output.name} = {function.text} gives {wanted} at {vector}, "
+                    f"but {output.name} settles at {level:.3g} V ({context(index)})"
+                )
+    return None
+
+
+def table_figures(values, supplies, switching, vdd, load_pf, output_edge, slew_ns, leakage_amps):
     """Delay, transition and internal energy of one point, and the charge of each switching input.
 
     The internal energy is that drawn from the supplies over the window, less leakage and less half
-    the load's C V^2, so that rise plus fall is what the cell itself dissipates, as the kit splits it."""
+    the load's C V^2, so that rise plus fall is what the cell itself dissipates, as the kit splits it.
+    The leakage is the mean of each supply's current at the operating points before and after the edge;
+    the current at the end of the window would carry the integration method's ringing."""
     delay, transition, final, start, stop = values[:5]
     if abs(final) > SETTLED_SHARE * vdd:
         raise CharacterisationError(
@@ -296,14 +345,12 @@ def table_figures(values, supplies, switching, vdd, load_pf, output_edge, slew_n
         raise CharacterisationError(f"the transition {transition:.3g} s is not positive")
 
     energy = 0.0
-    position = 5
-    for _ in supplies:
-        charge, current_before, current_after = values[position : position + 3]
-        position += 3
-        leakage = 0.5 * (current_before + current_after) * (stop - start)
-        energy += -vdd * (charge - leakage)
+    for position, name in enumerate(supplies):
+        before, after = leakage_amps[name]
+        leakage = 0.5 * (before + after) * (stop - start)
+        energy += -vdd * (values[5 + position] - leakage)
     energy -= 0.5 * load_pf * 1e-12 * vdd * vdd
-    charges = {name: values[position + index] for index, name in enumerate(switching)}
+    charges = {name: values[5 + len(supplies) + index] for index, name in enumerate(switching)}
     return delay * 1e9, transition * 1e9, energy * 1e12, charges
 
 
@@ -337,20 +384,27 @@ def measure_unit(unit, work):
     folder = Path(work) / unit.label
     if folder.exists():
         shutil.rmtree(folder)
-    vdd = unit.corner.vdd
+    cell, vdd = unit.cell, unit.corner.vdd
     if unit.kind == "static":
-        deck, states, supplies = static_deck(unit.cell, unit.netlist, unit.corner)
-        log = ngspice.run(deck, folder)
-        return {"leakage": leakage_figures(log, states, supplies, vdd), "runs": 1, "points": len(states)}
+        deck, states, supplies = static_deck(cell, unit.netlist, unit.corner)
+        log = simulate(deck, folder, [("state", states, lambda index: "leakage state")], cell, supplies, vdd)
+        return {"leakage": leakage_figures(log, states, supplies, vdd, len(cell.outputs)), "runs": 1, "points": len(states)}
 
     side = unit.arc.sides[unit.side_index]
-    deck, supplies, switching = table_deck(
-        unit.cell, unit.netlist, unit.corner, unit.arc, unit.output_edge, side, leakage=unit.leakage
-    )
-    log = ngspice.run(deck, folder)
+    deck, supplies, switching = table_deck(cell, unit.netlist, unit.corner, unit.arc, unit.output_edge, side, unit.leakage)
+    vectors = edge_vectors(cell, unit.arc, unit.output_edge, side)
+    arc = f"arc {unit.arc.pin} to {unit.arc.output}, output {unit.output_edge}"
+    checks = [("vector", vectors, lambda index: f"{arc}, {('before', 'after')[index]} the edge")]
+    states = list(cell.states())
+    if unit.leakage:
+        checks.append(("state", states, lambda index: "leakage state"))
+    log = simulate(deck, folder, checks, cell, supplies, vdd)
+
+    operating = read_states(log, len(vectors), len(supplies) + len(cell.outputs), "vector")
+    leakage_amps = {name: (operating[0][index], operating[1][index]) for index, name in enumerate(supplies)}
     slews = slews_ns()
-    loads = loads_pf(unit.cell.drive)
-    found = read_points(log, len(slews), len(loads), 5 + 3 * len(supplies) + len(switching))
+    loads = loads_pf(cell.drive)
+    found = read_points(log, len(slews), len(loads), 5 + len(supplies) + len(switching))
     tables = {"delay_ns": [], "transition_ns": [], "energy_pj": []}
     charges = {}
     for row in range(len(slews)):
@@ -359,7 +413,7 @@ def measure_unit(unit, work):
         for column, load in enumerate(loads):
             try:
                 delay, transition, energy, point_charges = table_figures(
-                    found[(row, column)], supplies, switching, vdd, load, unit.output_edge, slews[row]
+                    found[(row, column)], supplies, switching, vdd, load, unit.output_edge, slews[row], leakage_amps
                 )
             except CharacterisationError as error:
                 raise CharacterisationError(f"{unit.label}, point {row} {column}: {error}") from None
@@ -371,15 +425,48 @@ def measure_unit(unit, work):
     capacitance = {name: abs(charge) / vdd * 1e12 for name, charge in charges[middle].items()}
     result = {"side": side, "tables": tables, "capacitance_pf": capacitance, "runs": 1, "points": len(slews) * len(loads)}
     if unit.leakage:
-        states = list(unit.cell.states())
-        result["leakage"] = leakage_figures(log, states, supplies, vdd)
+        result["leakage"] = leakage_figures(log, states, supplies, vdd, len(cell.outputs))
         result["points"] += len(states)
     return result
 
 
-def leakage_figures(log, states, supplies, vdd):
-    found = read_states(log, len(states), len(supplies))
-    return [{"state": state, "nw": -vdd * sum(found[index]) * 1e9} for index, state in enumerate(states)]
+def simulate(deck, folder, checks, cell, supplies, vdd):
+    """Run a deck and hold its operating points to the cell's function.
+
+    A cell that does not switch as its function says usually fails a measurement first, so when the run
+    fails its log is read as far as it goes and a wrong output is reported in place of the run's error."""
+    fields = len(supplies) + len(cell.outputs)
+    try:
+        log = ngspice.run(deck, folder)
+    except ngspice.SimulationError:
+        fault = partial_fault(Path(folder) / "deck.log", checks, cell, supplies, vdd)
+        if fault is not None:
+            raise CharacterisationError(fault) from None
+        raise
+    for kind, states, context in checks:
+        fault = logic_fault(cell, states, read_states(log, len(states), fields, kind), supplies, vdd, context)
+        if fault is not None:
+            raise CharacterisationError(fault)
+    return log
+
+
+def partial_fault(path, checks, cell, supplies, vdd):
+    """A wrong output in the log of a failed run, or None where the log holds none or cannot be read."""
+    fields = len(supplies) + len(cell.outputs)
+    try:
+        log = Path(path).read_text()
+        for kind, states, context in checks:
+            fault = logic_fault(cell, states, read_states(log, len(states), fields, kind), supplies, vdd, context)
+            if fault is not None:
+                return fault
+    except (OSError, CharacterisationError, ngspice.SimulationError):
+        return None
+    return None
+
+
+def leakage_figures(log, states, supplies, vdd, outputs):
+    found = read_states(log, len(states), len(supplies) + outputs)
+    return [{"state": state, "nw": -vdd * sum(found[index][: len(supplies)]) * 1e9} for index, state in enumerate(states)]
 
 
 def plan(cells, corners, netlists):

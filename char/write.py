@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "char"))
 
 from cells import ViewError, library_names, read_cell
 from measure import CharacterisationError, library_cells, read_corners
+from surface import check_table, read_bounds
 from tables import QUANTITIES, TableError, loads_pf, shape, slews_ns
 
 LIBRARY = "beadline"
@@ -24,6 +25,7 @@ INPUT_MAX_TRANSITION_NS = 1.5
 GENERATOR = "char/write.py"
 
 TIMING = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+TABLE_NAMES = {"delay_ns": "cell_{}", "transition_ns": "{}_transition", "energy_pj": "{}_power"}
 PG_TYPES = {
     ("power", None): "primary_power",
     ("ground", None): "primary_ground",
@@ -77,6 +79,14 @@ def read_record(path, cell, corner):
     if found != wanted:
         raise WriteError(f"{path}: the arcs are not those of the function of {cell.name}")
     return record
+
+
+def check_shapes(cell, corner, record, bounds):
+    for arc in record["arcs"]:
+        for quantity in QUANTITIES:
+            table = TABLE_NAMES[quantity].format(arc["output_edge"])
+            name = f"{cell.name} {arc['pin']} to {arc['output']} {table} at {corner.name}"
+            check_table(record["slews_ns"], record["loads_pf"], arc[quantity], quantity, bounds, name)
 
 
 def same_index(values, wanted):
@@ -324,6 +334,7 @@ def main(argv=None):
     parser.add_argument("--lib", default=str(ROOT / "build" / "lib"), help="folder for the Liberty files")
     parser.add_argument("--verilog", default=str(ROOT / "build" / "cells"), help="folder for NAME/NAME.v")
     parser.add_argument("--limits", default=None, help="limits file with the corners")
+    parser.add_argument("--bounds", default=None, help="residuals of the library's tables (char/surface.toml)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -336,6 +347,7 @@ def main(argv=None):
 
         cells = [read_cell(ROOT, name) for name in names]
         measured = set(library_cells())
+        bounds = read_bounds(arguments.bounds) if arguments.bounds else read_bounds()
         texts = {}
         typical = None
         for corner in corners:
@@ -344,6 +356,7 @@ def main(argv=None):
                 if cell.name in measured:
                     path = Path(arguments.tables) / f"{cell.name}_{corner.name}.json"
                     records[cell.name] = read_record(path, cell, corner)
+                    check_shapes(cell, corner, records[cell.name], bounds)
             texts[Path(arguments.lib) / f"{LIBRARY}__{corner.name}.lib"] = liberty(corner, cells, records)
             if corner.name == VERILOG_CORNER:
                 typical = records
@@ -351,7 +364,7 @@ def main(argv=None):
             raise WriteError(f"no corner {VERILOG_CORNER} for the Verilog delays")
         for cell in cells:
             texts[Path(arguments.verilog) / cell.name / f"{cell.name}.v"] = verilog(cell, typical.get(cell.name))
-    except (WriteError, ViewError, CharacterisationError) as error:
+    except (WriteError, ViewError, CharacterisationError, TableError) as error:
         print(f"write: {error}", file=sys.stderr)
         return 1
 

@@ -303,16 +303,17 @@ def test_bad_state_line(log, message):
 
 # figures of one point
 
-def point(final=0.0, transition=2e-11, supplies=((-1e-13, -1e-6, -2e-6), (-1e-14, 0.0, 0.0))):
+# leakage of each supply at the operating points before and after the edge
+LEAKAGE = {"VPWR": (-1e-6, -2e-6), "VPB": (0.0, 0.0)}
+
+
+def point(final=0.0, transition=2e-11, charges=(-1e-13, -1e-14)):
     # delay, transition, distance from the rail, window from 20 ps to 1.02 ns, then each supply and input A
-    values = [5e-11, transition, final, 2e-11, 1.02e-9]
-    for charge, before, after in supplies:
-        values += [charge, before, after]
-    return values + [3.6e-15]
+    return [5e-11, transition, final, 2e-11, 1.02e-9, *charges, 3.6e-15]
 
 
 def test_point_figures():
-    delay, transition, energy, charges = measure.table_figures(point(), ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06)
+    delay, transition, energy, charges = measure.table_figures(point(), ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06, LEAKAGE)
     assert delay == pytest.approx(0.05)
     assert transition == pytest.approx(0.02)
     assert charges == {"A": 3.6e-15}
@@ -324,17 +325,17 @@ def test_point_figures():
 def test_settling_limit(final, settled):
     # 1% of 1.8 V
     if settled:
-        measure.table_figures(point(final=final), ["VPWR", "VPB"], ["A"], VDD, 0.01, "fall", 0.06)
+        measure.table_figures(point(final=final), ["VPWR", "VPB"], ["A"], VDD, 0.01, "fall", 0.06, LEAKAGE)
     else:
         with pytest.raises(measure.CharacterisationError, match="has not settled"):
-            measure.table_figures(point(final=final), ["VPWR", "VPB"], ["A"], VDD, 0.01, "fall", 0.06)
+            measure.table_figures(point(final=final), ["VPWR", "VPB"], ["A"], VDD, 0.01, "fall", 0.06, LEAKAGE)
 
 
 @pytest.mark.parametrize("transition", [0.0, -1e-12])
 def test_transition_must_be_positive(transition):
     with pytest.raises(measure.CharacterisationError, match="not positive"):
-        measure.table_figures(point(transition=transition), ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06)
-    measure.table_figures(point(transition=1e-15), ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06)
+        measure.table_figures(point(transition=transition), ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06, LEAKAGE)
+    measure.table_figures(point(transition=1e-15), ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06, LEAKAGE)
 
 
 @pytest.mark.parametrize("delay, allowed", [(-4.9e-11, True), (-5.1e-11, False)])
@@ -343,10 +344,10 @@ def test_delay_cannot_precede_the_ramp(delay, allowed):
     values = point()
     values[0] = delay
     if allowed:
-        measure.table_figures(values, ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06)
+        measure.table_figures(values, ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06, LEAKAGE)
     else:
         with pytest.raises(measure.CharacterisationError, match="before the input's ramp"):
-            measure.table_figures(values, ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06)
+            measure.table_figures(values, ["VPWR", "VPB"], ["A"], VDD, 0.01, "rise", 0.06, LEAKAGE)
 
 
 # measuring step on an ideal inverter
@@ -505,7 +506,8 @@ def test_measuring_step_on_the_stand_in(tmp_path, no_kit_models):
         (None, "no netlist"),
         ("inv_1_unknown_model.spice", "ngspice exited with 1"),
         ("inv_1_resistor_without_value.spice", "is not a valid resistor instance line"),
-        ("inv_1_stuck.spice", "measurement delay never triggered"),
+        ("inv_1_stuck.spice", "inv_1: the function Y = !A gives 1 at A=0, but Y settles at 0 V (arc A to Y, output rise, after"),
+        ("inv_1_slow.spice", "measurement delay never triggered"),
     ],
 )
 def test_measuring_step_fails(tmp_path, capsys, no_kit_models, netlist, message):

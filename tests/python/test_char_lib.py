@@ -117,9 +117,10 @@ def synthetic_record(cell, corner):
     for output in cell.outputs:
         for arc in cell.arcs(output.name):
             for edge in ("rise", "fall"):
-                # every table differs from the others and along both indexes, in the third decimal
+                # every table differs from the others in the first decimal, and each is a plane in slew and load,
+                # which the writer's surface check passes
                 base = 0.1 * (len(arcs) + 1)
-                delay = [[round(base + 0.01 * row + 0.001 * column, 6) for column in range(len(loads))] for row in range(len(slews))]
+                delay = [[round(base + 0.1 * slew + load, 6) for load in loads] for slew in slews]
                 arcs.append(
                     {
                         "pin": arc.pin,
@@ -182,7 +183,7 @@ def test_specify_delays_of_the_written_models(tmp_path, records):
     for name in cells.library_names(ROOT):
         delays = specify_delays(tmp_path / "verilog" / name / f"{name}.v")
         assert delays == middle_delays(library, name), name
-    assert specify_delays(tmp_path / "verilog" / "inv_1" / "inv_1.v") == {("A", "Y"): ("0.133", "0.233")}
+    assert specify_delays(tmp_path / "verilog" / "inv_1" / "inv_1.v") == {("A", "Y"): ("0.122", "0.222")}
 
 
 def test_specify_delays_of_the_committed_models():

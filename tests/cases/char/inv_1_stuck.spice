@@ -1,4 +1,4 @@
-* inv_1 stand-in whose output is held at VGND, so that no output edge is ever measured
+* inv_1 stand-in whose output is held at VGND, so that it never switches as its function says
 .subckt inv_1 A Y VPWR VGND VPB VNB
 Rhold Y VGND 1k
 Rleak VPWR VGND 1.8e6
