@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 BEADLINE := build/cmake/beadline
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tool layouts stream views lib-views extract lib lib-write char-benchmark check test signoff sizings stage-mc stage-sizings clean
+.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings stage-mc stage-sizings clean
 
 all: layouts stream
 
@@ -40,9 +40,11 @@ stream: $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).lef)
 
 views: layouts
 	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.mag cells/$$cell/$$cell.mag; done
-	$(MAKE) stream
-	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.lef cells/$$cell/$$cell.lef; done
+	$(MAKE) lef-views
 	$(MAKE) lib lib-views
+
+lef-views: stream
+	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.lef cells/$$cell/$$cell.lef; done
 
 lib-views:
 	mkdir -p lib

@@ -11,7 +11,7 @@ The design is described in the reference manual under `doc/`.
 
 `make lib` characterises the cells: `signoff extract` writes the extracted netlists to `build/extracted/`, the measuring step (`char/measure.py`) writes the ngspice tables to `build/char/`, and the writing step (`char/write.py`) writes the Liberty files to `build/lib/` and each cell's Verilog model to `build/cells/NAME/`. `make lib-write` runs the writing step alone, in seconds. `make char-benchmark` times the measuring step on one core, two and all.
 
-`make sizings` generates the alternative delay-stage sizings of `benches/sizings/` and extracts them for the stage bench. `make views` copies the generated `.mag`, LEF and Verilog files to their committed places in `cells/NAME/` and the Liberty files to `lib/` (`make lib-views` copies only the last two). A source change must be committed with its views, because sign-off compares each committed view with the one just built.
+`make sizings` generates the alternative delay-stage sizings of `benches/sizings/` and extracts them for the stage bench. `make views` copies the generated `.mag`, LEF and Verilog files to their committed places in `cells/NAME/` and the Liberty files to `lib/`. `make lef-views` streams the committed layouts and copies only the LEF files, and `make views` runs it after copying the layouts. `make lib-views` copies only the Liberty and Verilog files. A source change must be committed with its views, because sign-off compares each committed view with the one just built.
 
 ## Tools
 
