@@ -129,6 +129,26 @@ The wiring capacitance of a net is the sum of every capacitor of the extracted n
 
 The after rows and the kit's come from one run, ``benches/wiring_cap_compare.sh -r 83bca3a -p "c rc" ROOT inv_1 sky130_fd_sc_hd__inv_1``, and the before rows from ``benches/wiring_cap_compare.sh -r f685c28 -p c ROOT inv_1 sky130_fd_sc_hd__inv_1``. The resistance extraction of the old ``inv_1`` was refused by ``signoff`` (its n-well was a net of its own), which is why the before rows have no rc figure. The target of at most 1.4 times the kit's is met on both nets.
 
+Body pins in the LEF
+--------------------
+
+Magic's ``lef write`` takes the PINs of a cell's LEF from the port labels of its committed layout. With the VNB label of ``inv_1`` moved off the cell, to a place with no pwell under it, Magic writes the pwell as an obstruction and no PIN VNB. ``signoff run --only lvs,lef,liberty`` on a copy of the tree with that layout and LEF passed all three checks, and ``lef`` counted five pins for ``inv_1``.
+
+``tests/python/test_body_pins.py`` stands in for them. For every cell in the ``[library]`` list of ``signoff/beadline.toml``, each port of the ``.subckt`` in the cell's schematic must have a PIN in the committed LEF, and the LEF may hold no other PIN. The USE and DIRECTION of each PIN must be those given by the committed Liberty file of each corner:
+
+================================  ======  =========
+Liberty pin                       USE     DIRECTION
+================================  ======  =========
+pg_pin, pg_type primary_power     POWER   INOUT
+pg_pin, pg_type nwell             POWER   INOUT
+pg_pin, pg_type primary_ground    GROUND  INOUT
+pg_pin, pg_type pwell             GROUND  INOUT
+pin, direction input              SIGNAL  INPUT
+pin, direction output             SIGNAL  OUTPUT
+================================  ======  =========
+
+A pg_type or direction outside the table fails the test, as does a missing or unreadable schematic, LEF or Liberty file. The fault ``body_label_off_cell`` moves the label in a copy, rebuilds the LEF files with ``make lef-views`` and expects the test to fail with ``inv_1: port VNB has no PIN in cells/inv_1/inv_1.lef``. The gap in ``signoff`` is held open in ``signoff/pending`` as ``review:lef:body_pin_missing``.
+
 Kit rules
 ---------
 
