@@ -1,0 +1,3 @@
+# not TOML
+[residual
+delay_ns = [[0.1, 0.2
