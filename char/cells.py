@@ -177,29 +177,39 @@ class Cell:
                     state[pin.name] = state[pin.follows]
             yield state
 
+    def sensitising(self, output, pin):
+        """Side states in which the output switches with pin, each with whether it follows pin or inverts it."""
+        sides = [name for name in self.independent if name != pin]
+        found = []
+        for values in itertools.product((0, 1), repeat=len(sides)):
+            state = dict(zip(sides, values))
+            for follower in self.inputs:
+                if follower.follows is not None and follower.follows != pin:
+                    state[follower.name] = state[follower.follows]
+            low = self.evaluate(self.functions[output], {**state, pin: 0})
+            high = self.evaluate(self.functions[output], {**state, pin: 1})
+            if low != high:
+                found.append(({name: state[name] for name in sides}, bool(high)))
+        return found
+
+    def sense(self, output, pin):
+        """Liberty's timing_sense of output in pin by the function, or None where the output does not depend on pin."""
+        if pin not in self.independent:
+            return None
+        following = {follows for _, follows in self.sensitising(output, pin)}
+        if not following:
+            return None
+        if len(following) > 1:
+            return "non_unate"
+        return "positive_unate" if following.pop() else "negative_unate"
+
     def arcs(self, output):
         """Each input that the output depends on, with its sense and the side states that let it switch."""
-        function = self.functions[output]
         found = []
         for pin in self.independent:
-            sides = [name for name in self.independent if name != pin]
-            sensitising = []
-            senses = set()
-            for values in itertools.product((0, 1), repeat=len(sides)):
-                state = dict(zip(sides, values))
-                for follower in self.inputs:
-                    if follower.follows is not None and follower.follows != pin:
-                        state[follower.name] = state[follower.follows]
-                low = self.evaluate(function, {**state, pin: 0})
-                high = self.evaluate(function, {**state, pin: 1})
-                if low != high:
-                    sensitising.append(state)
-                    senses.add("positive_unate" if high else "negative_unate")
-            if not sensitising:
-                continue
-            if len(senses) > 1:
-                raise ViewError(f"{self.name}: {output} is not unate in {pin}, which the characteriser does not handle")
-            found.append(Arc(pin, output, senses.pop(), [{name: state[name] for name in sides} for state in sensitising]))
+            sense = self.sense(output, pin)
+            if sense is not None:
+                found.append(Arc(pin, output, sense, [state for state, _ in self.sensitising(output, pin)]))
         return found
 
     def evaluate(self, function, state):
@@ -221,7 +231,9 @@ class Arc:
         """The input edge that gives this output edge."""
         if self.sense == "positive_unate":
             return output_edge
-        return "fall" if output_edge == "rise" else "rise"
+        if self.sense == "negative_unate":
+            return "fall" if output_edge == "rise" else "rise"
+        raise ViewError(f"{self.pin} to {self.output} is {self.sense}, so no single input edge gives an output {output_edge}")
 
 
 def read_pins(path):

@@ -392,6 +392,11 @@ def plan(cells, corners, netlists):
             tables = []
             for output in cell.outputs:
                 for arc in cell.arcs(output.name):
+                    if arc.sense == "non_unate":
+                        raise CharacterisationError(
+                            f"{cell.name}: {arc.output} is binate in {arc.pin} (it follows {arc.pin} in some side states and "
+                            f"inverts it in others), and the measuring step measures unate inputs only"
+                        )
                     for output_edge in ("rise", "fall"):
                         for side_index in range(len(arc.sides)):
                             tables.append(Unit(cell, corner, netlists[cell.name], "table", arc, output_edge, side_index))

@@ -111,9 +111,45 @@ def test_input_edge_of_each_sense():
     assert (following.input_edge("rise"), following.input_edge("fall")) == ("rise", "fall")
 
 
-def test_non_unate_function_is_refused():
-    with pytest.raises(cells.ViewError, match="not unate in A"):
-        pin_cell("xor2_1").arcs("Y")
+def logic_cell(function, inputs):
+    pins = [cells.Pin(name, "input") for name in inputs] + [cells.Pin("Y", "output")]
+    return cells.Cell("logic_1", pins, {"Y": cells.Expression(function)})
+
+
+@pytest.mark.parametrize(
+    "function, senses",
+    [
+        ("!A", {"A": "negative_unate", "B": None}),
+        ("A", {"A": "positive_unate", "B": None}),
+        ("A & B", {"A": "positive_unate", "B": "positive_unate"}),
+        ("!(A | B)", {"A": "negative_unate", "B": "negative_unate"}),
+        ("A & !B", {"A": "positive_unate", "B": "negative_unate"}),
+        ("A ^ B", {"A": "non_unate", "B": "non_unate"}),
+        ("A & B | !A & C", {"A": "non_unate", "B": "positive_unate", "C": "positive_unate"}),
+        ("A | !A", {"A": None, "B": None}),
+    ],
+)
+def test_sense_of_each_input(function, senses):
+    cell = logic_cell(function, sorted(set(senses) | {"A", "B", "C"}))
+    assert {pin: cell.sense("Y", pin) for pin in senses} == senses
+    assert [(arc.pin, arc.sense) for arc in cell.arcs("Y")] == [(pin, sense) for pin, sense in senses.items() if sense]
+
+
+def test_follower_has_no_sense():
+    cell = cells.read_cell(ROOT, "dly_nand2_1")
+    assert [cell.sense("Y", pin) for pin in ("A", "EN", "EN_TOP")] == ["negative_unate", "negative_unate", None]
+
+
+def test_binate_arc():
+    arc = pin_cell("xor2_1").arcs("Y")[0]
+    assert (arc.pin, arc.sense, arc.sides) == ("A", "non_unate", [{"B": 0}, {"B": 1}])
+    with pytest.raises(cells.ViewError, match="A to Y is non_unate"):
+        arc.input_edge("rise")
+
+
+def test_measuring_step_refuses_a_binate_input():
+    with pytest.raises(measure.CharacterisationError, match="Y is binate in A .*measures unate inputs only"):
+        measure.plan([pin_cell("xor2_1")], [TT], {"xor2_1": IDEAL})
 
 
 @pytest.mark.parametrize(
