@@ -2,7 +2,6 @@ import json
 import math
 import re
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import pytest
@@ -12,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "char"))
 
 import cells
+import liberty
 import measure
 import ngspice
 import tables
@@ -21,54 +21,7 @@ VDD = 1.8
 EXTRACTED_INV = ROOT / "build" / "extracted" / "inv_1.spice"
 COMMITTED = {corner: ROOT / "lib" / f"beadline__{corner}.lib" for corner in ("tt_025C_1v80", "ss_100C_1v60")}
 
-# Liberty reader
-
-LIBERTY_TOKEN = re.compile(r'"[^"]*"|[-+\w.%\[\]]+|[(){}:;,]')
-
-
-@dataclass
-class Group:
-    name: str
-    arguments: list
-    attributes: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-
-    def find(self, name, argument=None):
-        return [group for group in self.groups if group.name == name and argument in (None, *group.arguments)]
-
-    def one(self, name, argument=None):
-        found = self.find(name, argument)
-        assert len(found) == 1, (self.name, name, argument, len(found))
-        return found[0]
-
-
-def read_liberty(path):
-    text = re.sub(r"/\*.*?\*/", " ", Path(path).read_text(), flags=re.S).replace("\\\n", " ")
-    tokens = LIBERTY_TOKEN.findall(text) + ["}"]
-    root, position = liberty_body(tokens, 0, Group("", []))
-    assert position == len(tokens), "text after the library group"
-    return root.one("library")
-
-
-def liberty_body(tokens, position, group):
-    while tokens[position] != "}":
-        name = tokens[position]
-        if tokens[position + 1] == ":":
-            group.attributes[name] = tokens[position + 2].strip('"')
-            assert tokens[position + 3] == ";", (name, tokens[position + 3])
-            position += 4
-            continue
-        assert tokens[position + 1] == "(", (name, tokens[position + 1])
-        end = tokens.index(")", position)
-        arguments = [token.strip('"') for token in tokens[position + 2 : end] if token != ","]
-        if tokens[end + 1] == "{":
-            child, position = liberty_body(tokens, end + 2, Group(name, arguments))
-            group.groups.append(child)
-        else:
-            group.attributes.setdefault(name, []).append(arguments)
-            position = end + 2
-    return group, position + 1
-
+# Liberty tables
 
 def numbers(text):
     return [float(value) for value in text.split(",")]
@@ -76,8 +29,8 @@ def numbers(text):
 
 def lookup(group):
     """Index 1, index 2 and values of one table group."""
-    rows = [numbers(row) for row in group.attributes["values"][0]]
-    return numbers(group.attributes["index_1"][0][0]), numbers(group.attributes["index_2"][0][0]), rows
+    rows = [numbers(row) for row in group.complex["values"][0]]
+    return numbers(group.complex["index_1"][0][0]), numbers(group.complex["index_2"][0][0]), rows
 
 
 def timing_groups(library, cell_name):
@@ -174,11 +127,13 @@ def test_writing_step(tmp_path, records):
     assert written == sorted(
         [f"lib/beadline__{corner}.lib" for corner in COMMITTED] + [f"verilog/{name}/{name}.v" for name in names]
     )
+    for corner in COMMITTED:
+        assert liberty.read(tmp_path / "lib" / f"beadline__{corner}.lib").arguments == [f"beadline__{corner}"]
 
 
 def test_specify_delays_of_the_written_models(tmp_path, records):
     assert run_write(tmp_path, records)[0] == 0
-    library = read_liberty(tmp_path / "lib" / "beadline__tt_025C_1v80.lib")
+    library = liberty.read(tmp_path / "lib" / "beadline__tt_025C_1v80.lib")
     for name in cells.library_names(ROOT):
         delays = specify_delays(tmp_path / "verilog" / name / f"{name}.v")
         assert delays == middle_delays(library, name), name
@@ -186,7 +141,7 @@ def test_specify_delays_of_the_written_models(tmp_path, records):
 
 
 def test_specify_delays_of_the_committed_models():
-    library = read_liberty(COMMITTED["tt_025C_1v80"])
+    library = liberty.read(COMMITTED["tt_025C_1v80"])
     for name in cells.library_names(ROOT):
         delays = specify_delays(ROOT / "cells" / name / f"{name}.v")
         assert delays == middle_delays(library, name), name
@@ -200,7 +155,7 @@ def test_follower_has_no_path(tmp_path, records, source):
         library, model = tmp_path / "lib" / "beadline__tt_025C_1v80.lib", tmp_path / "verilog" / "dly_nand2_1" / "dly_nand2_1.v"
     else:
         library, model = COMMITTED[source], ROOT / "cells" / "dly_nand2_1" / "dly_nand2_1.v"
-    timings = timing_groups(read_liberty(library), "dly_nand2_1")
+    timings = timing_groups(liberty.read(library), "dly_nand2_1")
     assert sorted(timing.attributes["related_pin"] for _, timing in timings) == ["A", "EN"]
     if source != "ss_100C_1v60":
         assert sorted(specify_delays(model)) == [("A", "Y"), ("EN", "Y")]
@@ -211,9 +166,9 @@ def test_follower_has_no_path(tmp_path, records, source):
 def test_leakage_conditions_cover_every_state(tmp_path, records, source):
     if source == "written":
         assert run_write(tmp_path, records)[0] == 0
-        library = read_liberty(tmp_path / "lib" / "beadline__tt_025C_1v80.lib")
+        library = liberty.read(tmp_path / "lib" / "beadline__tt_025C_1v80.lib")
     else:
-        library = read_liberty(COMMITTED[source])
+        library = liberty.read(COMMITTED[source])
     for name in measure.library_cells():
         cell = cells.read_cell(ROOT, name)
         groups = library.one("cell", name).find("leakage_power")
@@ -246,6 +201,15 @@ def set_value(path, value):
     return change
 
 
+def both_edges(index, key, value):
+    # the rise and fall record of one arc, changed alike
+    def change(record):
+        for arc in record["arcs"][index : index + 2]:
+            arc[key] = value
+
+    return change
+
+
 def delete(path):
     def change(record):
         *keys, last = path
@@ -267,6 +231,9 @@ def delete(path):
         (set_value(["arcs", 1, "pin"], None), "the arcs are not those of the function"),
         (delete(["arcs", 3]), "the arcs are not those of the function"),
         (set_value(["arcs", 0, "sense"], "positive_unate"), "the arcs are not those of the function"),
+        (set_value(["arcs", 0, "sense"], "non_unate"), "the arcs are not those of the function"),
+        (both_edges(0, "sense", "non_unate"), "the arcs are not those of the function"),
+        (both_edges(2, "sense", "positive_unate"), "the arcs are not those of the function"),
         (set_value(["arcs", 2, "pin"], "EN_TOP"), "the arcs are not those of the function"),
         (delete(["leakage", 3]), "the leakage states are not every legal input state"),
         (set_value(["leakage", 3, "state", "EN_TOP"], 0), "the leakage states are not every legal input state"),
@@ -316,11 +283,71 @@ def test_writing_step_without_a_record(tmp_path, capsys, records, text, message)
     assert message in capsys.readouterr().err
 
 
+def changed_at(corner, cell, old, new):
+    """write.liberty with the first old after the cell changed to new at one corner."""
+    original = write.liberty
+
+    def changed(corner_of_text, cells_of_text, records_of_text):
+        text = original(corner_of_text, cells_of_text, records_of_text)
+        if corner_of_text.name != corner:
+            return text
+        position = text.index(old, text.index(f'cell ("{cell}")'))
+        return text[:position] + new + text[position + len(old) :]
+
+    return changed
+
+
+# each change of one corner's text: the messages, where {tt} and {ss} stand for the changed value at the
+# changed corner and the written value at the other
+CORNER_CHANGES = {
+    "sense": (
+        "dly_inv_4",
+        '"negative_unate"',
+        '"non_unate"',
+        ("non_unate", "negative_unate"),
+        [
+            "dly_inv_4 pin Y: timing from A at {changed} is non_unate, and !A gives negative_unate",
+            "dly_inv_4 pin Y: timing from A is combinational {tt} at tt_025C_1v80 and combinational {ss} at ss_100C_1v60",
+        ],
+    ),
+    "pin": (
+        "dly_nand2_1",
+        'pin ("EN_TOP")',
+        'pin ("EN_SIDE")',
+        (None, None),
+        [
+            "dly_nand2_1 has no input pin EN_TOP at {changed}",
+            "dly_nand2_1 pin EN_TOP is at {other} and missing at {changed}",
+            "dly_nand2_1 pin EN_SIDE is at {changed} and missing at {other}",
+        ],
+    ),
+    "internal_power": (
+        "inv_1",
+        'internal_power () {\n                related_pin : "A";',
+        'internal_power () {\n                related_pin : "Y";',
+        ("Y", "A"),
+        ["inv_1 pin Y: internal_power is {tt} at tt_025C_1v80 and {ss} at ss_100C_1v60"],
+    ),
+}
+
+
+@pytest.mark.parametrize("change", CORNER_CHANGES)
+@pytest.mark.parametrize("changed, other", [tuple(COMMITTED), tuple(COMMITTED)[::-1]])
+def test_writing_step_refuses_corners_that_disagree(tmp_path, capsys, monkeypatch, records, change, changed, other):
+    cell, old, new, values, messages = CORNER_CHANGES[change]
+    monkeypatch.setattr(write, "liberty", changed_at(changed, cell, old, new))
+    assert run_write(tmp_path, records) == (1, [])
+    error = capsys.readouterr().err
+    fields = {corner.split("_")[0]: values[0] if corner == changed else values[1] for corner in COMMITTED}
+    for message in messages:
+        assert message.format(changed=changed, other=other, **fields) in error, error
+
+
 # against a hand-written deck with the kit's models
 
 @pytest.fixture(scope="module")
 def committed_inv():
-    library = read_liberty(COMMITTED["tt_025C_1v80"])
+    library = liberty.read(COMMITTED["tt_025C_1v80"])
     (_, timing), = timing_groups(library, "inv_1")
     power = power_group(library, "inv_1", "A")
     slews, loads, _ = lookup(timing.one("cell_rise"))
