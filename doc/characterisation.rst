@@ -83,10 +83,56 @@ Verilog models
 
 ``cells/NAME/NAME.v`` is generated from the pin description and the function. Each arc has a ``specify`` path whose rise and fall delays are the typical corner's ``cell_rise`` and ``cell_fall`` at the middle slew and the middle load of the table, in ns to 1 ps. A follower pin is a port with no path. The power pins are ports under ``USE_POWER_PINS``.
 
+Senses, corners and library names
+---------------------------------
+
+Each corner's Liberty is a library of its own, named as its file is and as the kit names its corners (``beadline__tt_025C_1v80`` in ``lib/beadline__tt_025C_1v80.lib``). Both corners can therefore be read into one OpenSTA session, where two libraries of the same name give warning 1140.
+
+Every arc is written with the sense that the cell's function gives it. The rule is ``Cell.sense`` in ``char/cells.py``, which the measuring step uses to pick the input edge of each table and the writing step uses for ``timing_sense``. The output is evaluated at both levels of the input in every side state, followers at their leader's value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - output where it depends on the input
+     - ``timing_sense``
+   * - follows the input in every side state
+     - ``positive_unate``
+   * - inverts the input in every side state
+     - ``negative_unate``
+   * - follows it in some side states and inverts it in others (binate)
+     - ``non_unate``
+
+The measuring step refuses a binate input with a message that says so, because each of its tables is driven by one input edge. No cell of the library has one. The sign-off ``liberty`` check accepts a sense weaker than the function's (``non_unate`` for an inverter) and never compares one corner with the other, so both are left to the project's own checks below.
+
+The two corners must agree in structure: the same cells, the same pins with the same ``direction`` or ``pg_type``, the same output functions, and for each output the same ``timing`` groups (``related_pin``, ``timing_type`` and ``timing_sense``) and the same ``related_pin`` of each ``internal_power`` group. Tables, operating conditions and the library name differ between corners and are not compared. ``char/liberty.py`` reads Liberty into groups, simple and complex attributes, with comments and backslash continuations, and reduces it to this structure. It stops at any text that it cannot read, including a missing semicolon that OpenSTA accepts without a warning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - case
+     - writing step
+     - test
+   * - a record whose sense differs from the function's
+     - refused by ``read_record`` (the arcs are not those of the function)
+     - ``test_writing_step_refuses_a_bad_record``
+   * - a Liberty sense that differs from the function's, at one corner or both
+     - nothing written (the texts disagree with the functions)
+     - ``test_committed_corners_agree``, ``test_sense_changed_at_one_corner``, ``test_sense_changed_at_both_corners``
+   * - corners that differ in cells, pins, functions, arcs, timing types or senses
+     - nothing written, with one line for each cell, pin and item that differs
+     - ``test_committed_corners_agree``, ``test_corners_differ_in_both_orders``, ``test_writing_step_refuses_corners_that_disagree``
+   * - a library name that is not its file's, or one name for both corners
+     - names are made from the corner
+     - ``test_committed_library_names``, ``test_committed_files_in_one_sta_session``
+
+The tests are in ``tests/python/test_char_corners.py`` and ``tests/python/test_char_lib.py``, with small hand-written Liberty cases in ``tests/cases/char/``. ``test_committed_files_in_one_sta_session`` runs ``sta -no_init -exit`` on a script with one ``read_liberty`` line for each committed corner and fails on any line that holds ``Warning`` or ``Error``, on a non-zero exit and when ``sta`` is not on the path.
+
 Failures
 --------
 
-The measuring step deletes the JSON files that it is about to write before it starts. A missing netlist, an ngspice error line, a measurement that never triggered, a point that did not settle and an output line that it cannot read each stop it with a non-zero exit, and it writes no JSON. The writing step deletes the Liberty and Verilog files that it is about to write, and writes none unless every table of every cell and corner is present, of the right shape and finite, and the leakage states are exactly the legal states.
+The measuring step deletes the JSON files that it is about to write before it starts. A missing netlist, an ngspice error line, a measurement that never triggered, a point that did not settle and an output line that it cannot read each stop it with a non-zero exit, and it writes no JSON. The writing step deletes the Liberty and Verilog files that it is about to write, and writes none unless every table of every cell and corner is present, of the right shape and finite, the leakage states are exactly the legal states, and the Liberty texts, read back, have the functions' senses and agree between corners.
 
 Results
 -------
