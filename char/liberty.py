@@ -81,7 +81,7 @@ class Parser:
 
     def fail(self, message, token=None):
         token = token or self.peek()
-        where = f"line {token.line}" if token else "the end"
+        where = f"line {token.line}" if token else "at the end"
         raise LibertyError(f"{self.source} {where}: {message}")
 
     def peek(self):
@@ -159,7 +159,7 @@ def read(path):
         text = Path(path).read_text()
     except FileNotFoundError:
         raise LibertyError(f"no Liberty file {path}") from None
-    except UnicodeDecodeError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise LibertyError(f"{path}: {error}") from None
     return parse(text, str(path))
 

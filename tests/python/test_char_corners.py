@@ -26,6 +26,11 @@ def corner_problems(paths):
     return liberty.agreement({corner: liberty.read(path) for corner, path in paths.items()}, library_cells())
 
 
+def name_problems(paths):
+    found = {corner: liberty.read(path).arguments for corner, path in paths.items()}
+    return [f"{corner} is named {names}" for corner, names in found.items() if names != [f"beadline__{corner}"]]
+
+
 def sta_session(paths, folder):
     """Warnings and errors of OpenSTA reading every file in one session, and the names of the libraries it holds."""
     sta = shutil.which("sta")
@@ -60,11 +65,6 @@ def copies(folder, corners=(), cell=None, old=None, new=None):
 
 def test_committed_corners_agree():
     assert corner_problems(COMMITTED) == []
-
-
-def name_problems(paths):
-    found = {corner: liberty.read(path).arguments for corner, path in paths.items()}
-    return [f"{corner} is named {names}" for corner, names in found.items() if names != [f"beadline__{corner}"]]
 
 
 def test_committed_library_names():
@@ -199,6 +199,8 @@ def test_garbled_case():
 def test_missing_case():
     with pytest.raises(liberty.LibertyError, match="no Liberty file .*absent.lib"):
         liberty.read(CASES / "absent.lib")
+    with pytest.raises(liberty.LibertyError, match="Is a directory"):
+        liberty.read(CASES)
 
 
 @pytest.mark.parametrize(
