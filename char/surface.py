@@ -85,19 +85,27 @@ def check_monotone(table, quantity, name):
 
 
 def check_table(slews, loads, table, quantity, bounds, name):
-    """Refuse a table that is not monotone along the load axis or holds a point off its neighbours' surface."""
+    """Refuse a table that is not monotone along the load axis or holds a point off its neighbours' surface.
+
+    Where several points are past their bounds, the one furthest past is named, which is the wrong point
+    itself rather than a neighbour that it pulls along."""
     shape(table, len(slews), len(loads), name)
     check_monotone(table, quantity, name)
     limits = bounds[quantity]
+    worst = None
     for row in range(len(slews)):
         for column in range(len(loads)):
             found = residual(slews, loads, table, quantity, row, column)
-            if found > limits[row][column]:
-                raise TableError(
-                    f"{name}: point {row} {column} (slew {slews[row]:g} ns, load {loads[column]:g} pF) stands "
-                    f"{100 * found:.2f}% off the surface through its neighbours, beyond its bound of "
-                    f"{100 * limits[row][column]:.2f}%"
-                )
+            excess = found / limits[row][column]
+            if excess > 1 and (worst is None or excess > worst[0]):
+                worst = (excess, row, column, found)
+    if worst is not None:
+        _, row, column, found = worst
+        raise TableError(
+            f"{name}: point {row} {column} (slew {slews[row]:g} ns, load {loads[column]:g} pF) stands "
+            f"{100 * found:.2f}% off the surface through its neighbours, beyond its bound of "
+            f"{100 * limits[row][column]:.2f}%"
+        )
 
 
 def read_bounds(path=BOUNDS, rows=7, columns=7):

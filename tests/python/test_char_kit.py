@@ -12,9 +12,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "char"))
 
 import cells
+import liberty
 import measure
 import ngspice
-from test_char_lib import read_liberty
 
 TT = measure.read_corners()[0]
 DEFAULT_GMIN_S = 1e-12
@@ -119,7 +119,7 @@ def test_gmin_far_below_the_off_conductance(leakage_at_two_gmins):
 
 
 def test_committed_leakage_is_the_devices_alone(leakage_at_two_gmins):
-    library = read_liberty(ROOT / "lib" / f"beadline__{TT.name}.lib")
+    library = liberty.read(ROOT / "lib" / f"beadline__{TT.name}.lib")
     cell = library.one("cell", "inv_1")
     committed = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.find("leakage_power")}
     for entry in leakage_at_two_gmins["product"]:

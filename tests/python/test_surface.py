@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "surface"
 sys.path.insert(0, str(ROOT / "char"))
 
+import liberty
 import surface
 import tables
 from tables import TableError
@@ -90,6 +91,16 @@ def test_message_names_table_point_and_bound():
         surface.check_table(SLEWS, LOADS, table, "delay_ns", bounds_with(0, 6, 0.02), "inv_1 A to Y cell_rise at ss")
     assert "inv_1 A to Y cell_rise at ss: point 0 6 (slew 0.01 ns, load 0.18 pF)" in str(error.value)
     assert "beyond its bound of 2.00%" in str(error.value)
+
+
+@pytest.mark.parametrize("first, second", [((2, 2), (5, 4)), ((5, 4), (2, 2))])
+def test_furthest_past_its_bound_is_named(first, second):
+    table = plane()
+    table[first[0]][first[1]] *= 1.03
+    table[second[0]][second[1]] *= 1.06
+    bounds = {name: [[0.02] * len(LOADS) for _ in SLEWS] for name in tables.QUANTITIES}
+    with pytest.raises(TableError, match=f"point {second[0]} {second[1]} "):
+        check(table, bounds)
 
 
 # monotone along the load axis
@@ -201,3 +212,71 @@ def test_measure_refuses_a_garbled_record(tmp_path, capsys):
 def test_measure_without_tables(tmp_path, capsys):
     assert surface.main(["--measure", "--tables", str(tmp_path), "--out", str(tmp_path / "out.toml")]) == 1
     assert "no tables" in capsys.readouterr().err
+
+
+# the library's own tables, and the cases of the library review
+
+COMMITTED = {corner: ROOT / "lib" / f"beadline__{corner}.lib" for corner in ("tt_025C_1v80", "ss_100C_1v60")}
+QUANTITY = {"cell": "delay_ns", "transition": "transition_ns", "power": "energy_pj"}
+
+
+def committed_tables():
+    for corner, path in COMMITTED.items():
+        library = liberty.read(path)
+        for cell in library.find("cell"):
+            for pin in cell.find("pin"):
+                for group in pin.find("timing") + pin.find("internal_power"):
+                    for table in group.groups:
+                        kind = next(name for key, name in QUANTITY.items() if key in table.kind)
+                        slews = [float(value) for value in table.complex["index_1"][0][0].split(",")]
+                        loads = [float(value) for value in table.complex["index_2"][0][0].split(",")]
+                        values = [[float(value) for value in row.split(",")] for row in table.complex["values"][0]]
+                        name = (corner, cell.arguments[0], group.attributes["related_pin"], table.kind)
+                        yield name, kind, slews, loads, values
+
+
+def committed_table(corner, cell, related, kind):
+    for name, quantity, slews, loads, values in committed_tables():
+        if name == (corner, cell, related, kind):
+            return quantity, slews, loads, values
+    raise AssertionError(f"no {kind} of {cell} at {corner}")
+
+
+def test_committed_tables_pass():
+    names = []
+    for name, quantity, slews, loads, values in committed_tables():
+        surface.check_table(slews, loads, values, quantity, surface.read_bounds(), " ".join(name))
+        names.append(name)
+    # two corners of inv_1 and dly_inv_4 (one arc) and dly_nand2_1 (two arcs), six tables each
+    assert len(names) == 2 * 4 * 6
+
+
+@pytest.mark.parametrize("factor", [1.1, 0.9])
+def test_inv_1_delay_point_scaled(factor):
+    quantity, slews, loads, values = committed_table("ss_100C_1v60", "inv_1", "A", "cell_rise")
+    assert (round(slews[1], 4), loads[6]) == (0.0231, 0.18)
+    values[1][6] *= factor
+    with pytest.raises(TableError, match="point 1 6"):
+        surface.check_table(slews, loads, values, quantity, surface.read_bounds(), "inv_1 cell_rise")
+
+
+# places where scaling the point by 0.9 stays within the bound, because the library's own tables bend as
+# much there: the largest slew into the third and fourth loads, where the falling output starts before the
+# input ramp is half done
+ENERGY_MISSES = {(6, 2), (6, 3)}
+PLACES = [
+    pytest.param(row, column, id=f"row{row}-column{column}",
+                 marks=[pytest.mark.xfail(strict=True, reason="within the bound the library sets here")]
+                 if (row, column) in ENERGY_MISSES else [])
+    for row in range(7)
+    for column in range(7)
+]
+
+
+@pytest.mark.parametrize("row, column", PLACES)
+def test_dly_inv_4_energy_point_scaled(row, column):
+    quantity, slews, loads, values = committed_table("tt_025C_1v80", "dly_inv_4", "A", "fall_power")
+    values[row][column] *= 0.9
+    # where the point's own bound is wide, a neighbour that it pulls off the surface may be the one named
+    with pytest.raises(TableError, match="dly_inv_4 fall_power: point"):
+        surface.check_table(slews, loads, values, quantity, surface.read_bounds(), "dly_inv_4 fall_power")
