@@ -111,19 +111,19 @@ Extraction
 Arcs from A and from EN
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The A input of ``dly_nand2_1`` drives the nMOS next to Y and EN the one next to VGND, so the two inputs have their own tables. The table below compares them (EN less A, over A) at every point of each table, with the number of points at which the two differ by more than the 5% and 2 ps that ``arcs`` allows. It was written by ``python3 char/margins.py dly_nand2_1 A EN`` from the tables of ``make lib`` at ``e3905b0``.
+The A input of ``dly_nand2_1`` drives the nMOS next to Y and EN the one next to VGND, so the two inputs have their own tables. The table below compares them (EN less A, over A) at every point of each table, with the number of points at which the two differ by more than the 5% and 2 ps that ``arcs`` allows. It was written by ``python3 char/margins.py dly_nand2_1 A EN`` from the tables of ``make lib`` at ``80e93c1``.
 
 ==============  =================  ========  =========  ==============
 corner          table              least     greatest   outside 5%
 ==============  =================  ========  =========  ==============
 ss_100C_1v60    cell_rise          +0.9%     +45.3%     34 of 49
-ss_100C_1v60    cell_fall          -7.3%     +29.4%     28 of 49
+ss_100C_1v60    cell_fall          -7.3%     +29.6%     28 of 49
 ss_100C_1v60    rise_transition    +0.2%     +35.1%     16 of 49
-ss_100C_1v60    fall_transition    -19.5%    +0.1%      18 of 49
+ss_100C_1v60    fall_transition    -19.6%    +0.1%      18 of 49
 tt_025C_1v80    cell_rise          +0.9%     +43.5%     35 of 49
-tt_025C_1v80    cell_fall          -7.9%     +29.2%     29 of 49
+tt_025C_1v80    cell_fall          -7.9%     +29.9%     29 of 49
 tt_025C_1v80    rise_transition    -2.6%     +39.2%     19 of 49
-tt_025C_1v80    fall_transition    -16.2%    +0.2%      25 of 49
+tt_025C_1v80    fall_transition    -16.7%    +0.2%      25 of 49
 ==============  =================  ========  =========  ==============
 
 EN is the slower input at light loads, by up to 45% in ``cell_rise``, and the two come within 2% of each other at the heaviest load. In ``cell_fall`` at slow slews and heavy loads, EN is up to 8% faster than A. The ``arc_table_copied`` fault (``tests/faults/arc_table_copied.patch``) makes the writing step copy the A tables onto EN. In the ``faults`` check of ``signoff run signoff/beadline.toml`` at ``e3905b0`` it is caught by ``arcs:dly_nand2_1``. Run by hand on a copy at the same commit, ``arcs`` failed the EN delay at each of the four corner and edge pairs (by 9.6% to 27.6%) and the EN slew at both tt edges.
