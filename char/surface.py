@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 
-from tables import QUANTITIES, TableError, shape
+from tables import POINTS, QUANTITIES, TableError, shape
 
 BOUNDS = ROOT / "char" / "surface.toml"
 
@@ -108,7 +108,7 @@ def check_table(slews, loads, table, quantity, bounds, name):
         )
 
 
-def read_bounds(path=BOUNDS, rows=7, columns=7):
+def read_bounds(path=BOUNDS, rows=POINTS, columns=POINTS):
     """The bound at each place of each quantity's table, from the residuals measured on the library."""
     try:
         document = tomllib.loads(Path(path).read_text())

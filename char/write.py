@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "char"))
 from cells import ViewError, library_names, read_cell
 from liberty import LibertyError, agreement, parse
 from measure import CharacterisationError, library_cells, read_corners
-from surface import check_table, read_bounds
+from surface import BOUNDS, check_table, read_bounds
 from tables import QUANTITIES, TableError, loads_pf, shape, slews_ns
 
 LIBRARY = "beadline"
@@ -335,7 +335,7 @@ def main(argv=None):
     parser.add_argument("--lib", default=str(ROOT / "build" / "lib"), help="folder for the Liberty files")
     parser.add_argument("--verilog", default=str(ROOT / "build" / "cells"), help="folder for NAME/NAME.v")
     parser.add_argument("--limits", default=None, help="limits file with the corners")
-    parser.add_argument("--bounds", default=None, help="residuals of the library's tables (char/surface.toml)")
+    parser.add_argument("--bounds", default=str(BOUNDS), help="residuals of the library's own tables")
     arguments = parser.parse_args(argv)
 
     try:
@@ -348,7 +348,7 @@ def main(argv=None):
 
         cells = [read_cell(ROOT, name) for name in names]
         measured = set(library_cells())
-        bounds = read_bounds(arguments.bounds) if arguments.bounds else read_bounds()
+        bounds = read_bounds(arguments.bounds)
         texts = {}
         typical = None
         for corner in corners:

@@ -253,6 +253,9 @@ def delete(path):
         (set_value(["arcs", 1, "delay_ns", 0, 6], True), "holds True"),
         (set_value(["capacitance_pf", "A", "rise"], True), "capacitance of A is True"),
         (set_value(["leakage", 2, "nw"], False), "leakage False"),
+        (set_value(["arcs", 1, "delay_ns", 3, 3], 0.236), "dly_nand2_1 A to Y cell_fall at tt_025C_1v80: point 3 3 "),
+        (set_value(["arcs", 1, "transition_ns", 2, 4], 0.4),
+         "dly_nand2_1 A to Y fall_transition at tt_025C_1v80: point 2 4 (0.4) does not grow with load"),
     ],
 )
 def test_writing_step_refuses_a_bad_record(tmp_path, capsys, records, change, message):
