@@ -9,7 +9,7 @@ The design is described in the reference manual under `doc/`.
     make          # builds beadline, generates every cell under build/ and streams GDS and LEF
     make check    # unit tests (ctest and pytest), characterisation, signoff run signoff/beadline.toml, the stage mismatch bench, and the pending list
 
-`make lib` characterises the cells: `signoff extract` writes the extracted netlists to `build/extracted/`, the measuring step (`char/measure.py`) writes the ngspice tables to `build/char/`, and the writing step (`char/write.py`) writes the Liberty files to `build/lib/` and each cell's Verilog model to `build/cells/NAME/`. `make lib-write` runs the writing step alone, in seconds. `make char-benchmark` times the measuring step on one core, two and all.
+`make lib` characterises the cells: `signoff extract` writes the extracted netlists to `build/extracted/`, the measuring step (`char/measure.py`) writes the ngspice tables to `build/char/`, and the writing step (`char/write.py`) writes the Liberty files to `build/lib/` and each cell's Verilog model to `build/cells/NAME/`. `make lib-write` runs the writing step alone, in seconds. The writing step refuses a table that is not monotone along the load axis or that holds a point off the surface of its neighbours by more than the bounds in `char/surface.toml`, which `python3 char/surface.py --measure` writes from the library's own tables. `make char-benchmark` times the measuring step on one core, two and all.
 
 `make sizings` generates the alternative delay-stage sizings of `benches/sizings/` and extracts them for the stage bench. `make views` copies the generated `.mag`, LEF and Verilog files to their committed places in `cells/NAME/` and the Liberty files to `lib/`. `make lef-views` streams the committed layouts and copies only the LEF files, and `make views` runs it after copying the layouts. `make lib-views` copies only the Liberty and Verilog files. A source change must be committed with its views, because sign-off compares each committed view with the one just built.
 
