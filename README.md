@@ -21,6 +21,7 @@ The design is described in the reference manual under `doc/`.
 | Magic, netgen, ngspice, KLayout | run by `signoff` and by the stream script, and ngspice by the characteriser and the benches too |
 | CMake, g++, Boost, toml++, GoogleTest | the `beadline` tool and its tests (`.ci/run` installs them) |
 | Python 3 with pytest and the klayout module | the characteriser under `char/`, the wiring capacitance scripts and the stage mismatch bench under `benches/`, and their tests |
+| OpenSTA (`sta`) | reads both corner Liberty files in one session in the tests |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
 
