@@ -582,16 +582,19 @@ def main(argv=None):
         started = time.monotonic()
         work = out / "run"
         results = {}
+        # after a failure the units not yet started are dropped and the running ones finish, and the first
+        # failure in the plan's order is reported, so that the message does not depend on which run ended first
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             futures = {pool.submit(run_unit, unit, work): unit for unit in units}
             done, _ = wait(futures, return_when=FIRST_EXCEPTION)
-            for future in done:
-                if future.exception() is not None:
-                    for other in futures:
-                        other.cancel()
-                    raise future.exception()
-            for future, unit in futures.items():
-                results[unit.label] = future.result()
+            if any(future.exception() is not None for future in done):
+                for future in futures:
+                    future.cancel()
+        failed = [future for future in futures if not future.cancelled() and future.exception() is not None]
+        if failed:
+            raise failed[0].exception()
+        for future, unit in futures.items():
+            results[unit.label] = future.result()
         elapsed = time.monotonic() - started
 
         records = []

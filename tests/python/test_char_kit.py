@@ -73,8 +73,8 @@ def copy_cell(root, name, function):
         (
             "dly_nand2_1",
             "!(A | EN)",
-            r"dly_nand2_1: the function Y = !\(A \| EN\) gives 0 at A=\d EN=\d EN_TOP=\d, but Y settles at 1\.8 V "
-            r"\(arc (A|EN) to Y, output (rise|fall), (before|after) the edge\)",
+            r"dly_nand2_1: the function Y = !\(A \| EN\) gives 0 at A=1 EN=0 EN_TOP=0, but Y settles at 1\.8 V "
+            r"\(arc A to Y, output rise, before the edge\)",
         ),
     ],
 )
