@@ -231,7 +231,7 @@ Failures
 
 The measuring step deletes the JSON files that it is about to write before it starts. A missing netlist, an ngspice error line, a measurement that never triggered, a point that did not settle and an output line that it cannot read each stop it with a non-zero exit, and it writes no JSON.
 
-Every run holds the cell's outputs to its function first. Each table starts with the operating points of the input vectors before and after its edge, and the table that carries the leakage holds every legal state. An output more than 10% of the supply from the rail that the function gives stops the step with the cell, the function, the input vector and the arc or leakage state, for example ``dly_nand2_1: the function Y = !(A | EN) gives 0 at A=1 EN=0 EN_TOP=0, but Y settles at 1.8 V (arc A to Y, output rise, before the edge)``. Because such a cell usually fails a measurement as well, the log of a failed run is read for its operating points, and a wrong output is reported in place of the run's error. The writing step deletes the Liberty and Verilog files that it is about to write, and writes none unless every table of every cell and corner is present, of the right shape and finite, the leakage states are exactly the legal states, every table passes the checks above, and the Liberty texts, read back, have the functions' senses and agree between corners.
+Every run holds the cell's outputs to its function first. Each table starts with the operating points of the input vectors before and after its edge, and the table that carries the leakage holds every legal state. An output more than 10% of the supply from the rail that the function gives stops the step with the cell, the function, the input vector and the arc or leakage state, for example ``dly_nand2_1: the function Y = !(A | EN) gives 0 at A=1 EN=0 EN_TOP=0, but Y settles at 1.8 V (arc A to Y, output rise, before the edge)``. Because such a cell usually fails a measurement as well, the log of a failed run is read for its operating points, and a wrong output is reported in place of the run's error. When several runs fail, the units not yet started are dropped, the running ones finish, and the first failure in the order of the plan (corner, cell, arc, output edge) is reported. The writing step deletes the Liberty and Verilog files that it is about to write, and writes none unless every table of every cell and corner is present, of the right shape and finite, the leakage states are exactly the legal states, every table passes the checks above, and the Liberty texts, read back, have the functions' senses and agree between corners.
 
 Results
 -------
