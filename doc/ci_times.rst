@@ -1,7 +1,7 @@
 CI times
 ========
 
-The times below were measured with ``.ci/run`` on a clean clone with an empty HOME at ``6e98b56``, limited to two cores (``taskset -c 0,1``) and on all eight cores of the development machine. The budget is the architecture's, for two cores. Stages that are not built yet have no time.
+The times below were measured with ``.ci/run`` on a clean clone with an empty HOME at ``b321b2e``, limited to two cores (``taskset -c 0,1``) and on all eight cores of the development machine. The budget is the architecture's, for two cores. Stages that are not built yet have no time.
 
 .. list-table::
    :header-rows: 1
@@ -13,20 +13,20 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
      - 8 cores
    * - install (apt and pip, packages already present) and build
      - 4 min
-     - 82 s
-     - 53 s
+     - 43 s
+     - 32 s
    * - generate and stream the six cells
      - 2 min
+     - 2 s
      - 3 s
-     - 5 s
-   * - unit tests (ctest, 292 tests, and pytest, 212 tests), extraction included
+   * - unit tests (ctest, 292 tests, and pytest, 425 tests), extraction included
      - (in the above)
-     - 128 s
-     - 127 s
+     - 96 s
+     - 100 s
    * - measure and write two corners (``make lib``)
      - 8 min
-     - 67 s
-     - 19 s
+     - 37 s
+     - 13 s
    * - place and route ``tdc16``
      - 4 min
      - not built
@@ -35,14 +35,14 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
      - 4 min
      - not built
      - not built
-   * - ``signoff run signoff/beadline.toml``, six cells, seven faults
+   * - ``signoff run signoff/beadline.toml``, six cells, eight faults
      - 12 min
-     - 47 s
-     - 19 s
+     - 26 s
+     - 15 s
    * - stage mismatch bench, 200 samples (``make stage-mc``)
      - none listed
-     - 123 s
-     - 55 s
+     - 77 s
+     - 37 s
    * - ``signoff run signoff/tdc16.toml``
      - 10 min
      - not built
@@ -53,12 +53,12 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
      - not built
    * - whole ``.ci/run``
      - 54 min
-     - 450 s
-     - 278 s
+     - 280 s
+     - 200 s
 
-Within sign-off, the ``faults`` check took 27 s on two cores and 10 s on eight. It includes ``arc_table_copied``, whose copy is rebuilt by ``make lib-write lib-views`` in under a second (R9).
+Within sign-off, the ``faults`` check took 15 s on two cores and 9 s on eight. It includes ``arc_table_copied``, whose copy is rebuilt by ``make lib-write lib-views`` in under a second (R9).
 
-The install time is that of a machine whose Debian packages and pytest are already installed. A new machine adds the download of CMake, Boost, toml++, GoogleTest and pytest. The unit tests include runs of the stream script in Magic. pytest runs its tests one after another, so its 116 s, most of them the ngspice runs of the stage bench's tests, are the same on two and on eight cores.
+The install time is that of a machine whose Debian packages and pytest are already installed. A new machine adds the download of CMake, Boost, toml++, GoogleTest and pytest. The unit tests include runs of the stream script in Magic. pytest runs its tests one after another, so its 95 s at ``b321b2e``, most of them ngspice runs of the stage bench and characteriser tests, are about the same on two and on eight cores.
 
 Characterisation
 ----------------
