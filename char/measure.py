@@ -435,32 +435,29 @@ def simulate(deck, folder, checks, cell, supplies, vdd):
 
     A cell that does not switch as its function says usually fails a measurement first, so when the run
     fails its log is read as far as it goes and a wrong output is reported in place of the run's error."""
-    fields = len(supplies) + len(cell.outputs)
     try:
         log = ngspice.run(deck, folder)
     except ngspice.SimulationError:
-        fault = partial_fault(Path(folder) / "deck.log", checks, cell, supplies, vdd)
+        try:
+            fault = first_fault((Path(folder) / "deck.log").read_text(), checks, cell, supplies, vdd)
+        except (OSError, CharacterisationError, ngspice.SimulationError):
+            fault = None
         if fault is not None:
             raise CharacterisationError(fault) from None
         raise
-    for kind, states, context in checks:
-        fault = logic_fault(cell, states, read_states(log, len(states), fields, kind), supplies, vdd, context)
-        if fault is not None:
-            raise CharacterisationError(fault)
+    fault = first_fault(log, checks, cell, supplies, vdd)
+    if fault is not None:
+        raise CharacterisationError(fault)
     return log
 
 
-def partial_fault(path, checks, cell, supplies, vdd):
-    """A wrong output in the log of a failed run, or None where the log holds none or cannot be read."""
+def first_fault(log, checks, cell, supplies, vdd):
+    """The first output of the log's operating points that is not at its function's rail, or None."""
     fields = len(supplies) + len(cell.outputs)
-    try:
-        log = Path(path).read_text()
-        for kind, states, context in checks:
-            fault = logic_fault(cell, states, read_states(log, len(states), fields, kind), supplies, vdd, context)
-            if fault is not None:
-                return fault
-    except (OSError, CharacterisationError, ngspice.SimulationError):
-        return None
+    for kind, states, context in checks:
+        fault = logic_fault(cell, states, read_states(log, len(states), fields, kind), supplies, vdd, context)
+        if fault is not None:
+            return fault
     return None
 
 
