@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 BEADLINE := build/cmake/beadline
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings stage-mc stage-sizings clean
+.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings stage-mc stage-sizings block stack3 clean
 
 all: layouts stream
 
@@ -113,6 +113,33 @@ stage-sizings: all sizings extract
 		--sizing plain_rc:build/extracted/nand_plain.spice:build/extracted/dly_inv_4.spice \
 		--sizing plain_c:build/extracted/nand_plain_c.spice:build/extracted/dly_inv_4.spice
 
+# the routed delay line: Yosys elaborates, OpenROAD places and routes, Magic writes the GDS. Router
+# violations leave every output written; only a tool error fails the target. stack3 is the three-row
+# stack (one measured slice) in build/block/stack3.
+BLOCK_CELLS := tap dly_nand2_1 dly_inv_4 inv_1 fill_1 fill_4
+BLOCK_VIEWS := $(foreach cell,$(BLOCK_CELLS),cells/$(cell)/$(cell).lef cells/$(cell)/$(cell).v cells/$(cell)/$(cell).mag)
+
+define block_rules
+$(1)/delay_line.flat.v: block/delay_line.v block/synth.tcl $(BLOCK_VIEWS)
+	@mkdir -p $(1)
+	N=$(2) BLOCK_DIR=$(1) yosys -q -l $(1)/synth.log -c block/synth.tcl >/dev/null
+
+$(1)/delay_line.odb $(1)/delay_line.def &: $(1)/delay_line.flat.v block/delay_line.tcl tech/beadline16_site.lef \
+		lib/beadline__tt_025C_1v80.lib $(BLOCK_VIEWS)
+	N=$(2) BLOCK_DIR=$(1) THREADS=$(JOBS) openroad -no_init -exit block/delay_line.tcl \
+		>$(1)/pnr.log 2>&1 || { tail -n 30 $(1)/pnr.log; exit 1; }
+
+$(1)/delay_line.gds: $(1)/delay_line.def block/def2gds.tcl
+	BLOCK_DIR=$(1) $(MAGIC) block/def2gds.tcl </dev/null >$(1)/def2gds.log 2>&1 \
+		|| { tail -n 30 $(1)/def2gds.log; exit 1; }
+endef
+$(eval $(call block_rules,build/block,16))
+$(eval $(call block_rules,build/block/stack3,1))
+
+block: build/block/delay_line.gds
+
+stack3: build/block/stack3/delay_line.gds
+
 test: $(BEADLINE) extract
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
 	python3 -m pytest -q -p no:cacheprovider tests/python
@@ -121,10 +148,15 @@ signoff: all lib
 	signoff run signoff/beadline.toml | tee build/signoff_beadline.txt
 	tail -n 1 build/signoff_beadline.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
+# signoff runs whatever make block did, so that routed judges the block; a failed block target still
+# fails make check at the end
 check:
 	@start=$$SECONDS; $(MAKE) --no-print-directory test; echo "unit tests took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory lib; echo "characterisation took $$((SECONDS - start)) s"
-	@start=$$SECONDS; $(MAKE) --no-print-directory signoff; echo "signoff took $$((SECONDS - start)) s"
+	@start=$$SECONDS; block=0; $(MAKE) --no-print-directory block || block=$$?; \
+		echo "place and route took $$((SECONDS - start)) s"; \
+		start=$$SECONDS; $(MAKE) --no-print-directory signoff; echo "signoff took $$((SECONDS - start)) s"; \
+		if [ $$block -ne 0 ]; then echo "make block failed"; exit $$block; fi
 	@start=$$SECONDS; $(MAKE) --no-print-directory stage-mc; echo "stage bench took $$((SECONDS - start)) s"
 	@echo "signoff/pending:"
 	@cat signoff/pending

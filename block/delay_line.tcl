@@ -1,0 +1,159 @@
+# Places and routes the delay line on beadline16 rows.
+# Reads BLOCK_DIR/delay_line.flat.v (block/synth.tcl) and writes BLOCK_DIR/delay_line.odb and .def,
+# the router's violation report delay_line.drc.rpt and the wire length report delay_line.wire.rpt.
+# Router violations leave the outputs written and the script ends normally, so that signoff judges the
+# block; only a tool error stops it.
+#
+# Environment: FLOW_HOME (the sky130hd platform), N (measured slices, default 16),
+# BLOCK_DIR (default build/block), THREADS (default 1).
+
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    if {$default eq ""} {
+        puts stderr "delay_line.tcl: $name is not set"
+        exit 1
+    }
+    return $default
+}
+
+set platform [setting FLOW_HOME ""]/platforms/sky130hd
+set out [setting BLOCK_DIR build/block]
+set cells {tap dly_nand2_1 dly_inv_4 inv_1 fill_1 fill_4}
+set slices [expr {[setting N 16] + 2}]
+set threads [setting THREADS 1]
+
+# floorplan, in sites and rows
+set site_w 0.46
+set row_h 5.44
+set core_sites 24
+set space_x 1.84
+set space_y 5.44
+
+set_thread_count $threads
+
+read_lef $platform/lef/sky130_fd_sc_hd.tlef
+read_lef tech/beadline16_site.lef
+foreach cell $cells {
+    read_lef cells/$cell/$cell.lef
+}
+read_liberty lib/beadline__tt_025C_1v80.lib
+read_verilog $out/delay_line.flat.v
+link_design delay_line
+
+set core_w [expr {$core_sites * $site_w}]
+set core_h [expr {$slices * $row_h}]
+set die_w [expr {$core_w + 2 * $space_x}]
+set die_h [expr {$core_h + 2 * $space_y}]
+initialize_floorplan -site beadline16 \
+    -die_area [list 0 0 $die_w $die_h] \
+    -core_area [list $space_x $space_y [expr {$space_x + $core_w}] [expr {$space_y + $core_h}]]
+source $platform/make_tracks.tcl
+
+# every VPB joins VPWR and every VNB joins VGND
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+global_connect
+
+# slice k sits in row k, tap at the row's left end, then the NAND and the inverter; rows alternate
+# R0 and MX from the bottom, as initialize_floorplan made them
+proc slice_names {k slices} {
+    if {$k == 0} {
+        return {lead_tap lead_nand lead_inv}
+    }
+    if {$k == $slices - 1} {
+        return {trail_tap trail_nand trail_inv}
+    }
+    set i [expr {$k - 1}]
+    set branch [expr {$i == 0 ? "first" : "next"}]
+    return [list "slice_${i}__u_tap" "slice_${i}__${branch}_u_nand" "slice_${i}__u_inv"]
+}
+
+set block [ord::get_db_block]
+for {set k 0} {$k < $slices} {incr k} {
+    set x $space_x
+    set y [expr {$space_y + $k * $row_h}]
+    set orient [expr {$k % 2 == 0 ? "R0" : "MX"}]
+    set names [slice_names $k $slices]
+    if {$k == $slices - 1} {
+        lappend names trail_load
+    }
+    foreach name $names {
+        set inst [$block findInst $name]
+        if {$inst eq "NULL"} {
+            puts stderr "delay_line.tcl: no instance $name in the netlist"
+            exit 1
+        }
+        place_inst -name $name -location [list $x $y] -orientation $orient -status FIRM
+        set x [expr {$x + [ord::dbu_to_microns [[$inst getMaster] getWidth]]}]
+    }
+}
+foreach inst [$block getInsts] {
+    if {![$inst isPlaced]} {
+        puts stderr "delay_line.tcl: [$inst getName] has no place in the column"
+        exit 1
+    }
+}
+
+# pins: START and EN on met2 at the bottom edge under their pins, T on met3 at the right edge in
+# their slice's row, the supplies on the met2 straps
+set nand_x [expr {$space_x + $site_w}]
+place_pin -pin_name START -layer met2 -location [list [expr {$nand_x + 0.23}] 0] -pin_size {0.28 0.56} -force_to_die_boundary
+place_pin -pin_name EN -layer met2 -location [list [expr {$nand_x + 2.07}] 0] -pin_size {0.28 0.56} -force_to_die_boundary
+for {set i 0} {$i < $slices - 2} {incr i} {
+    set y [expr {$space_y + ($i + 1.5) * $row_h}]
+    place_pin -pin_name "T\[$i\]" -layer met3 -location [list $die_w $y] -pin_size {0.56 0.30} -force_to_die_boundary
+}
+
+filler_placement {fill_4 fill_1}
+check_placement -verbose
+
+set_voltage_domain -name CORE -power VPWR -ground VGND
+define_pdn_grid -name grid -voltage_domains CORE -pins met2
+add_pdn_stripe -grid grid -layer met1 -width 0.96 -followpins
+add_pdn_stripe -grid grid -layer met2 -width 0.96 -spacing 0.96 -pitch [expr {$core_w}] \
+    -offset [expr {$core_w - 4 * 0.96 - 0.46}] -extend_to_boundary
+add_pdn_connect -grid grid -layers {met1 met2}
+pdngen
+
+# a router error (an unreachable pin, say) is the block's fault, not the tool's: it goes to the report,
+# the outputs are written as they stand, and signoff judges them
+set_routing_layers -signal met1-met3
+set report [open $out/delay_line.route.rpt w]
+set start [clock milliseconds]
+if {[catch {global_route -allow_congestion -verbose} message]} {
+    puts $report "global_route: $message"
+}
+if {[catch {detailed_route -or_seed 1 -output_drc $out/delay_line.drc.rpt -verbose 0} message]} {
+    puts $report "detailed_route: $message"
+}
+set route_ms [expr {[clock milliseconds] - $start}]
+close $report
+
+write_db $out/delay_line.odb
+write_def $out/delay_line.def
+report_wire_length -net * -detailed_route -file $out/delay_line.wire.rpt
+
+set violations 0
+if {[file isfile $out/delay_line.drc.rpt]} {
+    set handle [open $out/delay_line.drc.rpt]
+    foreach line [split [read $handle] "\n"] {
+        if {[string match "violation type:*" $line]} {
+            incr violations
+        }
+    }
+    close $handle
+}
+set die [[ord::get_db_block] getDieArea]
+set summary [open $out/delay_line.summary w]
+puts $summary "# written by block/delay_line.tcl"
+puts $summary "slices = $slices"
+puts $summary "die_um = \"[ord::dbu_to_microns [$die dx]] x [ord::dbu_to_microns [$die dy]]\""
+puts $summary "die_area_um2 = [format %.2f [expr {[ord::dbu_to_microns [$die dx]] * [ord::dbu_to_microns [$die dy]]}]]"
+puts $summary "router_violations = $violations"
+puts $summary "route_s = [format %.2f [expr {$route_ms / 1000.0}]]"
+puts $summary "threads = $threads"
+close $summary

@@ -1,0 +1,46 @@
+// Delay line of beadline16 slices: the column of tdc16 without its samplers.
+// Slice 0 is the leading dummy, driven by START; slices 1 to N are measured and drive T[N-1:0];
+// slice N + 1 is the trailing dummy, whose output drives an inv_1 load. Every NAND takes EN on both
+// bus pins, because the bus is one net that the router routes. Each slice row begins with a tap.
+// Yosys elaborates this file with no opt pass (block/synth.ys); OpenROAD reads only the flat result.
+
+module delay_line #(
+    parameter N = 16
+) (
+    input          START,
+    input          EN,
+    output [N-1:0] T,
+    inout          VPWR,
+    inout          VGND
+);
+
+    wire lead_n;
+    wire lead;
+    wire trail_n;
+    wire trail;
+    wire load;
+
+    tap         lead_tap  ();
+    dly_nand2_1 lead_nand (.A(START), .EN(EN), .EN_TOP(EN), .Y(lead_n));
+    dly_inv_4   lead_inv  (.A(lead_n), .Y(lead));
+
+    genvar i;
+    generate
+        for (i = 0; i < N; i = i + 1) begin : slice
+            wire n;
+            tap u_tap ();
+            if (i == 0) begin : first
+                dly_nand2_1 u_nand (.A(lead), .EN(EN), .EN_TOP(EN), .Y(n));
+            end else begin : next
+                dly_nand2_1 u_nand (.A(T[i-1]), .EN(EN), .EN_TOP(EN), .Y(n));
+            end
+            dly_inv_4 u_inv (.A(n), .Y(T[i]));
+        end
+    endgenerate
+
+    tap         trail_tap  ();
+    dly_nand2_1 trail_nand (.A(T[N-1]), .EN(EN), .EN_TOP(EN), .Y(trail_n));
+    dly_inv_4   trail_inv  (.A(trail_n), .Y(trail));
+    inv_1       trail_load (.A(trail), .Y(load));
+
+endmodule

@@ -1,0 +1,21 @@
+# Elaborates block/delay_line.v into the flat netlist that OpenROAD reads: yosys -c block/synth.tcl
+# Environment: N (measured slices, default 16), BLOCK_DIR (default build/block).
+# No opt pass: opt_clean would delete the trailing load, whose output drives nothing. rename -unescape
+# turns the generate names (slice[3].u_inv) into plain ones (slice_3__u_inv) for the DEF and Magic.
+yosys -import
+
+set n [expr {[info exists ::env(N)] && $::env(N) ne "" ? $::env(N) : 16}]
+set dir [expr {[info exists ::env(BLOCK_DIR)] && $::env(BLOCK_DIR) ne "" ? $::env(BLOCK_DIR) : "build/block"}]
+if {![string is integer -strict $n] || $n < 1} {
+    puts stderr "synth.tcl: N must be a whole number of slices, not '$n'"
+    exit 1
+}
+file mkdir $dir
+
+read_verilog -lib cells/tap/tap.v cells/dly_nand2_1/dly_nand2_1.v cells/dly_inv_4/dly_inv_4.v cells/inv_1/inv_1.v
+read_verilog block/delay_line.v
+hierarchy -check -top delay_line -chparam N $n
+yosys proc
+flatten
+yosys rename -unescape
+write_verilog -noattr $dir/delay_line.flat.v
