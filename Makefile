@@ -120,9 +120,10 @@ BLOCK_CELLS := tap dly_nand2_1 dly_inv_4 inv_1 fill_1 fill_4
 BLOCK_VIEWS := $(foreach cell,$(BLOCK_CELLS),cells/$(cell)/$(cell).lef cells/$(cell)/$(cell).v cells/$(cell)/$(cell).mag)
 
 define block_rules
-$(1)/delay_line.flat.v: block/delay_line.v block/synth.tcl $(BLOCK_VIEWS)
+$(1)/delay_line.flat.v: block/delay_line.v block/synth.tcl block/netlist.py $(BLOCK_VIEWS)
 	@mkdir -p $(1)
 	N=$(2) BLOCK_DIR=$(1) yosys -q -l $(1)/synth.log -c block/synth.tcl >/dev/null
+	python3 block/netlist.py $$@ --measured $(2)
 
 $(1)/delay_line.odb $(1)/delay_line.def &: $(1)/delay_line.flat.v block/delay_line.tcl tech/beadline16_site.lef \
 		lib/beadline__tt_025C_1v80.lib $(BLOCK_VIEWS)
@@ -148,16 +149,16 @@ signoff: all lib
 	signoff run signoff/beadline.toml | tee build/signoff_beadline.txt
 	tail -n 1 build/signoff_beadline.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
-# signoff runs whatever make block did, so that routed judges the block; a failed block target still
-# fails make check at the end
+# the block comes first, so that the unit tests see it, and signoff runs whatever make block did, so
+# that routed judges the block; a failed block target still fails make check at the end
 check:
-	@start=$$SECONDS; $(MAKE) --no-print-directory test; echo "unit tests took $$((SECONDS - start)) s"
-	@start=$$SECONDS; $(MAKE) --no-print-directory lib; echo "characterisation took $$((SECONDS - start)) s"
 	@start=$$SECONDS; block=0; $(MAKE) --no-print-directory block || block=$$?; \
 		echo "place and route took $$((SECONDS - start)) s"; \
+		start=$$SECONDS; $(MAKE) --no-print-directory test; echo "unit tests took $$((SECONDS - start)) s"; \
+		start=$$SECONDS; $(MAKE) --no-print-directory lib; echo "characterisation took $$((SECONDS - start)) s"; \
 		start=$$SECONDS; $(MAKE) --no-print-directory signoff; echo "signoff took $$((SECONDS - start)) s"; \
+		start=$$SECONDS; $(MAKE) --no-print-directory stage-mc; echo "stage bench took $$((SECONDS - start)) s"; \
 		if [ $$block -ne 0 ]; then echo "make block failed"; exit $$block; fi
-	@start=$$SECONDS; $(MAKE) --no-print-directory stage-mc; echo "stage bench took $$((SECONDS - start)) s"
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -105,7 +105,7 @@ place_pin -pin_name START -layer met2 -location [list [expr {$nand_x + 0.23}] 0]
 place_pin -pin_name EN -layer met2 -location [list [expr {$nand_x + 2.07}] 0] -pin_size {0.28 0.56} -force_to_die_boundary
 for {set i 0} {$i < $slices - 2} {incr i} {
     set y [expr {$space_y + ($i + 1.5) * $row_h}]
-    place_pin -pin_name "T\[$i\]" -layer met3 -location [list $die_w $y] -pin_size {0.56 0.30} -force_to_die_boundary
+    place_pin -pin_name "T\[$i\]" -layer met3 -location [list $die_w $y] -pin_size {0.84 0.30} -force_to_die_boundary
 }
 
 filler_placement {fill_4 fill_1}
@@ -123,36 +123,46 @@ pdngen
 # the outputs are written as they stand, and signoff judges them
 set_routing_layers -signal met1-met3
 set report [open $out/delay_line.route.rpt w]
+set stopped ""
 set start [clock milliseconds]
 if {[catch {global_route -allow_congestion -verbose} message]} {
-    puts $report "global_route: $message"
-}
-if {[catch {detailed_route -or_seed 1 -output_drc $out/delay_line.drc.rpt -verbose 0} message]} {
-    puts $report "detailed_route: $message"
+    set stopped "global_route $message"
+} elseif {[catch {detailed_route -or_seed 1 -output_drc $out/delay_line.drc.rpt -verbose 0} message]} {
+    set stopped "detailed_route $message"
 }
 set route_ms [expr {[clock milliseconds] - $start}]
+if {$stopped ne ""} {
+    puts $report "stopped: $stopped (the error is in pnr.log)"
+} else {
+    puts $report "finished"
+}
 close $report
 
 write_db $out/delay_line.odb
 write_def $out/delay_line.def
 report_wire_length -net * -detailed_route -file $out/delay_line.wire.rpt
 
-set violations 0
-if {[file isfile $out/delay_line.drc.rpt]} {
-    set handle [open $out/delay_line.drc.rpt]
-    foreach line [split [read $handle] "\n"] {
-        if {[string match "violation type:*" $line]} {
-            incr violations
-        }
-    }
-    close $handle
+if {$stopped ne ""} {
+    set violations "\"not counted: $stopped\""
+} else {
+    set violations [detailed_route_num_drvs]
 }
+set wire 0.0
+set handle [open $out/delay_line.wire.rpt]
+foreach line [split [read $handle] "\n"] {
+    if {[regexp {^drt: \S+ ([0-9.]+) \d+$} $line -> length]} {
+        set wire [expr {$wire + $length}]
+    }
+}
+close $handle
+
 set die [[ord::get_db_block] getDieArea]
 set summary [open $out/delay_line.summary w]
 puts $summary "# written by block/delay_line.tcl"
 puts $summary "slices = $slices"
 puts $summary "die_um = \"[ord::dbu_to_microns [$die dx]] x [ord::dbu_to_microns [$die dy]]\""
 puts $summary "die_area_um2 = [format %.2f [expr {[ord::dbu_to_microns [$die dx]] * [ord::dbu_to_microns [$die dy]]}]]"
+puts $summary "wire_um = [format %.2f $wire]"
 puts $summary "router_violations = $violations"
 puts $summary "route_s = [format %.2f [expr {$route_ms / 1000.0}]]"
 puts $summary "threads = $threads"
