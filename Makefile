@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 BEADLINE := build/cmake/beadline
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings stage-mc stage-sizings block stack3 clean
+.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings stage-mc stage-sizings block stack3 block-picture clean
 
 all: layouts stream
 
@@ -140,6 +140,10 @@ $(eval $(call block_rules,build/block/stack3,1))
 block: build/block/delay_line.gds
 
 stack3: build/block/stack3/delay_line.gds
+
+# the committed picture of the block in the manual
+block-picture: build/block/delay_line.gds
+	python3 block/picture.py --gds $< --out doc/block_delay_line.png
 
 test: $(BEADLINE) extract
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)

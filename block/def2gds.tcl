@@ -1,7 +1,3 @@
-# Writes BLOCK_DIR/delay_line.gds (default build/block) from the routed DEF and the committed .mag of every cell.
-# The technology LEF gives Magic the vias that the DEF names.
-# Run by make block: magic -dnull -noconsole -rcfile (the kit's magicrc) block/def2gds.tcl
-
 proc fail {message} {
     puts stderr "def2gds.tcl: $message"
     exit 1
@@ -31,6 +27,7 @@ foreach cell $cells {
     addpath cells/$cell
 }
 
+# the technology LEF gives Magic the vias that the DEF names
 lef read $tlef
 foreach cell $cells {
     load $cell

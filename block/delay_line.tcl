@@ -1,12 +1,3 @@
-# Places and routes the delay line on beadline16 rows.
-# Reads BLOCK_DIR/delay_line.flat.v (block/synth.tcl) and writes BLOCK_DIR/delay_line.odb and .def,
-# the router's violation report delay_line.drc.rpt and the wire length report delay_line.wire.rpt.
-# Router violations leave the outputs written and the script ends normally, so that signoff judges the
-# block; only a tool error stops it.
-#
-# Environment: FLOW_HOME (the sky130hd platform), N (measured slices, default 16),
-# BLOCK_DIR (default build/block), THREADS (default 1).
-
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
         return $::env($name)

@@ -1,8 +1,4 @@
-// Delay line of beadline16 slices: the column of tdc16 without its samplers.
-// Slice 0 is the leading dummy, driven by START; slices 1 to N are measured and drive T[N-1:0];
-// slice N + 1 is the trailing dummy, whose output drives an inv_1 load. Every NAND takes EN on both
-// bus pins, because the bus is one net that the router routes. Each slice row begins with a tap.
-// Yosys elaborates this file with no opt pass (block/synth.ys); OpenROAD reads only the flat result.
+// EN_TOP is tied to EN in every slice, because the bus is one net and the router must route it
 
 module delay_line #(
     parameter N = 16

@@ -1,7 +1,3 @@
-# Elaborates block/delay_line.v into the flat netlist that OpenROAD reads: yosys -c block/synth.tcl
-# Environment: N (measured slices, default 16), BLOCK_DIR (default build/block).
-# No opt pass: opt_clean would delete the trailing load, whose output drives nothing. rename -unescape
-# turns the generate names (slice[3].u_inv) into plain ones (slice_3__u_inv) for the DEF and Magic.
 yosys -import
 
 set n [expr {[info exists ::env(N)] && $::env(N) ne "" ? $::env(N) : 16}]
@@ -15,6 +11,8 @@ file mkdir $dir
 read_verilog -lib cells/tap/tap.v cells/dly_nand2_1/dly_nand2_1.v cells/dly_inv_4/dly_inv_4.v cells/inv_1/inv_1.v
 read_verilog block/delay_line.v
 hierarchy -check -top delay_line -chparam N $n
+# no opt pass, because opt_clean would delete the trailing load, whose output drives nothing;
+# rename -unescape turns the generate names (slice[3].u_inv) into plain ones (slice_3__u_inv)
 yosys proc
 flatten
 yosys rename -unescape

@@ -7,9 +7,11 @@ The design is described in the reference manual under `doc/`.
 ## Build and test
 
     make          # builds beadline, generates every cell under build/ and streams GDS and LEF
-    make check    # unit tests (ctest and pytest), characterisation, signoff run signoff/beadline.toml, the stage mismatch bench, and the pending list
+    make check    # the routed block, unit tests (ctest and pytest), characterisation, signoff run signoff/beadline.toml, the stage mismatch bench, and the pending list
 
 `make lib` characterises the cells: `signoff extract` writes the extracted netlists to `build/extracted/`, the measuring step (`char/measure.py`) writes the ngspice tables to `build/char/`, and the writing step (`char/write.py`) writes the Liberty files to `build/lib/` and each cell's Verilog model to `build/cells/NAME/`. `make lib-write` runs the writing step alone, in seconds. The writing step refuses a table that is not monotone along the load axis or that holds a point off the surface of its neighbours by more than the bounds in `char/surface.toml`, which `python3 char/surface.py --measure` writes from the library's own tables. `make char-benchmark` times the measuring step on one core, two and all.
+
+`make block` places and routes the delay line of `block/delay_line.v` on `beadline16` rows. Yosys writes the flat netlist (`block/synth.tcl`), `block/netlist.py` checks its instances and chain, OpenROAD places and routes it (`block/delay_line.tcl`) and Magic writes the GDS from the DEF (`block/def2gds.tcl`), all under `build/block/`. Router violations and router errors leave every output written and are judged by `routed` in sign-off. Only a tool failure stops the target, and `make check` runs sign-off even then. `make stack3` builds the three-row stack in `build/block/stack3/`, which `signoff run signoff/beadline.toml --only routed -D block=build/block/stack3` judges. `make block-picture` writes the picture in the manual from the GDS.
 
 `make sizings` generates the alternative delay-stage sizings of `benches/sizings/` and extracts them for the stage bench. `make views` copies the generated `.mag`, LEF and Verilog files to their committed places in `cells/NAME/` and the Liberty files to `lib/`. `make lef-views` streams the committed layouts and copies only the LEF files, and `make views` runs it after copying the layouts. `make lib-views` copies only the Liberty and Verilog files. A source change must be committed with its views, because sign-off compares each committed view with the one just built.
 
@@ -22,7 +24,8 @@ The design is described in the reference manual under `doc/`.
 | CMake, g++, Boost, toml++, GoogleTest | the `beadline` tool and its tests (`.ci/run` installs them) |
 | Python 3 with pytest and the klayout module | the characteriser under `char/`, the wiring capacitance scripts and the stage mismatch bench under `benches/`, and their tests |
 | OpenSTA (`sta`) | reads both corner Liberty files in one session in the tests |
+| Yosys, OpenROAD and the OpenROAD flow scripts' sky130hd platform (`FLOW_HOME`) | the routed block: elaboration, place and route, and the technology LEF and tracks |
 
-`PDK_ROOT` must name the folder that holds `sky130A`.
+`PDK_ROOT` must name the folder that holds `sky130A`, and `FLOW_HOME` the `flow` folder of the OpenROAD flow scripts.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/beadline.toml` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which also lists every cell, fault, bench and study item that is not built yet. No release is cut while it holds a row.
