@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 BEADLINE := build/cmake/beadline
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings stage-mc stage-sizings block stack3 block-picture clean
+.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings stage-mc stage-sizings block stack3 block-picture block-hops clean
 
 all: layouts stream
 
@@ -140,6 +140,10 @@ $(eval $(call block_rules,build/block/stack3,1))
 block: build/block/delay_line.gds
 
 stack3: build/block/stack3/delay_line.gds
+
+# routed length of each hop of the chain, by the orientations of the two rows
+block-hops: build/block/delay_line.def
+	python3 block/hops.py --def $< --out build/block/delay_line.hops.rpt
 
 # the committed picture of the block in the manual
 block-picture: build/block/delay_line.gds
