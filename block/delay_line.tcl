@@ -132,6 +132,7 @@ close $report
 write_db $out/delay_line.odb
 write_def $out/delay_line.def
 report_wire_length -net * -detailed_route -file $out/delay_line.wire.rpt
+report_wire_length -net * -detailed_route -summary
 
 if {$stopped ne ""} {
     set violations "\"not counted: $stopped\""
