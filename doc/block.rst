@@ -91,11 +91,81 @@ The core lies one row height above the die's bottom edge because OpenROAD snaps 
 Control bus
 -----------
 
-EN and EN_TOP of every ``dly_nand2_1`` are on the one net EN in the netlist, and the router routes EN like any other net. With alternate flips, the EN_TOP column of one row meets the EN_TOP column of the row above, and the EN column meets EN below, so each junction joins two rli1 segments. The router adds metal beside each segment, which shorts it in the extracted block, and the LVS compare drops a device whose two ends are on one net. Routed, EN is a met2 spine up the bus column with a via to each of its 37 pins.
+EN and EN_TOP of every ``dly_nand2_1`` are on the one net EN in the netlist, and the router routes EN like any other net. With alternate flips, the EN_TOP column of one row meets the EN_TOP column of the row above, and the EN column meets EN below, so each junction joins two rli1 segments. The router adds metal beside each segment, which shorts it in the extracted block, and the LVS compare drops a device whose two ends are on one net. Routed, EN is 93.9 um of wire, 88.5 um of it on met2, joining 37 pins (the 36 bus pins and the port).
 
-If EN were left to abutment alone, OpenROAD would not count the abutment as a connection (it does so only for block macros), and the layout would hold the EN gates in separate groups. The fault ``en_left_to_abutment`` makes EN a special net, which the router leaves, and ``routed`` then fails in LVS with 9 rli1 resistors in the layout against none in the schematic and 10 nets where the schematic has one.
+If EN were left to abutment alone, OpenROAD would not count the abutment as a connection (it does so only for block macros), and the layout would hold the EN gates in separate groups. The fault ``en_left_to_abutment`` makes EN a special net, which the router leaves, and ``routed`` then fails in LVS with 9 rli1 resistors in the layout against none in the schematic, 69 nets against 59, and the port EN without its 18 nMOS and 18 pMOS gates (``signoff run --only faults`` at ``9bb5d63``).
+
+Hops between rows
+-----------------
+
+The chain pins sit on the middle tracks: A of ``dly_nand2_1`` on track 7 and Y of ``dly_inv_4`` on track 8. A flip exchanges the two tracks, so the vertical run of every hop is exactly one row pitch (5.44 um) in both orientations. The routed hops still do not have one length. The router reaches Y at a different place in the two orientations. In an R0 row, a met1 wire enters the upper bar of Y at its left end (x = 4.915 um), 2.385 um from the A column. In an MX row it drops a via on the right tab of Y (x = 6.21 um), 3.68 um from it.
+
+``make block-hops`` runs ``block/hops.py``, which follows each chain net's routed wiring in the DEF from the driver's pin to the sink's pin. Vias add no length, and a hop starts where the wire meets the pin shape.
+
+.. list-table:: Hop lengths (``make block-hops`` at ``f9caa5a``)
+   :header-rows: 1
+   :widths: 30 15 25 30
+
+   * - hop
+     - hops
+     - length
+     - nets
+   * - R0 row to MX row
+     - 9
+     - 7.825 um
+     - ``lead``, T[1], T[3], T[5], T[7], T[11], T[13], T[15]
+   * - MX row to R0 row
+     - 8
+     - 9.120 um
+     - T[0], T[2], T[4], T[6], T[12], T[14]
+   * - detours in rows 9 to 12
+     -
+     - 8.88, 10.82 and 9.90 um
+     - T[8] (MX to R0), T[9] (R0 to MX), T[10] (MX to R0)
+
+The difference of 1.295 um between the orientations (14% of the longer hop) gives the odd and even stages different loads. It stands in ``signoff/pending`` as ``review:block:hop_length``. T[0] was traced in the DEF: a via onto Y at (6.21, 13.43) um, 2.04 um of met2 up to 15.47 um, 3.68 um of met1 left to x = 2.53 um and 3.40 um of met2 up to A at 18.87 um, which makes 9.12 um, the figure of ``block/hops.py``. Its net totals exceed OpenROAD's ``report_wire_length`` by 0.07 to 0.22 um on every chain net, half the wire width at each end that the DEF writes without extension.
 
 Results
 -------
 
-The three-row stack (``make stack3``, one measured slice) was the first block. ``signoff run signoff/beadline.toml --only routed -D block=build/block/stack3`` passed at its first run (``9bb5d63``): 25 instances, LVS with 29 devices matched, and neither Magic nor the KLayout deck found a DRC violation. The full column passed the same way, with 164 devices.
+The three-row stack (``make stack3``, one measured slice) was the first block. ``signoff run signoff/beadline.toml --only routed -D block=build/block/stack3`` passed at its first run (``9bb5d63``): 25 instances, LVS with 29 devices matched, and neither Magic nor the KLayout deck found a DRC violation. The full column then passed the same way, with 145 instances and 164 devices.
+
+.. list-table:: The block (``make block`` at ``f9caa5a``, ``delay_line.summary`` and ``pnr.log``)
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - figure
+     - delay line
+     - three-row stack
+   * - slices (rows)
+     - 18
+     - 3
+   * - die area
+     - 1601.5 um2
+     - 400.4 um2
+   * - cell area without fill
+     - 457.9 um2
+     -
+   * - routed wire length
+     - 404.2 um
+     - 53.4 um
+   * - of which met1, met2, met3
+     - 69.2, 188.8, 146.2 um
+     -
+   * - EN
+     - 93.9 um to 37 pins
+     -
+   * - router violations
+     - 0
+     - 0
+   * - global and detailed routing, 8 threads
+     - 1.33 s
+     - 0.90 s
+
+The cell area is the sum of 18 slices of 25.024 um2 (``tap``, ``dly_nand2_1`` and ``dly_inv_4``) and the 7.507 um2 of ``inv_1``. The die is mostly margin and fill, because the column is one slice wide. The place-and-route and sign-off times on two cores and on eight are in the CI times document.
+
+.. figure:: block_delay_line.png
+   :width: 100%
+   :alt: Routed delay line
+
+   The routed delay line, turned a quarter clockwise so that row 0 is at the left, written from ``build/block/delay_line.gds`` by ``make block-picture`` (``block/picture.py``). Met1 is blue, met2 red and met3 green. The nwell, diffusion, poly and li1 are faint, and the cell outlines grey. The T leads run to the bottom edge, START and EN enter from the left, and the two wide met2 straps cross every row.

@@ -91,12 +91,12 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - With alternate flips the EN bus of 18 slices passes 18 rli1 segments, and a block netlist that leaves EN_TOP open or leaves EN to abutment fails the block's LVS.
      - blocks ``routed``
      - EN and EN_TOP of every slice on the one net EN in both block netlists, routed by the block router. The first block is a three-row stack.
-     - Not built (``plan:block:delay_line``, ``beadline:routed``).
+     - ``signoff run signoff/beadline.toml --only routed`` on the three-row stack (``make stack3``) and then on the delay line at ``9bb5d63``, both passing, and ``routed`` in every full run since. The fault ``en_left_to_abutment``, which leaves EN to abutment and is caught by ``routed`` in LVS. The ``tdc16`` netlists are not built (``plan:block:tdc16``).
    * - B2
      - OpenROAD's Verilog reader stops on a parameter header and a generate loop, and Yosys ``opt_clean`` deletes spares, ties and dummy flip-flops.
      - blocks both blocks
      - Yosys elaborates with ``hierarchy -chparam``, ``flatten`` and ``write_verilog -noattr`` and no ``opt`` pass. A test counts the flat netlist's instances.
-     - Not built (``plan:block:delay_line``).
+     - ``tests/python/test_block_netlist.py``, which elaborates the delay line and refuses a copy with an instance missing, one extra, the load missing, a slice's A from the wrong tap, two taps exchanged or a bus pin off EN. ``block/netlist.py`` runs the same check in ``make block``. ``tdc16`` is not built (``plan:block:tdc16``).
    * - B3
      - A Monte Carlo run of the line with a flip-flop on every tap takes 113 s, so 16 samples and three corners do not fit the budget.
      - breaks the CI budget
@@ -106,7 +106,7 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - When the block fails to route, ``make`` stops before ``signoff`` writes a verdict.
      - blocks CI reporting
      - The block target writes its DEF and report and fails only on a tool error, and ``make check`` always runs ``signoff``.
-     - Not built (``plan:block:delay_line``).
+     - A scratch run of ``make check`` at ``e6122a8`` with a met1 obstruction added over A in the LEF of ``dly_inv_4``. The router stopped with DRT-0073 (no access point for A), ``make block`` wrote the DEF, the GDS and ``delay_line.route.rpt`` and succeeded, and ``signoff`` ran and failed ``routed`` in LVS. A second scratch run with the detailed router held to its first pass (``-droute_end_iter 0``) left 7 violations, which the summary counted and the KLayout deck found again (7 of m1.2).
    * - B5
      - ``inv_1`` had its devices against the rails, so its poly and output wire crossed the row: 0.65 and 0.61 fF on A and Y against the kit's 0.32 and 0.39 fF.
      - degrades every cell's delay and energy
