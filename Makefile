@@ -157,18 +157,18 @@ signoff: all lib
 	signoff run signoff/beadline.toml | tee build/signoff_beadline.txt
 	tail -n 1 build/signoff_beadline.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
-# the block comes first, so that the unit tests see it, and signoff runs whatever make block did, so
-# that routed judges the block; a failed block target still fails make check at the end
+# every step runs whatever the ones before it did, so that signoff judges the block even when make
+# block failed, and any failure fails make check at the end; the block comes first because the
+# unit tests read it
+CHECK_STEPS := block test lib signoff stage-mc
+
 check:
-	@start=$$SECONDS; block=0; $(MAKE) --no-print-directory block || block=$$?; \
-		echo "place and route took $$((SECONDS - start)) s"; \
-		start=$$SECONDS; $(MAKE) --no-print-directory test; echo "unit tests took $$((SECONDS - start)) s"; \
-		start=$$SECONDS; $(MAKE) --no-print-directory lib; echo "characterisation took $$((SECONDS - start)) s"; \
-		start=$$SECONDS; $(MAKE) --no-print-directory signoff; echo "signoff took $$((SECONDS - start)) s"; \
-		start=$$SECONDS; $(MAKE) --no-print-directory stage-mc; echo "stage bench took $$((SECONDS - start)) s"; \
-		if [ $$block -ne 0 ]; then echo "make block failed"; exit $$block; fi
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@failed=""; for step in $(CHECK_STEPS); do \
+		start=$$SECONDS; $(MAKE) --no-print-directory $$step || failed="$$failed $$step"; \
+		echo "make $$step took $$((SECONDS - start)) s"; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

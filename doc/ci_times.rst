@@ -1,7 +1,7 @@
 CI times
 ========
 
-The times below were measured with ``.ci/run`` on a clean clone with an empty HOME at ``b321b2e``, limited to two cores (``taskset -c 0,1``) and on all eight cores of the development machine. The budget is the architecture's, for two cores. Stages that are not built yet have no time.
+The times below were measured with ``.ci/run`` on a clean clone with an empty HOME at ``497d546``, limited to two cores (``taskset -c 0,1``) and on all eight cores of the development machine. The budget is the architecture's, for two cores. Stages that are not built yet have no time.
 
 .. list-table::
    :header-rows: 1
@@ -13,20 +13,24 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
      - 8 cores
    * - install (apt and pip, packages already present) and build
      - 4 min
-     - 43 s
-     - 32 s
+     - 41 s
+     - 26 s
    * - generate and stream the six cells
      - 2 min
      - 2 s
-     - 3 s
-   * - unit tests (ctest, 292 tests, and pytest, 425 tests), extraction included
+     - 3 2 s
+   * - unit tests (ctest, 292 tests, and pytest, 473 tests), extraction included
      - (in the above)
-     - 96 s
-     - 100 s
+     - 102 s
+     - 91 s
    * - measure and write two corners (``make lib``)
      - 8 min
-     - 37 s
-     - 13 s
+     - 41 s
+     - 11 s
+   * - place and route the delay line (``make block``: Yosys, OpenROAD, Magic)
+     - 4 min (for ``tdc16``)
+     - 2 s
+     - 2 s
    * - place and route ``tdc16``
      - 4 min
      - not built
@@ -35,14 +39,14 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
      - 4 min
      - not built
      - not built
-   * - ``signoff run signoff/beadline.toml``, six cells, eight faults
+   * - ``signoff run signoff/beadline.toml``, six cells, the routed block, nine faults
      - 12 min
-     - 26 s
-     - 15 s
+     - 36 s
+     - 19 s
    * - stage mismatch bench, 200 samples (``make stage-mc``)
      - none listed
-     - 77 s
-     - 37 s
+     - 74 s
+     - 33 s
    * - ``signoff run signoff/tdc16.toml``
      - 10 min
      - not built
@@ -53,12 +57,14 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
      - not built
    * - whole ``.ci/run``
      - 54 min
-     - 280 s
-     - 200 s
+     - 298 s
+     - 184 s
 
-Within sign-off, the ``faults`` check took 15 s on two cores and 9 s on eight. It includes ``arc_table_copied``, whose copy is rebuilt by ``make lib-write lib-views`` in under a second (R9).
+Within sign-off, the ``faults`` check ended 23 s into the run on two cores and 13 s on eight. It includes ``arc_table_copied``, whose copy is rebuilt by ``make lib-write lib-views`` in under a second (R9), and ``en_left_to_abutment``, whose copy runs ``make block`` again.
 
-The install time is that of a machine whose Debian packages and pytest are already installed. A new machine adds the download of CMake, Boost, toml++, GoogleTest and pytest. The unit tests include runs of the stream script in Magic. pytest runs its tests one after another, so its 95 s at ``b321b2e``, most of them ngspice runs of the stage bench and characteriser tests, are about the same on two and on eight cores.
+The delay line block was also timed alone at ``159ad40``, from an empty ``build/block``. ``make block`` took 2.1 s on two cores and 2.2 s on eight, of which global and detailed routing took 1.38 s and 1.45 s. ``signoff run signoff/beadline.toml --only routed`` took 4.5 s on two cores and 4.0 s on eight. The block is small enough that OpenROAD's threads gain nothing.
+
+The install time is that of a machine whose Debian packages and pytest are already installed. A new machine adds the download of CMake, Boost, toml++, GoogleTest and pytest. The unit tests include runs of the stream script in Magic. pytest runs its tests one after another, so its 96 s at ``497d546``, most of them ngspice runs of the stage bench and characteriser tests, are about the same on two and on eight cores.
 
 Characterisation
 ----------------

@@ -162,8 +162,7 @@ def test_orientations(orient, expected):
 
 
 def test_routed_block():
-    if not BLOCK_DEF.is_file():
-        pytest.skip(f"{BLOCK_DEF.relative_to(ROOT)} is not built (run make block)")
+    assert BLOCK_DEF.is_file(), f"{BLOCK_DEF.relative_to(ROOT)} is not built (run make block)"
     result = run(case_kit=False)
     assert result.returncode == 0, result.stderr
     rows = hop_rows(result.stdout)

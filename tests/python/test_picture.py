@@ -168,8 +168,8 @@ def test_old_picture_is_kept_on_failure(tmp_path, capsys):
     assert out.read_bytes() == b"old"
 
 
-@pytest.mark.skipif(not BLOCK_GDS.is_file(), reason="build/block/delay_line.gds is not built (make block)")
 def test_routed_block(tmp_path, capsys):
+    assert BLOCK_GDS.is_file(), "build/block/delay_line.gds is not built (make block)"
     out = tmp_path / "block.png"
     assert picture.main(["--gds", str(BLOCK_GDS), "--out", str(out)]) == 0
     png = out.read_bytes()
