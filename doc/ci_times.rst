@@ -18,7 +18,7 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
    * - generate and stream the six cells
      - 2 min
      - 2 s
-     - 3 2 s
+     - 2 s
    * - unit tests (ctest, 292 tests, and pytest, 473 tests), extraction included
      - (in the above)
      - 102 s
