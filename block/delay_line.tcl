@@ -1,3 +1,5 @@
+source block/wire_total.tcl
+
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {
         return $::env($name)
@@ -90,7 +92,8 @@ foreach inst [$block getInsts] {
 }
 
 # pins: START and EN on met2 at the bottom edge under their pins, T on met3 at the right edge in
-# their slice's row, the supplies on the met2 straps
+# their slice's row, the supplies on the met2 straps; a T pin is 0.84 by 0.30 um so that it meets
+# met3's minimum area (0.24 um2) alone, before a wire reaches it
 set nand_x [expr {$space_x + $site_w}]
 place_pin -pin_name START -layer met2 -location [list [expr {$nand_x + 0.23}] 0] -pin_size {0.28 0.56} -force_to_die_boundary
 place_pin -pin_name EN -layer met2 -location [list [expr {$nand_x + 2.07}] 0] -pin_size {0.28 0.56} -force_to_die_boundary
@@ -105,6 +108,7 @@ check_placement -verbose
 set_voltage_domain -name CORE -power VPWR -ground VGND
 define_pdn_grid -name grid -voltage_domains CORE -pins met2
 add_pdn_stripe -grid grid -layer met1 -width 0.96 -followpins
+# one pair of straps at the core's right end, clear of the slices
 add_pdn_stripe -grid grid -layer met2 -width 0.96 -spacing 0.96 -pitch [expr {$core_w}] \
     -offset [expr {$core_w - 4 * 0.96 - 0.46}] -extend_to_boundary
 add_pdn_connect -grid grid -layers {met1 met2}
@@ -139,14 +143,10 @@ if {$stopped ne ""} {
 } else {
     set violations [detailed_route_num_drvs]
 }
-set wire 0.0
-set handle [open $out/delay_line.wire.rpt]
-foreach line [split [read $handle] "\n"] {
-    if {[regexp {^drt: \S+ ([0-9.]+) \d+$} $line -> length]} {
-        set wire [expr {$wire + $length}]
-    }
+set wire [wire_total $out/delay_line.wire.rpt]
+if {![string is double $wire]} {
+    set wire "\"$wire\""
 }
-close $handle
 
 set die [[ord::get_db_block] getDieArea]
 set summary [open $out/delay_line.summary w]
@@ -154,7 +154,7 @@ puts $summary "# written by block/delay_line.tcl"
 puts $summary "slices = $slices"
 puts $summary "die_um = \"[ord::dbu_to_microns [$die dx]] x [ord::dbu_to_microns [$die dy]]\""
 puts $summary "die_area_um2 = [format %.2f [expr {[ord::dbu_to_microns [$die dx]] * [ord::dbu_to_microns [$die dy]]}]]"
-puts $summary "wire_um = [format %.2f $wire]"
+puts $summary "wire_um = $wire"
 puts $summary "router_violations = $violations"
 puts $summary "route_s = [format %.2f [expr {$route_ms / 1000.0}]]"
 puts $summary "threads = $threads"
