@@ -125,7 +125,8 @@ $(1)/delay_line.flat.v: block/delay_line.v block/synth.tcl block/netlist.py $(BL
 	N=$(2) BLOCK_DIR=$(1) yosys -q -l $(1)/synth.log -c block/synth.tcl >/dev/null
 	python3 block/netlist.py $$@ --measured $(2)
 
-$(1)/delay_line.odb $(1)/delay_line.def &: $(1)/delay_line.flat.v block/delay_line.tcl tech/beadline16_site.lef \
+$(1)/delay_line.odb $(1)/delay_line.def &: $(1)/delay_line.flat.v block/delay_line.tcl block/wire_total.tcl \
+		tech/beadline16_site.lef \
 		lib/beadline__tt_025C_1v80.lib $(BLOCK_VIEWS)
 	N=$(2) BLOCK_DIR=$(1) THREADS=$(JOBS) openroad -no_init -exit block/delay_line.tcl \
 		>$(1)/pnr.log 2>&1 || { tail -n 30 $(1)/pnr.log; exit 1; }

@@ -11,7 +11,7 @@ The design is described in the reference manual under `doc/`.
 
 `make lib` characterises the cells: `signoff extract` writes the extracted netlists to `build/extracted/`, the measuring step (`char/measure.py`) writes the ngspice tables to `build/char/`, and the writing step (`char/write.py`) writes the Liberty files to `build/lib/` and each cell's Verilog model to `build/cells/NAME/`. `make lib-write` runs the writing step alone, in seconds. The writing step refuses a table that is not monotone along the load axis or that holds a point off the surface of its neighbours by more than the bounds in `char/surface.toml`, which `python3 char/surface.py --measure` writes from the library's own tables. `make char-benchmark` times the measuring step on one core, two and all.
 
-`make block` places and routes the delay line of `block/delay_line.v` on `beadline16` rows. Yosys writes the flat netlist (`block/synth.tcl`), `block/netlist.py` checks its instances and chain, OpenROAD places and routes it (`block/delay_line.tcl`) and Magic writes the GDS from the DEF (`block/def2gds.tcl`), all under `build/block/`. Router violations and router errors leave every output written and are judged by `routed` in sign-off. Only a tool failure stops the target, and `make check` runs sign-off even then. `make stack3` builds the three-row stack in `build/block/stack3/`, which `signoff run signoff/beadline.toml --only routed -D block=build/block/stack3` judges. `make block-picture` writes the picture in the manual from the GDS.
+`make block` places and routes the delay line of `block/delay_line.v` on `beadline16` rows. Yosys writes the flat netlist (`block/synth.tcl`), `block/netlist.py` checks its instances and chain, OpenROAD places and routes it (`block/delay_line.tcl`) and Magic writes the GDS from the DEF (`block/def2gds.tcl`), all under `build/block/`. Router violations and router errors leave every output written and are judged by `routed` in sign-off. Only a tool failure stops the target, and `make check` runs sign-off even then. `make stack3` builds the three-row stack in `build/block/stack3/`, which `signoff run signoff/beadline.toml --only routed -D block=build/block/stack3` judges. `make block-hops` measures the routed length of each hop of the chain (`block/hops.py`), and `make block-picture` writes the picture in the manual from the GDS (`block/picture.py`).
 
 `make sizings` generates the alternative delay-stage sizings of `benches/sizings/` and extracts them for the stage bench. `make views` copies the generated `.mag`, LEF and Verilog files to their committed places in `cells/NAME/` and the Liberty files to `lib/`. `make lef-views` streams the committed layouts and copies only the LEF files, and `make views` runs it after copying the layouts. `make lib-views` copies only the Liberty and Verilog files. A source change must be committed with its views, because sign-off compares each committed view with the one just built.
 
@@ -22,7 +22,7 @@ The design is described in the reference manual under `doc/`.
 | `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, abutment, originality, logic, Liberty and arcs against ngspice, rebuilt views) |
 | Magic, netgen, ngspice, KLayout | run by `signoff` and by the stream script, and ngspice by the characteriser and the benches too |
 | CMake, g++, Boost, toml++, GoogleTest | the `beadline` tool and its tests (`.ci/run` installs them) |
-| Python 3 with pytest and the klayout module | the characteriser under `char/`, the wiring capacitance scripts and the stage mismatch bench under `benches/`, and their tests |
+| Python 3 with pytest and the klayout module | the characteriser under `char/`, the wiring capacitance scripts and the stage mismatch bench under `benches/`, the block's picture, and their tests |
 | OpenSTA (`sta`) | reads both corner Liberty files in one session in the tests |
 | Yosys, OpenROAD and the OpenROAD flow scripts' sky130hd platform (`FLOW_HOME`) | the routed block: elaboration, place and route, and the technology LEF and tracks |
 
