@@ -54,7 +54,7 @@ Flow
 
 OpenROAD reads the sky130hd technology LEF of the OpenROAD flow scripts, ``tech/beadline16_site.lef``, the committed cell LEFs and the tt Liberty. Magic reads the DEF with the committed ``.mag`` of every cell and the technology LEF, which defines the vias that the DEF names, and writes the GDS.
 
-When the router leaves violations or stops with an error (an unreachable pin, for example), the script still writes the database, the DEF and its reports, and ``make block`` succeeds. ``delay_line.route.rpt`` says whether the router finished or where it stopped, and ``delay_line.summary`` gives the router's violation count, or says that it was not counted. Only a tool failure, such as an unreadable LEF, fails the target. ``make check`` runs sign-off whatever ``make block`` did, so that ``routed`` judges the block, and fails at its end when ``make block`` failed.
+When the router leaves violations or stops with an error (an unreachable pin, for example), the script still writes the database, the DEF and its reports, and ``make block`` succeeds. ``delay_line.route.rpt`` says whether the router finished or where it stopped, and ``delay_line.summary`` gives the router's violation count, or says that it was not counted. Only a tool failure, such as an unreadable LEF, fails the target. ``make check`` runs each of its steps whatever the earlier ones did, so that ``routed`` judges the block, and fails at its end when any step failed.
 
 Floorplan
 ---------
