@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 BEADLINE := build/cmake/beadline
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings stage-mc stage-sizings sampler block stack3 block-picture block-hops clean
+.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings twins stage-mc stage-loads stage-sizings sampler block stack3 block-picture block-hops block-extract tap-wiring clean
 
 all: layouts stream
 
@@ -100,11 +100,37 @@ $(foreach cell,$(SIZINGS) nand_plain_c,$(eval $(call sizing_rule,$(cell))))
 sizings: $(foreach cell,$(SIZINGS) nand_plain_c,build/sizings/$(cell)/$(cell).mag)
 	signoff extract benches/sizings/sizings.toml $(SIZINGS) nand_plain_c
 
-# stage mismatch bench on the library's delay cells, and the comparison of the sizings
-stage-mc: all extract
+# capacitance-only twins of the inverter and the sampler: the committed layout and schematic under the name
+# NAME_c, for the stage bench's loads and the tap wiring of the routed block (dly_nand2_1 is extracted so already)
+TWINS := dly_inv_4 tdc_samp_dff_1
+TWIN_NETLISTS := $(foreach cell,$(TWINS),build/extracted/$(cell)_c.spice)
+
+define twin_rules
+build/twins/$(1)_c/$(1)_c.mag: cells/$(1)/$(1).mag
+	@mkdir -p $$(@D)
+	cp $$< $$@
+
+build/twins/$(1)_c/$(1)_c.spice: cells/$(1)/$(1).spice
+	@mkdir -p $$(@D)
+	sed -e 's/^\.subckt $(1) /.subckt $(1)_c /' -e 's/^\.ends $(1)$$$$/.ends $(1)_c/' $$< > $$@
+endef
+$(foreach cell,$(TWINS),$(eval $(call twin_rules,$(cell))))
+
+$(TWIN_NETLISTS) &: $(foreach cell,$(TWINS),build/twins/$(cell)_c/$(cell)_c.mag build/twins/$(cell)_c/$(cell)_c.spice) \
+		benches/twins/twins.toml
+	signoff extract benches/twins/twins.toml $(foreach cell,$(TWINS),$(cell)_c)
+
+twins: $(TWIN_NETLISTS)
+
+# stage mismatch bench on the library's delay cells with the stand-in load on its taps, checked against the full
+# sampler on ten seeds; the comparison of the sizings; and the cost and nominal delay of each tap load
+stage-mc: all extract benches/tap_wiring.toml
 	python3 benches/stage_mc.py
 
-stage-sizings: all sizings extract
+stage-loads: all extract twins benches/tap_wiring.toml
+	python3 benches/stage_loads.py
+
+stage-sizings: all sizings extract benches/tap_wiring.toml
 	python3 benches/stage_mc.py --samples 1000 --devices --work build/stage_sizings \
 		--sizing base:build/extracted/dly_nand2_1.spice:build/extracted/dly_inv_4.spice \
 		--sizing nand_w084:build/extracted/nand_w084.spice:build/extracted/dly_inv_4.spice \
@@ -156,13 +182,27 @@ stack3: build/block/stack3/delay_line.gds
 block-hops: build/block/delay_line.def
 	python3 block/hops.py --def $< --out build/block/delay_line.hops.rpt
 
+# the block extracted flat with capacitance only, as sign-off extracts the cells; Magic leaves its .ext
+# files in build/block/extract
+build/block/delay_line.c.spice: build/block/delay_line.def block/extract.tcl \
+		$(foreach cell,$(BLOCK_CELLS),cells/$(cell)/$(cell).mag)
+	BLOCK_DIR=build/block $(MAGIC) block/extract.tcl </dev/null >build/block/extract.log 2>&1 \
+		|| { tail -n 30 build/block/extract.log; exit 1; }
+	test -s $@ || { tail -n 30 build/block/extract.log; echo "Magic wrote no $@"; exit 1; }
+
+block-extract: build/block/delay_line.c.spice
+
+# the wiring on each measured tap, less the cells' own pins, for the stage bench
+tap-wiring: build/block/delay_line.c.spice build/block/delay_line.def $(TWIN_NETLISTS) build/extracted/dly_nand2_1.spice
+	python3 block/tap_wiring.py --out benches/tap_wiring.toml
+
 # the committed picture of the block in the manual
 block-picture: build/block/delay_line.gds
 	python3 block/picture.py --gds $< --out doc/block_delay_line.png
 
-test: $(BEADLINE) extract
+test: $(BEADLINE) extract twins block-extract
 	ctest --test-dir build/cmake --output-on-failure -j $(JOBS)
-	python3 -m pytest -q -p no:cacheprovider tests/python
+	python3 -m pytest -q -p no:cacheprovider -n $(JOBS) tests/python
 
 signoff: all lib
 	signoff run signoff/beadline.toml | tee build/signoff_beadline.txt

@@ -14,7 +14,9 @@ import statistics
 import sys
 import threading
 import time
+import tomllib
 from concurrent.futures import FIRST_EXCEPTION, Future, wait
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -25,9 +27,22 @@ from wiring_cap_hand import HandError, read_tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
-VDD = 1.8
-TEMPERATURE = 25
-NOMINAL = "tt"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temperature: float
+
+
+TT = Corner("tt", "tt", 1.80, 25)
+SS = Corner("ss", "ss", 1.60, 100)
+CORNERS = (TT, SS)
+VDD = TT.vdd
+TEMPERATURE = TT.temperature
+NOMINAL = TT.section
 MISMATCH = "tt_mm"
 
 NAND_PORTS = ("A", "EN", "EN_TOP", "Y", "VPWR", "VGND", "VPB", "VNB")
@@ -64,6 +79,16 @@ DEVICE_PARSES_PER_RUN = 5
 EXTRACTED = ROOT / "build" / "extracted"
 LIBRARY_SIZING = f"base:{EXTRACTED / 'dly_nand2_1.spice'}:{EXTRACTED / 'dly_inv_4.spice'}"
 LIBRARY_SAMPLER = EXTRACTED / "tdc_samp_dff_1.spice"
+LIBRARY_SAMPLER_C = EXTRACTED / "tdc_samp_dff_1_c.spice"
+TAP_WIRING = ROOT / "benches" / "tap_wiring.toml"
+
+# tap loads: the sampler as signed off (wire resistance included), its capacitance-only twin, or a capacitor equal
+# to the sampler's D capacitance measured on the tap of the device under test
+LOADS = ("sampler", "sampler_c", "capacitor")
+STAND_INS = ("sampler_c", "capacitor")
+DEFAULT_LOAD = "capacitor"
+PAIRED = 10
+PAIR_LIMIT = 0.005
 
 DEFAULT_SAMPLES = 200
 DEFAULT_DEVICE_SAMPLES = 500
@@ -214,6 +239,46 @@ def read_sampler(path, sizings):
     return sampler
 
 
+def read_wiring(path=TAP_WIRING):
+    """Mean wiring capacitance in farads that the routed block puts on a measured tap, and the block run it came
+    from."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BenchError(f"no tap wiring file {path} (make tap-wiring writes it)") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    value = table.get("mean_ff")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise BenchError(f"{path}: mean_ff is {value!r}, not a capacitance in fF")
+    commit = table.get("commit")
+    if not isinstance(commit, str) or not commit:
+        raise BenchError(f"{path}: no commit of the block run")
+    return value * 1e-15, f"make block at {commit}"
+
+
+class TapLoad:
+    """What every tap carries besides the next slice: a sampler netlist or a capacitor, and the block's wiring."""
+
+    def __init__(self, kind, wiring, sampler=None, capacitance=None):
+        if kind not in LOADS:
+            raise BenchError(f"tap load must be one of {', '.join(LOADS)}, not {kind}")
+        if (sampler is None) == (kind != "capacitor"):
+            raise BenchError(f"a {kind} load needs " + ("no netlist" if kind == "capacitor" else "a sampler netlist"))
+        if kind == "capacitor" and not (capacitance and capacitance > 0):
+            raise BenchError(f"a capacitor load needs a capacitance, not {capacitance!r}")
+        self.kind = kind
+        self.wiring = wiring
+        self.sampler = sampler
+        self.capacitance = capacitance
+
+    def describe(self):
+        if self.sampler is None:
+            return f"{self.capacitance * 1e15:.4g} fF, the sampler's D capacitance at the tap"
+        return f"{self.sampler.name} from {self.sampler.path.resolve()}: D on the tap, CLK at 0 V, Q open"
+
+
 def hop_capacitance(path=None):
     """Capacitance in farads of one row hop on met1, from the default extract style of the kit's Magic tech file."""
     path = Path(path) if path else ngspice.kit_file(MAGIC_TECH)
@@ -229,40 +294,42 @@ def hop_capacitance(path=None):
 
 # decks
 
-def start_source():
+def start_source(vdd=VDD):
     points = [
         (0, 0),
         (START_RISE, 0),
-        (START_RISE + START_RAMP, VDD),
-        (START_FALL, VDD),
+        (START_RISE + START_RAMP, vdd),
+        (START_FALL, vdd),
         (START_FALL + START_RAMP, 0),
     ]
     return "Vstart start 0 pwl(" + " ".join(f"{time_:.6g} {volts:g}" for time_, volts in points) + ")"
 
 
-def line_netlist(sizing, loads, section, slice_instances=None):
+def line_netlist(sizing, load, section, slice_instances=None, corner=TT, sense=False):
     """The kit's models, the cells, the supplies and three loaded slices; slice_instances(index, nand_nets, inv_nets)
-    may give a slice's instances in place of the plain cells."""
-    sampler, hop = loads
+    may give a slice's instances in place of the plain cells. sense puts a current probe in front of the sampler on
+    tap1."""
     lines = [
         f"* stage {sizing.name}: driver slice, device under test, next slice",
-        f"* sampler {sampler.name} from {sampler.path.resolve()} on every tap: D on the tap, CLK at 0 V, Q open",
-        f"* hop {hop * 1e15:.4g} fF: met1 {HOP_WIDTH_UM} um by {HOP_LENGTH_UM} um, area and perimeter "
-        "capacitance of the default extract style of the kit's Magic tech file, no coupling",
+        f"* tap load: {load.describe()}",
+        f"* wiring {load.wiring * 1e15:.4g} fF on every tap, the routed block's mean",
         ngspice.library_line(section),
         f".include {sizing.nand.path.resolve()}",
         f".include {sizing.inv.path.resolve()}",
-        f".include {sampler.path.resolve()}",
-        f".temp {TEMPERATURE}",
+    ]
+    if load.sampler is not None:
+        lines.append(f".include {load.sampler.path.resolve()}")
+    lines += [
+        f".temp {corner.temperature:g}",
         # KLU, because the samplers' coupling capacitors make SPARSE take twice as long for the same delays
         ".options klu",
-        f"Vpwr vpwr 0 {VDD}",
-        f"Ven en 0 {VDD}",
+        f"Vpwr vpwr 0 {corner.vdd:g}",
+        f"Ven en 0 {corner.vdd:g}",
         "Vclk clk 0 0",
-        start_source(),
+        start_source(corner.vdd),
     ]
+    rails = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
     for slice_, (source, middle, tap) in enumerate(SLICES):
-        rails = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
         nand_nets = dict(rails, A=source, EN="en", EN_TOP="en", Y=middle)
         inv_nets = dict(rails, A=middle, Y=tap)
         if slice_instances is not None:
@@ -270,34 +337,61 @@ def line_netlist(sizing, loads, section, slice_instances=None):
         else:
             lines.append(sizing.nand.instance(f"nand{slice_}", nand_nets))
             lines.append(sizing.inv.instance(f"inv{slice_}", inv_nets))
-        lines.append(sampler.instance(f"sampler{slice_}", dict(rails, CLK="clk", D=tap, Q=f"q{slice_}")))
-        lines.append(f"Chop{slice_} {tap} 0 {hop:.6g}")
+
+    # the samplers follow every slice, so that the slices' devices draw the same mismatch values whatever the load
+    for slice_, (_, _, tap) in enumerate(SLICES):
+        data = tap
+        if sense and slice_ == DUT_SLICE:
+            data = f"sense_{tap}"
+            lines.append(f"Vsense {tap} {data} 0")
+        if load.sampler is not None:
+            lines.append(load.sampler.instance(f"sampler{slice_}", dict(rails, CLK="clk", D=data, Q=f"q{slice_}")))
+        else:
+            lines.append(f"Csampler{slice_} {data} 0 {load.capacitance:.6g}")
+        lines.append(f"Cwiring{slice_} {tap} 0 {load.wiring:.6g}")
     return lines
 
 
-def stage_measurements():
+def stage_measurements(corner=TT):
     return [
-        ngspice.delay("rise", "tap0", "rise", "tap1", "rise", VDD),
-        ngspice.delay("fall", "tap0", "fall", "tap1", "fall", VDD),
-        ngspice.slew("a_rise", "tap0", "rise", VDD),
-        ngspice.slew("a_fall", "tap0", "fall", VDD),
-        ngspice.slew("y_rise", "tap1", "rise", VDD),
-        ngspice.slew("y_fall", "tap1", "fall", VDD),
+        ngspice.delay("rise", "tap0", "rise", "tap1", "rise", corner.vdd),
+        ngspice.delay("fall", "tap0", "fall", "tap1", "fall", corner.vdd),
+        ngspice.slew("a_rise", "tap0", "rise", corner.vdd),
+        ngspice.slew("a_fall", "tap0", "fall", corner.vdd),
+        ngspice.slew("y_rise", "tap1", "rise", corner.vdd),
+        ngspice.slew("y_fall", "tap1", "fall", corner.vdd),
     ]
 
 
-def transient(label):
+# each tap edge settles within its half of the run
+CHARGE_WINDOWS = {"rise": (START_RISE, START_FALL), "fall": (START_FALL, STOP_TIME)}
+CHARGE_NAMES = tuple(f"d_{part}_{edge}" for edge in DELAYS for part in ("charge", "before", "after"))
+
+
+def charge_measurements():
+    lines = []
+    for edge, (start, stop) in CHARGE_WINDOWS.items():
+        lines += [
+            f"meas tran d_charge_{edge} integ i(vsense) from={start:.6g} to={stop:.6g}",
+            f"meas tran d_before_{edge} find v(tap1) at={start:.6g}",
+            f"meas tran d_after_{edge} find v(tap1) at={stop:.6g}",
+        ]
+    return lines
+
+
+def transient(label, corner=TT, sense=False):
     return [
-        "save v(tap0) v(tap1)",
+        "save v(tap0) v(tap1)" + (" vsense#branch" if sense else ""),
         f"echo sample {label}",
         f"tran {TIME_STEP:g} {STOP_TIME:g}",
-        *stage_measurements(),
+        *stage_measurements(corner),
+        *(charge_measurements() if sense else []),
         "destroy all",
     ]
 
 
-def monte_carlo_deck(sizing, loads, seeds):
-    lines = line_netlist(sizing, loads, MISMATCH)
+def monte_carlo_deck(sizing, load, seeds):
+    lines = line_netlist(sizing, load, MISMATCH)
     lines.append(".control")
     for seed in seeds:
         # mc_source parses the deck again, so each sample draws its own agauss values from its own seed
@@ -306,7 +400,30 @@ def monte_carlo_deck(sizing, loads, seeds):
     return "\n".join([f"stage_mc {sizing.name} mismatch samples"] + lines) + "\n"
 
 
-def sensitivity_deck(sizing, loads, shifts, numbers=None, nominal=True):
+def nominal_deck(sizing, load, corner=TT, sense=False):
+    """One run without mismatch; sense measures the charge into the sampler on tap1 over each edge."""
+    if sense and load.sampler is None:
+        raise BenchError("the D charge is measured on a sampler, not on a capacitor")
+    lines = line_netlist(sizing, load, corner.section, corner=corner, sense=sense)
+    lines += [".control", *transient("nominal", corner, sense), ".endc", ".end"]
+    return "\n".join([f"stage_mc {sizing.name} nominal {corner.name}"] + lines) + "\n"
+
+
+def d_capacitance(found, vdd):
+    """Charge into the sampler's D over each tap edge, over the tap's swing; the capacitor load is their mean."""
+    each = {}
+    for edge in DELAYS:
+        swing = found[f"d_after_{edge}"] - found[f"d_before_{edge}"]
+        if abs(swing) < 0.9 * vdd:
+            raise BenchError(f"the tap swung {swing:.3g} V on its {edge} edge, not the supply of {vdd:g} V")
+        each[edge] = found[f"d_charge_{edge}"] / swing
+        if each[edge] <= 0:
+            raise BenchError(f"a charge of {found[f'd_charge_{edge}']:.3g} C over a swing of {swing:.3g} V "
+                             "is no capacitance")
+    return each, statistics.mean(each.values())
+
+
+def sensitivity_deck(sizing, load, shifts, numbers=None, nominal=True):
     """Nominal run, then each device of the three slices (or those in numbers) with its gate shifted by minus and
     plus one sigma; shifts follow sensitivity_devices."""
     nand_text, nand_controls = sizing.nand.shifted_copy("shifted_nand")
@@ -321,7 +438,7 @@ def sensitivity_deck(sizing, loads, shifts, numbers=None, nominal=True):
         inv = sizing.inv.instance(f"inv{slice_}", inv_nets, "shifted_inv", inv_sources)
         return "\n".join([nand, inv])
 
-    lines = line_netlist(sizing, loads, NOMINAL, slice_instances)
+    lines = line_netlist(sizing, load, NOMINAL, slice_instances)
     if len(sources) != len(shifts):
         raise BenchError(f"sizing {sizing.name}: {len(shifts)} shifts for {len(sources)} devices")
     lines += [nand_text, inv_text]
@@ -502,11 +619,11 @@ def run_samples(deck, folder, labels):
     return ngspice.samples(log, DELAYS + SLEWS, labels)
 
 
-def monte_carlo_futures(runner, sizing, loads, samples, seed):
+def monte_carlo_futures(runner, sizing, load, samples, seed):
     seeds = sample_seeds(seed, "stage", samples)
     futures = []
     for part, chunk in enumerate(split(seeds, runner.workers)):
-        deck = monte_carlo_deck(sizing, loads, chunk)
+        deck = monte_carlo_deck(sizing, load, chunk)
         futures.append(runner.submit(LATER, run_samples, deck, runner.folder(f"{sizing.name}_mc_{part}"), chunk))
     return seeds, futures
 
@@ -556,16 +673,16 @@ def sensitivity_labels(count):
     return ["nominal"] + [f"{sign}_{number}" for number in range(count) for sign in ("plus", "minus")]
 
 
-def sensitivity_part(sizing, loads, shifts, numbers, nominal, folder):
+def sensitivity_part(sizing, load, shifts, numbers, nominal, folder):
     labels = (["nominal"] if nominal else []) + [f"{sign}_{n}" for n in numbers for sign in ("plus", "minus")]
-    return run_samples(sensitivity_deck(sizing, loads, shifts, numbers, nominal), folder, labels)
+    return run_samples(sensitivity_deck(sizing, load, shifts, numbers, nominal), folder, labels)
 
 
-def submit_sensitivity(runner, sizing, loads, shifts, done):
+def submit_sensitivity(runner, sizing, load, shifts, done):
     """The shifted runs of one sizing split among the workers; done gets the figures once every part is in."""
     parts = split(list(range(len(shifts))), runner.workers)
     futures = [
-        runner.submit(FIRST, sensitivity_part, sizing, loads, shifts, part, index == 0,
+        runner.submit(FIRST, sensitivity_part, sizing, load, shifts, part, index == 0,
                       runner.folder(f"{sizing.name}_sensitivity_{index}"))
         for index, part in enumerate(parts)
     ]
@@ -621,6 +738,16 @@ def compare(figures, total, count):
     decided = DECIDED_AT * relative_error <= AGREEMENT
     agreed = all(abs(item["ratio"] - 1) <= AGREEMENT for item in agreement.values())
     return agreement, relative_error, decided, agreed
+
+
+def stand_in_verdict(summary):
+    check = summary.get("stand_in_check")
+    if check is None or check["passed"]:
+        return None
+    return (f"{summary['sizing']}: the stand-in load differs from the full sampler by "
+            f"{check['nominal_difference'] * 100:+.3f}% in the nominal stage delay and "
+            f"{check['mean_difference'] * 100:+.3f}% in the mean per-sample difference, "
+            f"more than {check['limit'] * 100:g}%")
 
 
 def verdict(summary):
@@ -728,51 +855,136 @@ def sizes_of(sizings):
     return sizes
 
 
-def study(sizings, sampler, samples, device_samples, seed, workers, work):
-    loads = (sampler, hop_capacitance()[0])
+def run_nominal(sizing, load, corner, sense, folder):
+    names = DELAYS + SLEWS + (CHARGE_NAMES if sense else ())
+    return ngspice.samples(ngspice.run(nominal_deck(sizing, load, corner, sense), folder), names, ["nominal"])["nominal"]
+
+
+def stand_in_load(kind, full, twin, wiring, found=None):
+    if kind == "sampler":
+        return TapLoad(kind, wiring, full)
+    if kind == "sampler_c":
+        return TapLoad(kind, wiring, twin)
+    each, mean = d_capacitance(found, TT.vdd)
+    return TapLoad(kind, wiring, capacitance=mean)
+
+
+def study(sizings, full, stand_in, samples, device_samples, seed, workers, work, wiring, twin=None, pair=PAIRED):
+    """Monte Carlo and sensitivity estimate of each sizing with the stand-in load on its taps; unless the stand-in is
+    the full sampler, the full sampler's nominal run and its first pair samples check it."""
     sizes = sizes_of(sizings)
+    full_load = TapLoad("sampler", wiring, full)
+    checked = stand_in != "sampler"
 
     runner = Runner(work, workers)
     try:
         device_seeds, devices_done = device_futures(runner, sizes, device_samples, seed)
-        started = {sizing.name: monte_carlo_futures(runner, sizing, loads, samples, seed) for sizing in sizings}
-        pending = {sizing.name: Future() for sizing in sizings}
-        outcome = {}
-        once = threading.Lock()
+        plans = {}
+        for sizing in sizings:
+            plan = plans[sizing.name] = {"seeds": sample_seeds(seed, "stage", samples)}
+            if checked:
+                plan["full_nominal"] = runner.submit(FIRST, run_nominal, sizing, full_load, TT, True,
+                                                     runner.folder(f"{sizing.name}_full_nominal"))
+                plan["pairs"] = [
+                    runner.submit(FIRST, run_samples, monte_carlo_deck(sizing, full_load, chunk),
+                                  runner.folder(f"{sizing.name}_full_mc_{part}"), chunk)
+                    for part, chunk in enumerate(split(plan["seeds"][:pair], runner.workers))
+                ]
 
-        # the thread that finishes the last device run queues the sensitivity runs ahead of the remaining chunks
-        def after_devices(_):
-            if not all(future.done() for future in devices_done) or not once.acquire(blocking=False):
-                return
-            try:
-                outcome["sigmas"] = device_sigmas(sizes, device_seeds, [future.result() for future in devices_done])
-                for sizing in sizings:
-                    shifts = [outcome["sigmas"][sizes.index(device.size)]["sigma"]
-                              for _, device in sensitivity_devices(sizing)]
-                    outcome[sizing.name] = shifts
-                    submit_sensitivity(runner, sizing, loads, shifts, pending[sizing.name])
-            except BaseException as error:
-                for future in pending.values():
-                    if not future.done():
-                        future.set_exception(error)
+        # the capacitor takes its value from the full sampler's nominal run, while the workers go on with the rest
+        for sizing in sizings:
+            plan = plans[sizing.name]
+            found = runner.gather([plan["full_nominal"]])[0] if stand_in == "capacitor" else None
+            plan["load"] = stand_in_load(stand_in, full, twin, wiring, found)
+            plan["mc"] = [
+                runner.submit(LATER, run_samples, monte_carlo_deck(sizing, plan["load"], chunk),
+                              runner.folder(f"{sizing.name}_mc_{part}"), chunk)
+                for part, chunk in enumerate(split(plan["seeds"], runner.workers))
+            ]
 
-        for future in devices_done:
-            future.add_done_callback(after_devices)
+        sigmas = device_sigmas(sizes, device_seeds, runner.gather(devices_done))
+        for sizing in sizings:
+            plan = plans[sizing.name]
+            plan["shifts"] = [sigmas[sizes.index(device.size)]["sigma"] for _, device in sensitivity_devices(sizing)]
+            plan["sensitivity"] = Future()
+            submit_sensitivity(runner, sizing, plan["load"], plan["shifts"], plan["sensitivity"])
 
         summaries = []
         for sizing in sizings:
-            seeds, futures = started[sizing.name]
-            merged = merge(runner.gather(futures + [pending[sizing.name]])[:-1])
+            plan = plans[sizing.name]
+            seeds = plan["seeds"]
+            merged = merge(runner.gather(plan["mc"]))
             results = [merged[str(seed_)] for seed_ in seeds]
-            nominal, devices, total, dut_total = pending[sizing.name].result()
-            summaries.append(summarise(sizing, seeds, results, nominal, devices, total, dut_total,
-                                       outcome[sizing.name], outcome["sigmas"], sizes))
+            nominal, devices, total, dut_total = runner.gather([plan["sensitivity"]])[0]
+            summary = summarise(sizing, seeds, results, nominal, devices, total, dut_total, plan["shifts"], sigmas,
+                                sizes)
+            summary["load"] = load_figures(plan["load"])
+            summary["stand_in_check"] = None
+            if checked:
+                full_nominal = runner.gather([plan["full_nominal"]])[0]
+                paired = merge(runner.gather(plan["pairs"]))
+                summary["stand_in_check"] = pair_check(nominal, full_nominal, merged, paired, seeds[:pair])
+                summary["stand_in_check"]["d_capacitance"] = d_capacitance(full_nominal, TT.vdd)[0]
+            summaries.append(summary)
     finally:
         runner.close()
 
-    sigmas = outcome["sigmas"]
     sizes_out = [{"model": size[0], "size": dict(size[1:]), **sigmas[number]} for number, size in enumerate(sizes)]
-    return {"loads": {"sampler": str(sampler.path), "hop": loads[1]}, "sizes": sizes_out, "sizings": summaries}
+    loads = {"sampler": str(full.path), "stand_in": stand_in, "wiring": wiring}
+    return {"loads": loads, "sizes": sizes_out, "sizings": summaries}
+
+
+def load_figures(load):
+    return {"kind": load.kind, "sampler": str(load.sampler.path) if load.sampler else None,
+            "capacitance": load.capacitance, "wiring": load.wiring}
+
+
+def stage_of(delays):
+    return (delays["rise"] + delays["fall"]) / 2
+
+
+def pair_check(nominal, full_nominal, samples, full_samples, seeds):
+    """Stand-in against full sampler: the relative difference of the nominal stage delays and the mean relative
+    difference over the paired samples, each within PAIR_LIMIT. The pairing is how far each sample's difference
+    strays from the nominal one."""
+    if not seeds:
+        raise BenchError("the stand-in check has no paired samples")
+    nominal_difference = stage_of(nominal) / stage_of(full_nominal) - 1
+    each = [stage_of(samples[str(seed)]) / stage_of(full_samples[str(seed)]) - 1 for seed in seeds]
+    mean_difference = statistics.mean(each)
+    pairing = {}
+    for key in DELAYS:
+        offset = nominal[key] - full_nominal[key]
+        pairing[key] = max(abs(samples[str(seed)][key] - full_samples[str(seed)][key] - offset) for seed in seeds)
+    return {
+        "seeds": list(seeds),
+        "nominal": {key: nominal[key] for key in DELAYS},
+        "full_nominal": {key: full_nominal[key] for key in DELAYS},
+        "nominal_difference": nominal_difference,
+        "mean_difference": mean_difference,
+        "each_difference": each,
+        "pairing": pairing,
+        "limit": PAIR_LIMIT,
+        "passed": abs(nominal_difference) <= PAIR_LIMIT and abs(mean_difference) <= PAIR_LIMIT,
+    }
+
+
+def check_lines(summaries):
+    lines = []
+    for summary in summaries:
+        check = summary["stand_in_check"]
+        if check is None:
+            continue
+        load = summary["load"]
+        what = f"{load['capacitance'] * 1e15:.3f} fF" if load["kind"] == "capacitor" else load["kind"]
+        lines.append(
+            f"stand-in {summary['sizing']}: {what} against the full sampler on {len(check['seeds'])} seeds, "
+            f"nominal stage {stage_of(check['nominal']) * 1e12:.2f} against {stage_of(check['full_nominal']) * 1e12:.2f}"
+            f" ps ({check['nominal_difference'] * 100:+.3f}%), mean per-sample difference "
+            f"{check['mean_difference'] * 100:+.3f}%, pairs within {check['pairing']['rise'] * 1e12:.3f} ps (rise) "
+            f"and {check['pairing']['fall'] * 1e12:.3f} ps (fall) of the nominal difference, limit "
+            f"{check['limit'] * 100:g}%: {'pass' if check['passed'] else 'FAIL'}")
+    return lines
 
 
 def main(argv=None):
@@ -781,8 +993,17 @@ def main(argv=None):
                         help="extracted netlists of one sizing; repeat for each sizing (default: the library's "
                              "cells as base, from build/extracted/)")
     parser.add_argument("--sampler", default=str(LIBRARY_SAMPLER), metavar="SAMPLER.spice",
-                        help="extracted netlist of the sampler on every tap "
+                        help="extracted netlist of the full sampler, which checks the stand-in "
                              "(default: build/extracted/tdc_samp_dff_1.spice)")
+    parser.add_argument("--load", choices=LOADS, default=DEFAULT_LOAD,
+                        help=f"what the taps carry in the Monte Carlo (default: {DEFAULT_LOAD})")
+    parser.add_argument("--sampler-c", default=str(LIBRARY_SAMPLER_C), metavar="SAMPLER.spice",
+                        help="capacitance-only netlist of the sampler for --load sampler_c "
+                             "(default: build/extracted/tdc_samp_dff_1_c.spice)")
+    parser.add_argument("--pair", type=int, default=PAIRED,
+                        help=f"samples run with the full sampler too, to check the stand-in (default: {PAIRED})")
+    parser.add_argument("--wiring", default=str(TAP_WIRING),
+                        help="the routed block's tap wiring (default: benches/tap_wiring.toml)")
     parser.add_argument("--samples", type=int, default=DEFAULT_SAMPLES, help="Monte Carlo samples of each sizing")
     parser.add_argument("--device-samples", type=int, default=DEFAULT_DEVICE_SAMPLES,
                         help="Monte Carlo copies of each device size for its threshold sigma")
@@ -798,17 +1019,22 @@ def main(argv=None):
     try:
         if options.samples < 2 or options.device_samples < 2 or options.workers < 1:
             raise BenchError("--samples and --device-samples must be at least 2, --workers at least 1")
+        if options.load != "sampler" and not 1 <= options.pair <= options.samples:
+            raise BenchError(f"--pair must be 1 to --samples, for the stand-in check of --load {options.load}")
         sizings = [parse_sizing(text) for text in options.sizing or [LIBRARY_SIZING]]
         names = [sizing.name for sizing in sizings]
         if len(set(names)) != len(names):
             raise BenchError("two sizings share a name")
         sampler = read_sampler(options.sampler, sizings)
+        twin = read_sampler(options.sampler_c, sizings) if options.load == "sampler_c" else None
+        wiring, block = read_wiring(options.wiring)
         work = Path(options.work)
         output = Path(options.json) if options.json else work / "stage_mc.json"
         if output.exists():
             output.unlink()
         shutil.rmtree(work / "runs", ignore_errors=True)
-        figures = study(sizings, sampler, options.samples, options.device_samples, options.seed, options.workers, work)
+        figures = study(sizings, sampler, options.load, options.samples, options.device_samples, options.seed,
+                        options.workers, work, wiring, twin, options.pair)
     except (BenchError, ngspice.SimulationError) as error:
         print(f"stage_mc: {error}", file=sys.stderr)
         return 1
@@ -816,11 +1042,14 @@ def main(argv=None):
     elapsed = time.monotonic() - started
     summaries = figures["sizings"]
     print(table(summaries))
+    for line in check_lines(summaries):
+        print(line)
     if options.devices:
         for summary in summaries:
             print(device_table(summary))
     print(f"{options.samples} samples of each sizing from seed {options.seed}, "
-          f"{options.device_samples} copies of each device size, {options.workers} workers, {elapsed:.0f} s")
+          f"{options.device_samples} copies of each device size, tap load {options.load}, "
+          f"{wiring * 1e15:.3f} fF of wiring on every tap from {block}, {options.workers} workers, {elapsed:.0f} s")
 
     figures.update({
         "seed": options.seed,
@@ -829,16 +1058,17 @@ def main(argv=None):
         "seconds": elapsed,
         "corner": {"models": MISMATCH, "vdd": VDD, "temperature": TEMPERATURE},
         "agreement": AGREEMENT,
+        "block": block,
     })
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(json.dumps(figures, indent=2) + "\n")
 
     status = 0
     for summary in summaries:
-        message = verdict(summary)
-        if message:
-            print(f"stage_mc: {message}", file=sys.stderr)
-            status = 1
+        for message in (stand_in_verdict(summary), verdict(summary)):
+            if message:
+                print(f"stage_mc: {message}", file=sys.stderr)
+                status = 1
     return status
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the review of the architecture (R1 to R13), from a second reading of the plan (P1 and P2), from the review of steps 4 to 6 and of the first cells against the kit's (B1 to B8), and from the review of the sampler step (S1 to S4). Each row gives the failing case, how much it matters, the fix in the design or the reason there is none, and the test or run that covers it. A part that is not built yet says so, and its item stands in ``signoff/pending``.
+The findings below come from the review of the architecture (R1 to R13), from a second reading of the plan (P1 and P2), from the review of steps 4 to 6 and of the first cells against the kit's (B1 to B8), from the review of the sampler step (S1 to S4), and from the review of steps 6 and 7 (T3, the only one of T1 to T5 whose part is built). Each row gives the failing case, how much it matters, the fix in the design or the reason there is none, and the test or run that covers it. A part that is not built yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,8 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - degrades a result
      - The flip offset of each mismatch sample, added in quadrature as sqrt(2) sigma, cross-checked against a sensitivity estimate within 25%.
      - Not built (``plan:bench:sampler_offset``).
+   * - T3
+     - The stand-in load of the stage bench was to be checked against the full sampler on the same seeds, but the samplers sat between the slices and shifted the mismatch draws, so the per-sample differences spread by 2.27 ps and the check needed 73 samples of the full sampler.
+     - breaks the budget
+     - The samplers (or the stand-in capacitors) follow every slice in the deck, so the slices draw the same values whatever the load, and ten seeds decide the check.
+     - ``test_samplers_follow_every_slice`` and ``test_twin_pairs_with_the_full_sampler`` in ``tests/python/test_stage_mc.py``: on the first seed the capacitance-only twin of the sampler shifts the rise and fall delays by the same amount as the full sampler to within 0.05 ps. The capacitor stand-in does not follow the sampler's own mismatch, and on the same seed its rise delay strays 0.051 ps from the full sampler's, a listed miss (``test_capacitor_pairs_with_the_full_sampler``). The stand-in check of ``make stage-mc`` (stage mismatch bench document, Stand-in load).

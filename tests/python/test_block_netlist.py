@@ -14,7 +14,8 @@ import netlist  # noqa: E402
 
 
 def elaborate(folder, measured):
-    environment = dict(os.environ, N=str(measured), BLOCK_DIR=str(folder))
+    # yosys saves its command history under HOME, which must not be shared between workers
+    environment = dict(os.environ, N=str(measured), BLOCK_DIR=str(folder), HOME=str(folder))
     result = subprocess.run(["yosys", "-q", "-c", "block/synth.tcl"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -17,6 +17,8 @@ import stage_mc
 NAND = CASES / "nand2_stand_in.spice"
 INV = CASES / "inv_4_stand_in.spice"
 SAMPLER = CASES / "sampler_stand_in.spice"
+WIRING = CASES / "tap_wiring.toml"
+EXTRACTED = ROOT / "build" / "extracted"
 
 
 @pytest.fixture(scope="module")
@@ -30,8 +32,8 @@ def sampler():
 
 
 @pytest.fixture(scope="module")
-def loads(sampler):
-    return sampler, stage_mc.hop_capacitance()[0]
+def load(sampler):
+    return stage_mc.TapLoad("sampler", 2.42e-15, sampler)
 
 
 def run(*arguments):
@@ -99,9 +101,9 @@ def test_sampler_that_shares_a_cell_name_is_refused(sizing, tmp_path):
         stage_mc.read_sampler(clash, [sizing])
 
 
-def test_a_sampler_on_every_tap(sizing, loads):
-    lines = stage_mc.line_netlist(sizing, loads, stage_mc.NOMINAL)
-    assert f"* sampler tdc_samp_dff_1 from {SAMPLER} on every tap: D on the tap, CLK at 0 V, Q open" in lines
+def test_a_sampler_on_every_tap(sizing, load):
+    lines = stage_mc.line_netlist(sizing, load, stage_mc.NOMINAL)
+    assert f"* tap load: tdc_samp_dff_1 from {SAMPLER}: D on the tap, CLK at 0 V, Q open" in lines
     assert f".include {SAMPLER}" in lines
     assert "Vclk clk 0 0" in lines
     assert not any(line.startswith("Csampler") for line in lines)
@@ -116,6 +118,198 @@ def test_a_sampler_on_every_tap(sizing, loads):
 
         # nothing else on Q
         assert [line for line in lines if f"q{slice_}" in line.split()] == [" ".join(fields)]
+
+    assert [line for line in lines if line.startswith("Cwiring")] == [
+        "Cwiring0 tap0 0 2.42e-15", "Cwiring1 tap1 0 2.42e-15", "Cwiring2 tap2 0 2.42e-15"]
+
+
+def test_samplers_follow_every_slice(sizing, load):
+    # a sampler between the slices would shift the mismatch draws of the slices after it
+    lines = stage_mc.line_netlist(sizing, load, stage_mc.MISMATCH)
+    slices = [index for index, line in enumerate(lines) if line.startswith(("Xnand", "Xinv"))]
+    samplers = [index for index, line in enumerate(lines) if line.startswith("Xsampler")]
+    assert len(slices) == 6 and len(samplers) == 3
+    assert max(slices) < min(samplers)
+
+
+def test_capacitor_load(sizing):
+    load = stage_mc.TapLoad("capacitor", 2.42e-15, capacitance=1.73e-15)
+    lines = stage_mc.line_netlist(sizing, load, stage_mc.NOMINAL)
+    assert "* tap load: 1.73 fF, the sampler's D capacitance at the tap" in lines
+    assert not any(line.startswith(("Xsampler", f".include {SAMPLER}")) for line in lines)
+    assert [line for line in lines if line.startswith("Csampler")] == [
+        "Csampler0 tap0 0 1.73e-15", "Csampler1 tap1 0 1.73e-15", "Csampler2 tap2 0 1.73e-15"]
+    with pytest.raises(stage_mc.BenchError, match="measured on a sampler, not on a capacitor"):
+        stage_mc.nominal_deck(sizing, load, sense=True)
+
+
+def test_sense_source_on_the_measured_tap(sizing, load):
+    deck = stage_mc.nominal_deck(sizing, load, stage_mc.SS, sense=True)
+    assert "Vsense tap1 sense_tap1 0" in deck.splitlines()
+    assert "Xsampler1 clk sense_tap1 q1 vpwr 0 vpwr 0 tdc_samp_dff_1" in deck.splitlines()
+    assert "Vpwr vpwr 0 1.6" in deck.splitlines() and ".temp 100" in deck.splitlines()
+    assert "meas tran d_charge_fall integ i(vsense) from=1.1e-09 to=2.2e-09" in deck.splitlines()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("wire", 1e-15), "tap load must be one of sampler, sampler_c, capacitor, not wire"),
+    (("capacitor", 1e-15), "a capacitor load needs a capacitance, not None"),
+    (("sampler", 1e-15), "a sampler load needs a sampler netlist"),
+])
+def test_tap_load_refused(arguments, message):
+    with pytest.raises(stage_mc.BenchError, match=message):
+        stage_mc.TapLoad(*arguments)
+
+
+def test_capacitor_load_with_a_netlist_is_refused(sampler):
+    with pytest.raises(stage_mc.BenchError, match="a capacitor load needs no netlist"):
+        stage_mc.TapLoad("capacitor", 1e-15, sampler, 1e-15)
+
+
+# tap wiring
+
+def test_tap_wiring_file():
+    assert stage_mc.read_wiring(WIRING) == (pytest.approx(2.42e-15), "make block at tests/cases/stage")
+
+
+def test_committed_tap_wiring_names_its_block_run():
+    farads, block = stage_mc.read_wiring()
+    assert 1e-15 < farads < 5e-15
+    assert block.startswith("make block at ")
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no tap wiring file"),
+    ("mean_ff = \n", "Invalid value"),
+    ('commit = "x"\nmean_ff = 0.0\n', "mean_ff is 0.0, not a capacitance in fF"),
+    ('commit = "x"\nmean_ff = "2.4"\n', "mean_ff is '2.4', not a capacitance in fF"),
+    ("mean_ff = 2.4\n", "no commit of the block run"),
+])
+def test_tap_wiring_refused(tmp_path, text, message):
+    path = tmp_path / "wiring.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(stage_mc.BenchError, match=message):
+        stage_mc.read_wiring(path)
+
+
+# D capacitance of the full sampler
+
+def charge_results(rise_charge, fall_charge, vdd=1.8, swing=1.8):
+    return {
+        "d_charge_rise": rise_charge, "d_before_rise": 0.0, "d_after_rise": swing,
+        "d_charge_fall": fall_charge, "d_before_fall": swing, "d_after_fall": 0.0,
+    }
+
+
+def test_d_capacitance_is_charge_over_swing():
+    # 3.06 fC over 1.8 V is 1.7 fF, and -3.24 fC over -1.8 V is 1.8 fF
+    each, mean = stage_mc.d_capacitance(charge_results(3.06e-15, -3.24e-15), 1.8)
+    assert each == {"rise": pytest.approx(1.7e-15), "fall": pytest.approx(1.8e-15)}
+    assert mean == pytest.approx(1.75e-15)
+
+
+def test_d_capacitance_refuses_a_short_swing_and_a_wrong_sign():
+    with pytest.raises(stage_mc.BenchError, match="the tap swung 1.6 V on its rise edge"):
+        stage_mc.d_capacitance(charge_results(3e-15, -3e-15, swing=1.6), 1.8)
+    with pytest.raises(stage_mc.BenchError, match="is no capacitance"):
+        stage_mc.d_capacitance(charge_results(3e-15, 3e-15), 1.8)
+
+
+# stand-in check
+
+def delays(stage, skew=5e-12):
+    return {"rise": stage + skew, "fall": stage - skew}
+
+
+def paired(stage_in, stage_full, seeds=(11, 12)):
+    return ({str(seed): delays(stage_in + seed * 1e-13) for seed in seeds},
+            {str(seed): delays(stage_full + seed * 1e-13) for seed in seeds})
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.00499, True), (1.00501, False), (0.99501, True), (0.99499, False)])
+def test_stand_in_nominal_limit(ratio, passed):
+    samples, full = paired(90e-12, 90e-12)
+    check = stage_mc.pair_check(delays(90e-12 * ratio), delays(90e-12), samples, full, [11, 12])
+    assert check["nominal_difference"] == pytest.approx(ratio - 1)
+    assert check["mean_difference"] == pytest.approx(0, abs=1e-12)
+    assert check["passed"] is passed
+
+
+@pytest.mark.parametrize("ratio, passed", [(1.00499, True), (1.00501, False), (0.99501, True), (0.99499, False)])
+def test_stand_in_mean_difference_limit(ratio, passed):
+    # each sample differs by the same fraction, so their mean does too
+    seeds = [11, 12]
+    full = {str(seed): delays(90e-12 + seed * 1e-12) for seed in seeds}
+    samples = {str(seed): {key: value * ratio for key, value in full[str(seed)].items()} for seed in seeds}
+    check = stage_mc.pair_check(delays(90e-12), delays(90e-12), samples, full, seeds)
+    assert check["mean_difference"] == pytest.approx(ratio - 1)
+    assert check["passed"] is passed
+
+
+def test_stand_in_pairing_is_the_largest_stray_in_either_order():
+    nominal, full_nominal = delays(90e-12), delays(89e-12)
+    full = {"1": delays(91e-12), "2": delays(92e-12)}
+    for strays in ((0.02e-12, 0.07e-12), (0.07e-12, 0.02e-12)):
+        samples = {"1": delays(92e-12 + strays[0]), "2": delays(93e-12 + strays[1])}
+        check = stage_mc.pair_check(nominal, full_nominal, samples, full, [1, 2])
+        assert check["pairing"] == {"rise": pytest.approx(0.07e-12), "fall": pytest.approx(0.07e-12)}
+
+
+def test_stand_in_check_without_pairs_is_refused():
+    with pytest.raises(stage_mc.BenchError, match="no paired samples"):
+        stage_mc.pair_check(delays(90e-12), delays(90e-12), {}, {}, [])
+
+
+def first_seed_pairs(sizing_, load, full, folder):
+    seed = stage_mc.sample_seeds(stage_mc.DEFAULT_SEED, "stage", 1)
+    nominal = stage_mc.run_nominal(sizing_, load, stage_mc.TT, False, folder / "nominal")
+    sample = stage_mc.run_samples(stage_mc.monte_carlo_deck(sizing_, load, seed), folder / "sample", seed)
+    return {key: sample[str(seed[0])][key] - nominal[key] for key in stage_mc.DELAYS}
+
+
+@pytest.fixture(scope="module")
+def library_pairs(tmp_path_factory):
+    """The first Monte Carlo seed on the library's stage, with the full sampler, its capacitance-only twin and the
+    capacitor of its D charge: each delay's shift from its own nominal run."""
+    folder = tmp_path_factory.mktemp("pairs")
+    for path in ("dly_nand2_1.spice", "dly_inv_4.spice", "tdc_samp_dff_1.spice", "tdc_samp_dff_1_c.spice"):
+        assert (EXTRACTED / path).is_file(), f"build/extracted/{path} is not built (make extract twins)"
+    sizing_ = stage_mc.Sizing("base", EXTRACTED / "dly_nand2_1.spice", EXTRACTED / "dly_inv_4.spice")
+    wiring, _ = stage_mc.read_wiring()
+    full = stage_mc.TapLoad("sampler", wiring, stage_mc.Cell(EXTRACTED / "tdc_samp_dff_1.spice", stage_mc.SAMPLER_PORTS))
+    twin = stage_mc.TapLoad("sampler_c", wiring,
+                            stage_mc.Cell(EXTRACTED / "tdc_samp_dff_1_c.spice", stage_mc.SAMPLER_PORTS))
+    found = stage_mc.run_nominal(sizing_, full, stage_mc.TT, True, folder / "charge")
+    capacitor = stage_mc.TapLoad("capacitor", wiring, capacitance=stage_mc.d_capacitance(found, stage_mc.VDD)[1])
+
+    shifts = {}
+    threads = [threading.Thread(target=lambda name=name, load=load: shifts.update(
+        {name: first_seed_pairs(sizing_, load, full, folder / name)})) for name, load in
+        (("sampler", full), ("sampler_c", twin), ("capacitor", capacitor))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert set(shifts) == {"sampler", "sampler_c", "capacitor"}
+    return shifts
+
+
+@pytest.mark.ngspice
+def test_twin_pairs_with_the_full_sampler(library_pairs):
+    for key in stage_mc.DELAYS:
+        assert abs(library_pairs["sampler_c"][key] - library_pairs["sampler"][key]) < 0.05e-12, key
+        assert abs(library_pairs["sampler"][key]) > 0.2e-12, key
+
+
+# listed miss: the capacitor stays at its nominal value while the full sampler's own devices draw their mismatch,
+# so on this seed the rise delay strays 0.051 ps from the nominal difference (0.016 ps on the fall)
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="the capacitor does not follow the sampler's own mismatch; 0.051 ps on the "
+                                       "rise delay of the first seed")
+def test_capacitor_pairs_with_the_full_sampler(library_pairs):
+    for key in stage_mc.DELAYS:
+        assert abs(library_pairs["capacitor"][key] - library_pairs["sampler"][key]) < 0.05e-12, key
 
 
 def test_hop_capacitance():
@@ -152,11 +346,11 @@ def test_threshold_sigma_against_the_model_expression(sizing, tmp_path):
 
 # stage
 
-def test_same_seed_same_numbers(sizing, loads, tmp_path):
+def test_same_seed_same_numbers(sizing, load, tmp_path):
     results = {}
 
     def sample(name, seeds):
-        deck = stage_mc.monte_carlo_deck(sizing, loads, seeds)
+        deck = stage_mc.monte_carlo_deck(sizing, load, seeds)
         results[name] = stage_mc.run_samples(deck, tmp_path / name, seeds)
 
     threads = [
@@ -185,9 +379,10 @@ def crossings(times, volts, level):
     return found
 
 
-def test_stage_delay_and_sensitivity_senses(sizing, loads, tmp_path):
+def test_stage_delay_and_sensitivity_senses(sizing, tmp_path):
     shifts = [0.02] * len(stage_mc.sensitivity_devices(sizing))
-    deck = stage_mc.sensitivity_deck(sizing, loads, shifts)
+    load = stage_mc.TapLoad("capacitor", 2.42e-15, capacitance=1.73e-15)
+    deck = stage_mc.sensitivity_deck(sizing, load, shifts)
     head, tail = deck.split("destroy all\n", 1)
     deck = head + "set wr_singlescale\nset wr_vecnames\nwrdata taps.txt v(tap0) v(tap1)\ndestroy all\n" + tail
     folder = tmp_path / "sensitivity"
@@ -252,9 +447,9 @@ def refused(result, message, work):
     assert not (work / "stage_mc.json").exists()
 
 
-def small(work, nand, inv, sampler=SAMPLER):
+def small(work, nand, inv, sampler=SAMPLER, wiring=WIRING):
     return ("--sizing", f"case:{nand}:{inv}", "--sampler", sampler, "--samples", 4, "--device-samples", 4,
-            "--workers", 2, "--work", work)
+            "--pair", 2, "--wiring", wiring, "--workers", 2, "--work", work)
 
 
 def test_script_refuses_a_missing_netlist(tmp_path):
@@ -265,6 +460,22 @@ def test_script_refuses_a_missing_netlist(tmp_path):
 def test_script_refuses_a_missing_sampler(tmp_path):
     result = run(*small(tmp_path, NAND, INV, tmp_path / "absent.spice"))
     refused(result, f"no netlist {tmp_path / 'absent.spice'}", tmp_path)
+
+
+def test_script_refuses_a_garbled_sampler(tmp_path):
+    result = run(*small(tmp_path, NAND, INV, CASES / "sampler_cut_short.spice"))
+    refused(result, "subcircuit has no .ends", tmp_path)
+
+
+def test_script_refuses_a_missing_tap_wiring_file(tmp_path):
+    result = run(*small(tmp_path, NAND, INV, wiring=tmp_path / "absent.toml"))
+    refused(result, f"no tap wiring file {tmp_path / 'absent.toml'}", tmp_path)
+
+
+@pytest.mark.parametrize("pair", [0, 5])
+def test_script_refuses_a_pair_count_outside_the_samples(tmp_path, pair):
+    result = run(*small(tmp_path, NAND, INV), "--pair", pair)
+    refused(result, "--pair must be 1 to --samples, for the stand-in check of --load capacitor", tmp_path)
 
 
 def test_script_refuses_a_sampler_with_wrong_ports(tmp_path):
@@ -294,3 +505,8 @@ def test_script_with_too_few_samples_is_undecided(tmp_path):
     assert result.stdout.splitlines()[0].split()[:3] == ["sizing", "N", "rise"]
     figures = json.loads((tmp_path / "stage_mc.json").read_text())
     assert figures["loads"]["sampler"] == str(SAMPLER)
+    assert figures["loads"]["stand_in"] == "capacitor"
+    assert figures["block"] == "make block at tests/cases/stage"
+    check = figures["sizings"][0]["stand_in_check"]
+    assert len(check["seeds"]) == 2
+    assert "stand-in case: " in result.stdout

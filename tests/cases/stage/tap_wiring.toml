@@ -1,0 +1,2 @@
+commit = "tests/cases/stage"
+mean_ff = 2.42
