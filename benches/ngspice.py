@@ -1,12 +1,19 @@
 """Batch ngspice runs in their own folders, and 50% delay and 20-80% slew from their meas lines."""
 
+import hashlib
 import math
 import os
 import re
 import subprocess
+import tempfile
 from pathlib import Path
 
 KIT_LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+
+# a trimmed section keeps every file of the kit's section but the transistor models, of which it keeps those that
+# the deck names
+FET_MODELS = "models_fet.spice"
+KIT_DEVICE = re.compile(r"\bsky130_fd_pr__\w+", re.IGNORECASE)
 
 # the kit's own ngspice settings, and one thread for each run
 SPICEINIT = """\
@@ -57,8 +64,11 @@ def kit_library():
     return kit_file(KIT_LIBRARY)
 
 
-def library_line(section):
-    """The .lib line of the kit's combined library for one section, which must exist."""
+def library_line(section, netlists=None, devices=()):
+    """The .lib line of the kit's combined library for one section, which must exist; with netlists, of a copy that
+    holds only the transistors they name, which loads in a second where the whole library takes about nine."""
+    if netlists is not None:
+        return trimmed_library(section, netlists, devices)
     path = kit_library()
     wanted = section.lower()
     with open(path, encoding="utf-8", errors="replace") as handle:
@@ -67,6 +77,96 @@ def library_line(section):
             if len(fields) == 2 and fields[0].lower() == ".lib" and fields[1].lower() == wanted:
                 return f".lib {path} {section}"
     raise SimulationError(f"{path} has no section {section}")
+
+
+def section_lines(path, section):
+    lines, inside = [], False
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:2] == [".lib", section]:
+                inside = True
+                continue
+            if inside and fields[:1] == [".endl"]:
+                return lines
+            if inside:
+                lines.append(line.rstrip("\n"))
+    raise SimulationError(f"{path} has no section {section}")
+
+
+def fet_subcircuits(path):
+    """Each subcircuit of the kit's transistor models by name, with its lines."""
+    found, current = {}, None
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        for line in handle:
+            fields = line.split()
+            if fields[:1] and fields[0].lower() == ".subckt":
+                current = fields[1].lower()
+                found[current] = []
+            if current is not None:
+                found[current].append(line.rstrip("\n"))
+            if fields[:1] and fields[0].lower() == ".ends":
+                current = None
+    return found
+
+
+def devices_named(paths):
+    names = set()
+    for path in paths:
+        try:
+            text = Path(path).read_text(errors="replace")
+        except OSError as error:
+            raise SimulationError(f"cannot read {path}: {error.strerror}") from None
+        names.update(name.lower() for name in KIT_DEVICE.findall(text))
+    return names
+
+
+def trimmed_library(section, netlists, devices=()):
+    """A copy of one section of the kit's combined library that holds, of the transistor models, only those the
+    netlists or devices name; it is written once under the system's temporary folder, outside the project."""
+    library = kit_library()
+    lines = section_lines(library, section.lower())
+    models = fet_subcircuits(library.parent / "continuous" / FET_MODELS)
+    named = devices_named(netlists) | {device.lower() for device in devices}
+    wanted = sorted(named & set(models))
+    if not wanted:
+        raise SimulationError(f"none of {', '.join(map(str, netlists)) or 'the devices'} names a transistor of the kit")
+
+    # the subcircuits that a kept one instantiates come along
+    kept, queue = [], list(wanted)
+    while queue:
+        name = queue.pop()
+        if name in kept:
+            continue
+        kept.append(name)
+        queue += [other for other in devices_named_in(models[name]) if other in models and other not in kept]
+
+    text = []
+    for line in lines:
+        fields = line.split()
+        if fields[:1] != [".include"]:
+            text.append(line)
+            continue
+        included = library.parent / fields[1]
+        text.append(".include fets.spice" if included.name == FET_MODELS else f".include {included}")
+    fets = "\n".join(line for name in sorted(kept) for line in models[name]) + "\n"
+    body = f".lib {section}\n" + "\n".join(text) + f"\n.endl {section}\n"
+
+    stat = library.stat()
+    key = hashlib.sha256(f"{library} {stat.st_mtime_ns} {stat.st_size}\n{body}{fets}".encode()).hexdigest()[:16]
+    folder = Path(tempfile.gettempdir()) / f"beadline-models-{os.getuid()}" / key
+    target = folder / "sky130.lib.spice"
+    if not target.is_file():
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, content in (("fets.spice", fets), ("sky130.lib.spice", body)):
+            partial = folder / f"{name}.{os.getpid()}.part"
+            partial.write_text(content)
+            os.replace(partial, folder / name)
+    return f".lib {target} {section}"
+
+
+def devices_named_in(lines):
+    return {name.lower() for line in lines[1:] for name in KIT_DEVICE.findall(line)}
 
 
 def included_files(deck):

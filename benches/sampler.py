@@ -206,7 +206,7 @@ def head(title, fixture_, corner, cells):
     lines = [
         f"sampler {title} {fixture_.sampler.name} {corner.name}",
         f"* tap: {TAP_NAND} into {TAP_INV}, loaded by the next slice and one row hop ({fixture_.hop * 1e15:.4g} fF)",
-        ngspice.library_line(corner.section),
+        ngspice.library_line(corner.section, [cell.path for cell in cells]),
     ]
     lines += [f".include {cell.path.resolve()}" for cell in cells]
     lines += [f".temp {corner.temperature:g}", f"Vpwr vpwr 0 {corner.vdd:g}", f"Ven en 0 {corner.vdd:g}"]

@@ -60,7 +60,9 @@ START_RISE = 100e-12
 START_FALL = 1100e-12
 START_RAMP = 40e-12
 STOP_TIME = 2200e-12
-TIME_STEP = 1e-12
+# ngspice takes no longer step than this; against 1 ps it moved no delay of 20 samples by more than 0.013 ps and
+# took half the time
+TIME_STEP = 2e-12
 
 DELAYS = ("rise", "fall")
 
@@ -313,7 +315,7 @@ def line_netlist(sizing, load, section, slice_instances=None, corner=TT, sense=F
         f"* stage {sizing.name}: driver slice, device under test, next slice",
         f"* tap load: {load.describe()}",
         f"* wiring {load.wiring * 1e15:.4g} fF on every tap, the routed block's mean",
-        ngspice.library_line(section),
+        ngspice.library_line(section, [sizing.nand.path, sizing.inv.path] + ([load.sampler.path] if load.sampler else [])),
         f".include {sizing.nand.path.resolve()}",
         f".include {sizing.inv.path.resolve()}",
     ]
@@ -478,7 +480,8 @@ def copies_per_parse(sizes):
 def device_mc_deck(sizes, seeds):
     """Vgs at constant current of copies of each size; the current is the nominal one at |Vgs| = |Vds| = VDD/2."""
     copies = copies_per_parse(sizes)
-    lines = ["stage_mc device thresholds", ngspice.library_line(MISMATCH), f".temp {TEMPERATURE}",
+    lines = ["stage_mc device thresholds", ngspice.library_line(MISMATCH, [], [size[0] for size in sizes]),
+             f".temp {TEMPERATURE}",
              f"Vgn gn 0 {DEVICE_BIAS:g}", "Egp gp 0 gn 0 -1"]
     measures = []
     for number, size in enumerate(sizes):

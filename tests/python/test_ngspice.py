@@ -162,3 +162,55 @@ def test_kit_sections():
     assert ngspice.library_line("tt_mm").endswith("sky130.lib.spice tt_mm")
     with pytest.raises(ngspice.SimulationError, match="has no section nokit"):
         ngspice.library_line("nokit")
+
+
+# trimmed model library
+
+def inverter_deck(library):
+    return "\n".join([
+        "trimmed library test", library, f".include {CASES / 'inverter_kit.spice'}", "Vdd vdd 0 1.8",
+        "Vin in 0 pwl(0 0 100p 0 140p 1.8 1n 1.8 1.04n 0)", "X1 in out vdd 0 inverter_kit", "Cload out 0 2f",
+        ".control", "tran 1p 2n",
+        ngspice.delay("fall", "in", "rise", "out", "fall", VDD), ngspice.delay("rise", "in", "fall", "out", "rise", VDD),
+        ".endc", ".end"]) + "\n"
+
+
+def test_trimmed_library_holds_the_named_transistors_only():
+    line = ngspice.library_line("tt", [CASES / "inverter_kit.spice"])
+    fields = line.split()
+    assert fields[0] == ".lib" and fields[2] == "tt"
+    folder = Path(fields[1]).parent
+    assert not folder.is_relative_to(ROOT)
+    subcircuits = [text.split()[1] for text in (folder / "fets.spice").read_text().splitlines()
+                   if text.lower().startswith(".subckt")]
+    assert subcircuits == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]
+
+    # every other file of the section stays, by its path in the kit
+    section = Path(fields[1]).read_text().splitlines()
+    assert ".include fets.spice" in section
+    assert not any(text.endswith("models_fet.spice") for text in section)
+    assert any(text.endswith("corners/tt.spice") for text in section)
+
+
+def test_trimmed_library_names_devices_and_sections():
+    line = ngspice.library_line("ss", [], ["sky130_fd_pr__pfet_01v8_hvt"])
+    fets = Path(line.split()[1]).parent / "fets.spice"
+    assert [text.split()[1] for text in fets.read_text().splitlines() if text.lower().startswith(".subckt")] == [
+        "sky130_fd_pr__pfet_01v8_hvt"]
+    with pytest.raises(ngspice.SimulationError, match="has no section nokit"):
+        ngspice.library_line("nokit", [CASES / "inverter_kit.spice"])
+    with pytest.raises(ngspice.SimulationError, match="names a transistor of the kit"):
+        ngspice.library_line("tt", [CASES / "no_kit_device.spice"])
+    with pytest.raises(ngspice.SimulationError, match="cannot read"):
+        ngspice.library_line("tt", [CASES / "absent.spice"])
+
+
+@pytest.mark.ngspice
+def test_trimmed_library_gives_the_same_delays(tmp_path):
+    full = ngspice.measurements(ngspice.run(inverter_deck(ngspice.library_line("tt")), tmp_path / "full"),
+                                ["rise", "fall"])
+    trimmed = ngspice.measurements(
+        ngspice.run(inverter_deck(ngspice.library_line("tt", [CASES / "inverter_kit.spice"])), tmp_path / "trimmed"),
+        ["rise", "fall"])
+    assert trimmed == full
+    assert 5e-12 < full["fall"] < 100e-12 and 5e-12 < full["rise"] < 100e-12

@@ -303,9 +303,9 @@ def test_twin_pairs_with_the_full_sampler(library_pairs):
 
 
 # listed miss: the capacitor stays at its nominal value while the full sampler's own devices draw their mismatch,
-# so on this seed the rise delay strays 0.051 ps from the nominal difference (0.016 ps on the fall)
+# so on this seed the rise delay strays 0.052 ps from the nominal difference (0.015 ps on the fall)
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="the capacitor does not follow the sampler's own mismatch; 0.051 ps on the "
+@pytest.mark.xfail(strict=True, reason="the capacitor does not follow the sampler's own mismatch; 0.052 ps on the "
                                        "rise delay of the first seed")
 def test_capacitor_pairs_with_the_full_sampler(library_pairs):
     for key in stage_mc.DELAYS:
