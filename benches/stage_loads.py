@@ -102,14 +102,15 @@ def main(argv=None):
         output.unlink(missing_ok=True)
         shutil.rmtree(work / "runs", ignore_errors=True)
         sizing = stage_mc.parse_sizing(options.sizing)
-        wiring, block = stage_mc.read_wiring(options.wiring)
+        wiring = stage_mc.read_wiring(options.wiring)
         loads = {
             "sampler": TapLoad("sampler", wiring, stage_mc.read_sampler(options.sampler, [sizing])),
             "sampler_c": TapLoad("sampler_c", wiring, stage_mc.read_sampler(options.sampler_c, [sizing])),
         }
 
         figures = {"sizing": options.sizing, "sampler": options.sampler, "sampler_c": options.sampler_c,
-                   "wiring": wiring, "block": block, "corners": {}, "cost": {}}
+                   "wiring": wiring.tap, "nand_output_wiring": wiring.nand_output, "block": wiring.block,
+                   "corners": {}, "cost": {}}
         capacitor = None
         for corner in CORNERS:
             results, each, capacitance = nominal_delays(sizing, loads, corner, options.workers, work / "runs")
@@ -133,8 +134,9 @@ def main(argv=None):
         return 1
 
     print(table(figures))
-    print(f"wiring {wiring * 1e15:.3f} fF on every tap from {block}; one sample timed at tt as the difference of "
-          f"runs of {len(TIMING_SEEDS)} samples and of one, each alone")
+    print(f"wiring {figures['wiring'] * 1e15:.3f} fF on every tap and {figures['nand_output_wiring'] * 1e15:.3f} fF on "
+          f"every NAND output from {figures['block']}; one sample timed at tt as the difference of runs of "
+          f"{len(TIMING_SEEDS)} samples and of one, each alone")
     work.mkdir(parents=True, exist_ok=True)
     output.write_text(json.dumps(figures, indent=2) + "\n")
     if figures["stand_in"] is None:

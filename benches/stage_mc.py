@@ -241,9 +241,15 @@ def read_sampler(path, sizings):
     return sampler
 
 
+@dataclass(frozen=True)
+class BlockWiring:
+    """Mean wiring capacitance in farads that the routed block puts on a measured tap and on a NAND output."""
+    tap: float
+    nand_output: float
+    block: str
+
+
 def read_wiring(path=TAP_WIRING):
-    """Mean wiring capacitance in farads that the routed block puts on a measured tap, and the block run it came
-    from."""
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
@@ -251,13 +257,20 @@ def read_wiring(path=TAP_WIRING):
         raise BenchError(f"no tap wiring file {path} (make tap-wiring writes it)") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise BenchError(f"{path}: {error}") from None
-    value = table.get("mean_ff")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise BenchError(f"{path}: mean_ff is {value!r}, not a capacitance in fF")
+
+    def capacitance(where, key):
+        value = where.get(key) if isinstance(where, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{path}: {key} is {value!r}, not a capacitance in fF")
+        return value * 1e-15
+
     commit = table.get("commit")
     if not isinstance(commit, str) or not commit:
         raise BenchError(f"{path}: no commit of the block run")
-    return value * 1e-15, f"make block at {commit}"
+    if not isinstance(table.get("nand_output"), dict):
+        raise BenchError(f"{path}: no nand_output table")
+    return BlockWiring(capacitance(table, "mean_ff"), capacitance(table["nand_output"], "mean_ff"),
+                       f"make block at {commit}")
 
 
 class TapLoad:
@@ -314,7 +327,8 @@ def line_netlist(sizing, load, section, slice_instances=None, corner=TT, sense=F
     lines = [
         f"* stage {sizing.name}: driver slice, device under test, next slice",
         f"* tap load: {load.describe()}",
-        f"* wiring {load.wiring * 1e15:.4g} fF on every tap, the routed block's mean",
+        f"* wiring {load.wiring.tap * 1e15:.4g} fF on every tap and {load.wiring.nand_output * 1e15:.4g} fF on every "
+        f"NAND output, the means of {load.wiring.block}",
         ngspice.library_line(section, [sizing.nand.path, sizing.inv.path] + ([load.sampler.path] if load.sampler else [])),
         f".include {sizing.nand.path.resolve()}",
         f".include {sizing.inv.path.resolve()}",
@@ -339,6 +353,7 @@ def line_netlist(sizing, load, section, slice_instances=None, corner=TT, sense=F
         else:
             lines.append(sizing.nand.instance(f"nand{slice_}", nand_nets))
             lines.append(sizing.inv.instance(f"inv{slice_}", inv_nets))
+        lines.append(f"Coutput{slice_} {middle} 0 {load.wiring.nand_output:.6g}")
 
     # the samplers follow every slice, so that the slices' devices draw the same mismatch values whatever the load
     for slice_, (_, _, tap) in enumerate(SLICES):
@@ -350,7 +365,7 @@ def line_netlist(sizing, load, section, slice_instances=None, corner=TT, sense=F
             lines.append(load.sampler.instance(f"sampler{slice_}", dict(rails, CLK="clk", D=data, Q=f"q{slice_}")))
         else:
             lines.append(f"Csampler{slice_} {data} 0 {load.capacitance:.6g}")
-        lines.append(f"Cwiring{slice_} {tap} 0 {load.wiring:.6g}")
+        lines.append(f"Cwiring{slice_} {tap} 0 {load.wiring.tap:.6g}")
     return lines
 
 
@@ -933,13 +948,14 @@ def study(sizings, full, stand_in, samples, device_samples, seed, workers, work,
         runner.close()
 
     sizes_out = [{"model": size[0], "size": dict(size[1:]), **sigmas[number]} for number, size in enumerate(sizes)]
-    loads = {"sampler": str(full.path), "stand_in": stand_in, "wiring": wiring}
+    loads = {"sampler": str(full.path), "stand_in": stand_in, "wiring": wiring.tap,
+             "nand_output_wiring": wiring.nand_output}
     return {"loads": loads, "sizes": sizes_out, "sizings": summaries}
 
 
 def load_figures(load):
     return {"kind": load.kind, "sampler": str(load.sampler.path) if load.sampler else None,
-            "capacitance": load.capacitance, "wiring": load.wiring}
+            "capacitance": load.capacitance, "wiring": load.wiring.tap, "nand_output_wiring": load.wiring.nand_output}
 
 
 def stage_of(delays):
@@ -1030,7 +1046,7 @@ def main(argv=None):
             raise BenchError("two sizings share a name")
         sampler = read_sampler(options.sampler, sizings)
         twin = read_sampler(options.sampler_c, sizings) if options.load == "sampler_c" else None
-        wiring, block = read_wiring(options.wiring)
+        wiring = read_wiring(options.wiring)
         work = Path(options.work)
         output = Path(options.json) if options.json else work / "stage_mc.json"
         if output.exists():
@@ -1052,7 +1068,8 @@ def main(argv=None):
             print(device_table(summary))
     print(f"{options.samples} samples of each sizing from seed {options.seed}, "
           f"{options.device_samples} copies of each device size, tap load {options.load}, "
-          f"{wiring * 1e15:.3f} fF of wiring on every tap from {block}, {options.workers} workers, {elapsed:.0f} s")
+          f"{wiring.tap * 1e15:.3f} fF of wiring on every tap and {wiring.nand_output * 1e15:.3f} fF on every NAND "
+          f"output from {wiring.block}, {options.workers} workers, {elapsed:.0f} s")
 
     figures.update({
         "seed": options.seed,
@@ -1061,7 +1078,7 @@ def main(argv=None):
         "seconds": elapsed,
         "corner": {"models": MISMATCH, "vdd": VDD, "temperature": TEMPERATURE},
         "agreement": AGREEMENT,
-        "block": block,
+        "block": wiring.block,
     })
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(json.dumps(figures, indent=2) + "\n")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Wiring capacitance that the routed block puts on each measured tap, from the block's
-capacitance-only extraction less what the cells' own netlists hold on the tap's pins."""
+"""Wiring capacitance that the routed block puts on each measured tap and on the NAND output of each measured
+slice, from the block's capacitance-only extraction less what the cells' own netlists hold on the net's pins."""
 
 import argparse
 import os
@@ -14,11 +14,15 @@ sys.path.insert(0, str(ROOT / "block"))
 
 import hops  # noqa: E402
 
-# the pins on every tap, with the capacitance-only netlist of each cell
+# the pins on every tap and on every NAND output, with the capacitance-only netlist of each cell
 TAP_PINS = [
     ("dly_inv_4", "Y", "dly_inv_4_c"),
     ("dly_nand2_1", "A", "dly_nand2_1"),
     ("tdc_samp_dff_1", "D", "tdc_samp_dff_1_c"),
+]
+OUTPUT_PINS = [
+    ("dly_nand2_1", "Y", "dly_nand2_1"),
+    ("dly_inv_4", "A", "dly_inv_4_c"),
 ]
 
 HAND_LIMIT = 1.5
@@ -122,9 +126,9 @@ def net_capacitance(capacitors, net):
 
 # cells
 
-def cell_pins(cells):
+def cell_pins(cells, wanted=TAP_PINS):
     pins = []
-    for master, pin, subckt in TAP_PINS:
+    for master, pin, subckt in wanted:
         path = Path(cells) / f"{subckt}.spice"
         capacitors, ports = read_netlist(path, "cell netlist")
         if subckt not in ports:
@@ -147,14 +151,14 @@ def read_design(def_path):
         raise WiringError(str(error)) from None
 
 
-def check_taps(design, def_path, names):
+def check_taps(design, def_path, names, pins=TAP_PINS, kind="tap"):
     nets = {net.name: net for net in design.nets}
-    wanted = sorted((master, pin) for master, pin, _ in TAP_PINS)
+    wanted = sorted((master, pin) for master, pin, _ in pins)
     wanted_text = ", ".join(f"{master} {pin}" for master, pin in wanted)
     for name in names:
         net = nets.get(name)
         if net is None:
-            raise WiringError(f"{def_path}: no tap net {name} in NETS")
+            raise WiringError(f"{def_path}: no {kind} net {name} in NETS")
         found = []
         for owner, pin in net.pins:
             if owner in ("PIN", "*"):
@@ -166,7 +170,7 @@ def check_taps(design, def_path, names):
                 found.append((design.components[owner][0], pin))
         if sorted(found) != wanted:
             found_text = ", ".join(f"{master} {pin}" for master, pin in found) or "nothing"
-            raise WiringError(f"{def_path}:{net.line}: tap net {name} joins {found_text}, "
+            raise WiringError(f"{def_path}:{net.line}: {kind} net {name} joins {found_text}, "
                               f"not exactly {wanted_text}")
     return nets
 
@@ -251,37 +255,49 @@ def git_commit():
     return head.stdout.strip() + ("-dirty" if status.stdout.strip() else "")
 
 
+def net_wiring(top, netlist_path, names, in_cells, kind):
+    rows = []
+    for name in names:
+        total, count = net_capacitance(top, name)
+        if count == 0:
+            raise WiringError(f"{netlist_path}: no capacitor on {kind} net {name}")
+        wiring = total - in_cells
+        if wiring < 0:
+            raise WiringError(f"{netlist_path}: {kind} net {name} holds {total:.4f} fF, less than the "
+                              f"{in_cells:.4f} fF of the cells' pins, so its wiring would be negative")
+        rows.append({"net": name, "total_ff": total, "wiring_ff": wiring})
+    return {
+        "rows": rows,
+        "least": min(rows, key=lambda row: row["wiring_ff"]),
+        "greatest": max(rows, key=lambda row: row["wiring_ff"]),
+        "mean": sum(row["wiring_ff"] for row in rows) / len(rows),
+    }
+
+
 def measure(netlist_path, def_path, cells, setrc_path, taps, hand_net):
     names = [f"T[{index}]" for index in range(taps)]
     if hand_net not in names:
         raise WiringError(f"the hand net {hand_net} is not one of T[0] to T[{taps - 1}]")
+    # Yosys names the net inside slice i after its generate block
+    outputs = [f"slice_{index}__n" for index in range(taps)]
 
     design = read_design(def_path)
     nets = check_taps(design, def_path, names)
+    check_taps(design, def_path, outputs, OUTPUT_PINS, "NAND output")
     pins = cell_pins(cells)
     in_cells = sum(pin["ff"] for pin in pins)
+    output_pins = cell_pins(cells, OUTPUT_PINS)
+    output_in_cells = sum(pin["ff"] for pin in output_pins)
 
     capacitors, _ = read_netlist(netlist_path, "block netlist")
     top = capacitors[None]
     if not top:
         raise WiringError(f"{netlist_path}: no capacitor outside a subcircuit")
+    taps_found = net_wiring(top, netlist_path, names, in_cells, "tap")
+    output = net_wiring(top, netlist_path, outputs, output_in_cells, "NAND output")
+    output.update({"pins": output_pins, "in_cells": output_in_cells})
 
-    rows = []
-    for name in names:
-        total, count = net_capacitance(top, name)
-        if count == 0:
-            raise WiringError(f"{netlist_path}: no capacitor on tap net {name}")
-        wiring = total - in_cells
-        if wiring < 0:
-            raise WiringError(f"{netlist_path}: tap net {name} holds {total:.4f} fF, less than the "
-                              f"{in_cells:.4f} fF of the cells' pins, so its wiring would be negative")
-        rows.append({"net": name, "total_ff": total, "wiring_ff": wiring})
-
-    least = min(rows, key=lambda row: row["wiring_ff"])
-    greatest = max(rows, key=lambda row: row["wiring_ff"])
-    mean = sum(row["wiring_ff"] for row in rows) / len(rows)
-
-    extracted = next(row["wiring_ff"] for row in rows if row["net"] == hand_net)
+    extracted = next(row["wiring_ff"] for row in taps_found["rows"] if row["net"] == hand_net)
     lengths, per_length, estimate = hand_estimate(nets[hand_net], design.units, setrc_path)
     if extracted <= 0:
         raise WiringError(f"{netlist_path}: the wiring of {hand_net} is zero, so the hand estimate "
@@ -293,8 +309,7 @@ def measure(netlist_path, def_path, cells, setrc_path, taps, hand_net):
         raise WiringError(f"the hand estimate of {hand_net} is {estimate:.4f} fF against {extracted:.4f} fF "
                           f"extracted, a ratio of {ratio:.4f}, outside 1/{HAND_LIMIT} to {HAND_LIMIT}")
 
-    return {"pins": pins, "in_cells": in_cells, "rows": rows, "mean": mean, "least": least,
-            "greatest": greatest, "hand": hand}
+    return dict(taps_found, pins=pins, in_cells=in_cells, hand=hand, output=output)
 
 
 # output
@@ -359,6 +374,37 @@ def write_toml(result, commit, netlist_path, def_path):
     lines += [f"{layer} = {number(length)}" for layer, length in sorted(hand["lengths"].items())]
     lines += ["", "[hand.capacitance_ff_per_um]"]
     lines += [f"{layer} = {value:.6f}" for layer, value in sorted(hand["per_length"].items())]
+
+    output = result["output"]
+    lines += [
+        "",
+        "# the NAND output inside each measured slice, from Y of dly_nand2_1 to A of dly_inv_4",
+        "[nand_output]",
+        f"mean_ff = {number(output['mean'])}",
+        f"least_ff = {number(output['least']['wiring_ff'])}",
+        f"greatest_ff = {number(output['greatest']['wiring_ff'])}",
+        f"least_net = {toml_string(output['least']['net'])}",
+        f"greatest_net = {toml_string(output['greatest']['net'])}",
+        f"nets = {len(output['rows'])}",
+        f"cells_ff = {number(output['in_cells'])}",
+    ]
+    for pin in output["pins"]:
+        lines += [
+            "",
+            f"[nand_output.cells.{pin['master']}]",
+            f"netlist = {toml_string(shown(pin['netlist']))}",
+            f"subckt = {toml_string(pin['subckt'])}",
+            f"pin = {toml_string(pin['pin'])}",
+            f"ff = {number(pin['ff'])}",
+        ]
+    for row in output["rows"]:
+        lines += [
+            "",
+            "[[nand_output.net]]",
+            f"net = {toml_string(row['net'])}",
+            f"total_ff = {number(row['total_ff'])}",
+            f"wiring_ff = {number(row['wiring_ff'])}",
+        ]
     return "\n".join(lines) + "\n"
 
 
@@ -377,6 +423,10 @@ def report(result):
         f"({result['greatest']['net']})",
         f"hand {hand['net']}: {layers}, {hand['estimate_ff']:.3f} fF against {hand['extracted_ff']:.3f} fF "
         f"extracted, ratio {hand['ratio']:.3f}",
+        f"NAND output wiring mean {result['output']['mean']:.3f} fF, least "
+        f"{result['output']['least']['wiring_ff']:.3f} fF ({result['output']['least']['net']}), greatest "
+        f"{result['output']['greatest']['wiring_ff']:.3f} fF ({result['output']['greatest']['net']}), "
+        f"cells {result['output']['in_cells']:.3f} fF",
     ]
     return "\n".join(lines) + "\n"
 

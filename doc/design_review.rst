@@ -151,4 +151,4 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - The stand-in load of the stage bench was to be checked against the full sampler on the same seeds, but the samplers sat between the slices and shifted the mismatch draws, so the per-sample differences spread by 2.27 ps and the check needed 73 samples of the full sampler.
      - breaks the budget
      - The samplers (or the stand-in capacitors) follow every slice in the deck, so the slices draw the same values whatever the load, and ten seeds decide the check.
-     - ``test_samplers_follow_every_slice`` and ``test_twin_pairs_with_the_full_sampler`` in ``tests/python/test_stage_mc.py``: on the first seed the capacitance-only twin of the sampler shifts the rise and fall delays by the same amount as the full sampler to within 0.05 ps. The capacitor stand-in does not follow the sampler's own mismatch, and on the same seed its rise delay strays 0.052 ps from the full sampler's, a listed miss (``test_capacitor_pairs_with_the_full_sampler``). The stand-in check of ``make stage-mc`` (stage mismatch bench document, Stand-in load).
+     - ``test_samplers_follow_every_slice``, ``test_twin_pairs_with_the_full_sampler`` and ``test_capacitor_pairs_with_the_full_sampler`` in ``tests/python/test_stage_mc.py``. On the first seed the capacitance-only twin of the sampler and the capacitor of the sampler's D charge shift the rise and fall delays by the same amount as the full sampler, to within 0.001 ps for the twin and 0.049 ps for the capacitor, which does not follow the sampler's own mismatch. The stand-in check of ``make stage-mc`` pairs ten seeds in every run (stage mismatch bench document, Tap load).

@@ -31,9 +31,12 @@ def sampler():
     return stage_mc.Cell(SAMPLER, stage_mc.SAMPLER_PORTS)
 
 
+WIRED = stage_mc.BlockWiring(2.42e-15, 0.375e-15, "make block at tests/cases/stage")
+
+
 @pytest.fixture(scope="module")
 def load(sampler):
-    return stage_mc.TapLoad("sampler", 2.42e-15, sampler)
+    return stage_mc.TapLoad("sampler", WIRED, sampler)
 
 
 def run(*arguments):
@@ -121,6 +124,8 @@ def test_a_sampler_on_every_tap(sizing, load):
 
     assert [line for line in lines if line.startswith("Cwiring")] == [
         "Cwiring0 tap0 0 2.42e-15", "Cwiring1 tap1 0 2.42e-15", "Cwiring2 tap2 0 2.42e-15"]
+    assert [line for line in lines if line.startswith("Coutput")] == [
+        "Coutput0 n0 0 3.75e-16", "Coutput1 n1 0 3.75e-16", "Coutput2 n2 0 3.75e-16"]
 
 
 def test_samplers_follow_every_slice(sizing, load):
@@ -133,7 +138,7 @@ def test_samplers_follow_every_slice(sizing, load):
 
 
 def test_capacitor_load(sizing):
-    load = stage_mc.TapLoad("capacitor", 2.42e-15, capacitance=1.73e-15)
+    load = stage_mc.TapLoad("capacitor", WIRED, capacitance=1.73e-15)
     lines = stage_mc.line_netlist(sizing, load, stage_mc.NOMINAL)
     assert "* tap load: 1.73 fF, the sampler's D capacitance at the tap" in lines
     assert not any(line.startswith(("Xsampler", f".include {SAMPLER}")) for line in lines)
@@ -152,9 +157,9 @@ def test_sense_source_on_the_measured_tap(sizing, load):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (("wire", 1e-15), "tap load must be one of sampler, sampler_c, capacitor, not wire"),
-    (("capacitor", 1e-15), "a capacitor load needs a capacitance, not None"),
-    (("sampler", 1e-15), "a sampler load needs a sampler netlist"),
+    (("wire", WIRED), "tap load must be one of sampler, sampler_c, capacitor, not wire"),
+    (("capacitor", WIRED), "a capacitor load needs a capacitance, not None"),
+    (("sampler", WIRED), "a sampler load needs a sampler netlist"),
 ])
 def test_tap_load_refused(arguments, message):
     with pytest.raises(stage_mc.BenchError, match=message):
@@ -163,27 +168,31 @@ def test_tap_load_refused(arguments, message):
 
 def test_capacitor_load_with_a_netlist_is_refused(sampler):
     with pytest.raises(stage_mc.BenchError, match="a capacitor load needs no netlist"):
-        stage_mc.TapLoad("capacitor", 1e-15, sampler, 1e-15)
+        stage_mc.TapLoad("capacitor", WIRED, sampler, 1e-15)
 
 
 # tap wiring
 
 def test_tap_wiring_file():
-    assert stage_mc.read_wiring(WIRING) == (pytest.approx(2.42e-15), "make block at tests/cases/stage")
+    wiring = stage_mc.read_wiring(WIRING)
+    assert (wiring.tap, wiring.nand_output) == (pytest.approx(2.42e-15), pytest.approx(0.375e-15))
+    assert wiring.block == "make block at tests/cases/stage"
 
 
 def test_committed_tap_wiring_names_its_block_run():
-    farads, block = stage_mc.read_wiring()
-    assert 1e-15 < farads < 5e-15
-    assert block.startswith("make block at ")
+    wiring = stage_mc.read_wiring()
+    assert 1e-15 < wiring.tap < 5e-15 and 0.1e-15 < wiring.nand_output < 1e-15
+    assert wiring.block.startswith("make block at ")
 
 
 @pytest.mark.parametrize("text, message", [
     (None, "no tap wiring file"),
     ("mean_ff = \n", "Invalid value"),
-    ('commit = "x"\nmean_ff = 0.0\n', "mean_ff is 0.0, not a capacitance in fF"),
-    ('commit = "x"\nmean_ff = "2.4"\n', "mean_ff is '2.4', not a capacitance in fF"),
+    ('commit = "x"\nmean_ff = 0.0\n[nand_output]\nmean_ff = 0.3\n', "mean_ff is 0.0, not a capacitance in fF"),
+    ('commit = "x"\nmean_ff = "2.4"\n[nand_output]\nmean_ff = 0.3\n', "mean_ff is '2.4', not a capacitance in fF"),
     ("mean_ff = 2.4\n", "no commit of the block run"),
+    ('commit = "x"\nmean_ff = 2.4\n', "no nand_output table"),
+    ('commit = "x"\nmean_ff = 2.4\n[nand_output]\nmean_ff = -0.3\n', "mean_ff is -0.3, not a capacitance in fF"),
 ])
 def test_tap_wiring_refused(tmp_path, text, message):
     path = tmp_path / "wiring.toml"
@@ -276,7 +285,7 @@ def library_pairs(tmp_path_factory):
     for path in ("dly_nand2_1.spice", "dly_inv_4.spice", "tdc_samp_dff_1.spice", "tdc_samp_dff_1_c.spice"):
         assert (EXTRACTED / path).is_file(), f"build/extracted/{path} is not built (make extract twins)"
     sizing_ = stage_mc.Sizing("base", EXTRACTED / "dly_nand2_1.spice", EXTRACTED / "dly_inv_4.spice")
-    wiring, _ = stage_mc.read_wiring()
+    wiring = stage_mc.read_wiring()
     full = stage_mc.TapLoad("sampler", wiring, stage_mc.Cell(EXTRACTED / "tdc_samp_dff_1.spice", stage_mc.SAMPLER_PORTS))
     twin = stage_mc.TapLoad("sampler_c", wiring,
                             stage_mc.Cell(EXTRACTED / "tdc_samp_dff_1_c.spice", stage_mc.SAMPLER_PORTS))
@@ -302,11 +311,9 @@ def test_twin_pairs_with_the_full_sampler(library_pairs):
         assert abs(library_pairs["sampler"][key]) > 0.2e-12, key
 
 
-# listed miss: the capacitor stays at its nominal value while the full sampler's own devices draw their mismatch,
-# so on this seed the rise delay strays 0.052 ps from the nominal difference (0.015 ps on the fall)
+# the capacitor stays at its nominal value while the full sampler's own devices draw their mismatch, so on this seed
+# its rise delay strays 0.049 ps from the nominal difference (0.016 ps on the fall), close to the 0.05 ps
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="the capacitor does not follow the sampler's own mismatch; 0.052 ps on the "
-                                       "rise delay of the first seed")
 def test_capacitor_pairs_with_the_full_sampler(library_pairs):
     for key in stage_mc.DELAYS:
         assert abs(library_pairs["capacitor"][key] - library_pairs["sampler"][key]) < 0.05e-12, key
@@ -381,7 +388,7 @@ def crossings(times, volts, level):
 
 def test_stage_delay_and_sensitivity_senses(sizing, tmp_path):
     shifts = [0.02] * len(stage_mc.sensitivity_devices(sizing))
-    load = stage_mc.TapLoad("capacitor", 2.42e-15, capacitance=1.73e-15)
+    load = stage_mc.TapLoad("capacitor", WIRED, capacitance=1.73e-15)
     deck = stage_mc.sensitivity_deck(sizing, load, shifts)
     head, tail = deck.split("destroy all\n", 1)
     deck = head + "set wr_singlescale\nset wr_vecnames\nwrdata taps.txt v(tap0) v(tap1)\ndestroy all\n" + tail

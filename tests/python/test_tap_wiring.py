@@ -70,6 +70,30 @@ def test_least_and_greatest_in_either_order(tmp_path, netlist, least, greatest):
     assert (data["greatest_net"], data["greatest_ff"]) == (greatest[0], pytest.approx(greatest[1]))
 
 
+def test_nand_output_worked_by_hand(tmp_path):
+    # cells 0.1 Y of the NAND + 0.3 A of the inverter = 0.4 fF, outputs 0.5 and 0.9 fF
+    out = tmp_path / "tap_wiring.toml"
+    output = written(run(out), out)["nand_output"]
+    assert output["nets"] == 2
+    assert output["cells_ff"] == pytest.approx(0.4)
+    assert output["cells"]["dly_nand2_1"]["pin"] == "Y"
+    assert output["cells"]["dly_inv_4"]["pin"] == "A"
+    assert [net["net"] for net in output["net"]] == ["slice_0__n", "slice_1__n"]
+    assert [net["wiring_ff"] for net in output["net"]] == pytest.approx([0.1, 0.5])
+    assert output["mean_ff"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("netlist, least, greatest", [
+    ("rising.spice", ("slice_0__n", 0.1), ("slice_1__n", 0.5)),
+    ("falling.spice", ("slice_1__n", 0.1), ("slice_0__n", 0.5)),
+])
+def test_nand_output_least_and_greatest_in_either_order(tmp_path, netlist, least, greatest):
+    out = tmp_path / "tap_wiring.toml"
+    output = written(run(out, netlist=netlist), out)["nand_output"]
+    assert (output["least_net"], output["least_ff"]) == (least[0], pytest.approx(least[1]))
+    assert (output["greatest_net"], output["greatest_ff"]) == (greatest[0], pytest.approx(greatest[1]))
+
+
 def test_hand_estimate_per_layer(tmp_path):
     out = tmp_path / "tap_wiring.toml"
     hand = written(run(out), out)["hand"]
@@ -105,11 +129,19 @@ def test_hand_ratio_just_past(tmp_path, setrc, message):
     ({"netlist": "no_t1.spice"}, f"{CASES / 'no_t1.spice'}: no capacitor on tap net T[1]"),
     ({"taps": 3}, f"{CASES / 'two_taps.def'}: no tap net T[2] in NETS"),
     ({"def_name": "fourth_pin.def"},
-     f"{CASES / 'fourth_pin.def'}:26: tap net T[1] joins dly_nand2_1 A, inv_1 A, tdc_samp_dff_1 D, dly_inv_4 Y, "
+     f"{CASES / 'fourth_pin.def'}:27: tap net T[1] joins dly_nand2_1 A, inv_1 A, tdc_samp_dff_1 D, dly_inv_4 Y, "
      "not exactly dly_inv_4 Y, dly_nand2_1 A, tdc_samp_dff_1 D"),
     ({"netlist": "negative.spice"}, "tap net T[1] holds 1.2500 fF, less than the 1.7500 fF of the cells' pins"),
     ({"setrc": "setrc_no_met2.tcl"}, "no capacitance for met2, which net T[0] uses"),
     ({"setrc": "absent.tcl"}, f"{CASES / 'absent.tcl'}: no such setRC file"),
+    ({"def_name": "no_output.def"}, f"{CASES / 'no_output.def'}: no NAND output net slice_1__n in NETS"),
+    ({"def_name": "output_third_pin.def"},
+     f"{CASES / 'output_third_pin.def'}:32: NAND output net slice_1__n joins dly_inv_4 A, inv_1 A, dly_nand2_1 Y, "
+     "not exactly dly_inv_4 A, dly_nand2_1 Y"),
+    ({"netlist": "no_output_capacitor.spice"},
+     f"{CASES / 'no_output_capacitor.spice'}: no capacitor on NAND output net slice_1__n"),
+    ({"netlist": "negative_output.spice"},
+     "NAND output net slice_1__n holds 0.3000 fF, less than the 0.4000 fF of the cells' pins"),
 ])
 def test_bad_input_fails_and_writes_nothing(tmp_path, case, message):
     out = tmp_path / "tap_wiring.toml"
@@ -152,3 +184,5 @@ def test_routed_block(tmp_path):
         assert fresh[key] == pytest.approx(committed[key], abs=0.001), key
     for key in ("least_net", "greatest_net"):
         assert fresh[key] == committed[key], key
+    for key in ("mean_ff", "least_ff", "greatest_ff"):
+        assert fresh["nand_output"][key] == pytest.approx(committed["nand_output"][key], abs=0.001), key

@@ -1,2 +1,5 @@
 commit = "tests/cases/stage"
 mean_ff = 2.42
+
+[nand_output]
+mean_ff = 0.375

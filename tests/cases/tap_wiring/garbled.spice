@@ -10,3 +10,5 @@ C4 T[1] VGND 1.2x
 C5 Q[1] T[1] 7.5e-16
 C6 VPWR VGND 0.14206p
 C7 slice_1__u_samp/a_613_213# VGND 0.1f $ **FLOATING
+C8 slice_0__n VGND 0.5f
+C9 slice_1__n VGND 0.9f

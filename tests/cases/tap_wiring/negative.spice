@@ -7,3 +7,5 @@ C2 T[0] T[1] 0.25f
 C3 slice_0__n T[0] 0
 C4 T[1] VGND 1e-15
 C5 VPWR VGND 0.14206p
+C8 slice_0__n VGND 0.9f
+C9 slice_1__n VGND 0.5f

@@ -7,3 +7,5 @@ C1 VPWR T[0] 0.5f
 C3 slice_0__n T[0] 0
 C6 VPWR VGND 0.14206p
 C7 slice_1__u_samp/a_613_213# VGND 0.1f $ **FLOATING
+C8 slice_0__n VGND 0.5f
+C9 slice_1__n VGND 0.9f

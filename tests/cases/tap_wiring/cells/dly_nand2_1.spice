@@ -1,4 +1,4 @@
-* dly_nand2_1, by hand: A holds 0.2 + 0.3 = 0.5 fF
+* dly_nand2_1, by hand: A holds 0.2 + 0.3 = 0.5 fF, Y holds 0.1 fF
 .subckt dly_nand2_1 A EN EN_TOP Y VPWR VGND VPB VNB
 R0 EN_TOP EN sky130_fd_pr__res_generic_l1 w=0.29 l=0.34
 X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.04 l=0.15
