@@ -18,8 +18,8 @@ from stage_mc import BenchError, TapLoad
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# one sample's cost is the difference between runs of one and of three samples, which share the model loading
-TIMING_SEEDS = (1, 2, 3)
+# one sample's cost is the difference between runs of one and of five samples, which share the model loading
+TIMING_SEEDS = (1, 2, 3, 4, 5)
 
 
 def timed_run(sizing, load, seeds, folder):
@@ -33,10 +33,10 @@ def sample_cost(sizing, load, folder):
     """Seconds of one sample and of the rest of a run (mostly loading the kit's models), from two runs one after
     the other."""
     one = timed_run(sizing, load, TIMING_SEEDS[:1], folder / "one")
-    three = timed_run(sizing, load, TIMING_SEEDS, folder / "three")
-    sample = (three - one) / (len(TIMING_SEEDS) - 1)
+    every = timed_run(sizing, load, TIMING_SEEDS, folder / "every")
+    sample = (every - one) / (len(TIMING_SEEDS) - 1)
     if sample <= 0:
-        raise BenchError(f"{load.kind}: three samples took {three:.1f} s against {one:.1f} s for one")
+        raise BenchError(f"{load.kind}: {len(TIMING_SEEDS)} samples took {every:.1f} s against {one:.1f} s for one")
     return {"sample": sample, "rest": one - sample}
 
 
