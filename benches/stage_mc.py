@@ -88,7 +88,10 @@ TAP_WIRING = ROOT / "benches" / "tap_wiring.toml"
 # to the sampler's D capacitance measured on the tap of the device under test
 LOADS = ("sampler", "sampler_c", "capacitor")
 STAND_INS = ("sampler_c", "capacitor")
-DEFAULT_LOAD = "capacitor"
+# auto takes the capacitor where its nominal stage delay is within PAIR_LIMIT of the full sampler's at tt and ss, and
+# the twin elsewhere
+CHOICES = LOADS + ("auto",)
+DEFAULT_LOAD = "auto"
 PAIRED = 10
 PAIR_LIMIT = 0.005
 
@@ -887,6 +890,29 @@ def stand_in_load(kind, full, twin, wiring, found=None):
     return TapLoad(kind, wiring, capacitance=mean)
 
 
+def capacitor_fits(runner, sizing, wiring, full_nominals):
+    """Nominal runs of the capacitor of each corner's D charge against the full sampler's; the relative difference
+    of the stage delays at each corner, and whether every one is within PAIR_LIMIT."""
+    futures = {}
+    for corner in CORNERS:
+        capacitance = d_capacitance(full_nominals[corner.name], corner.vdd)[1]
+        load = TapLoad("capacitor", wiring, capacitance=capacitance)
+        futures[corner.name] = runner.submit(FIRST, run_nominal, sizing, load, corner, False,
+                                             runner.folder(f"{sizing.name}_capacitor_{corner.name}"))
+    differences = {}
+    for name, future in futures.items():
+        found = runner.gather([future])[0]
+        differences[name] = stage_of(found) / stage_of(full_nominals[name]) - 1
+    return differences, capacitor_chosen(differences)
+
+
+def capacitor_chosen(differences):
+    if set(differences) != {corner.name for corner in CORNERS}:
+        raise BenchError(f"the capacitor was compared at {', '.join(differences) or 'no corner'}, "
+                         f"not at every one of {', '.join(corner.name for corner in CORNERS)}")
+    return all(abs(value) <= PAIR_LIMIT for value in differences.values())
+
+
 def study(sizings, full, stand_in, samples, device_samples, seed, workers, work, wiring, twin=None, pair=PAIRED):
     """Monte Carlo and sensitivity estimate of each sizing with the stand-in load on its taps; unless the stand-in is
     the full sampler, the full sampler's nominal run and its first pair samples check it."""
@@ -903,6 +929,9 @@ def study(sizings, full, stand_in, samples, device_samples, seed, workers, work,
             if checked:
                 plan["full_nominal"] = runner.submit(FIRST, run_nominal, sizing, full_load, TT, True,
                                                      runner.folder(f"{sizing.name}_full_nominal"))
+            if stand_in == "auto":
+                plan["full_ss"] = runner.submit(FIRST, run_nominal, sizing, full_load, SS, True,
+                                                runner.folder(f"{sizing.name}_full_nominal_ss"))
                 plan["pairs"] = [
                     runner.submit(FIRST, run_samples, monte_carlo_deck(sizing, full_load, chunk),
                                   runner.folder(f"{sizing.name}_full_mc_{part}"), chunk)
@@ -912,8 +941,13 @@ def study(sizings, full, stand_in, samples, device_samples, seed, workers, work,
         # the capacitor takes its value from the full sampler's nominal run, while the workers go on with the rest
         for sizing in sizings:
             plan = plans[sizing.name]
-            found = runner.gather([plan["full_nominal"]])[0] if stand_in == "capacitor" else None
-            plan["load"] = stand_in_load(stand_in, full, twin, wiring, found)
+            kind = stand_in
+            found = runner.gather([plan["full_nominal"]])[0] if stand_in in ("capacitor", "auto") else None
+            if stand_in == "auto":
+                nominals = {TT.name: found, SS.name: runner.gather([plan["full_ss"]])[0]}
+                plan["capacitor_fit"], fits = capacitor_fits(runner, sizing, wiring, nominals)
+                kind = "capacitor" if fits else "sampler_c"
+            plan["load"] = stand_in_load(kind, full, twin, wiring, found)
             plan["mc"] = [
                 runner.submit(LATER, run_samples, monte_carlo_deck(sizing, plan["load"], chunk),
                               runner.folder(f"{sizing.name}_mc_{part}"), chunk)
@@ -937,6 +971,7 @@ def study(sizings, full, stand_in, samples, device_samples, seed, workers, work,
             summary = summarise(sizing, seeds, results, nominal, devices, total, dut_total, plan["shifts"], sigmas,
                                 sizes)
             summary["load"] = load_figures(plan["load"])
+            summary["capacitor_fit"] = plan.get("capacitor_fit")
             summary["stand_in_check"] = None
             if checked:
                 full_nominal = runner.gather([plan["full_nominal"]])[0]
@@ -996,6 +1031,11 @@ def check_lines(summaries):
             continue
         load = summary["load"]
         what = f"{load['capacitance'] * 1e15:.3f} fF" if load["kind"] == "capacitor" else load["kind"]
+        fit = summary.get("capacitor_fit")
+        if fit:
+            differences = ", ".join(f"{value * 100:+.3f}% at {name}" for name, value in fit.items())
+            lines.append(f"choice {summary['sizing']}: the capacitor's nominal stage delay differs from the full "
+                         f"sampler's by {differences}, so the taps carry {what}")
         lines.append(
             f"stand-in {summary['sizing']}: {what} against the full sampler on {len(check['seeds'])} seeds, "
             f"nominal stage {stage_of(check['nominal']) * 1e12:.2f} against {stage_of(check['full_nominal']) * 1e12:.2f}"
@@ -1014,8 +1054,10 @@ def main(argv=None):
     parser.add_argument("--sampler", default=str(LIBRARY_SAMPLER), metavar="SAMPLER.spice",
                         help="extracted netlist of the full sampler, which checks the stand-in "
                              "(default: build/extracted/tdc_samp_dff_1.spice)")
-    parser.add_argument("--load", choices=LOADS, default=DEFAULT_LOAD,
-                        help=f"what the taps carry in the Monte Carlo (default: {DEFAULT_LOAD})")
+    parser.add_argument("--load", choices=CHOICES, default=DEFAULT_LOAD,
+                        help="what the taps carry in the Monte Carlo; auto takes the capacitor where it is within "
+                             f"{PAIR_LIMIT * 100:g}% of the full sampler at tt and ss, else the twin "
+                             f"(default: {DEFAULT_LOAD})")
     parser.add_argument("--sampler-c", default=str(LIBRARY_SAMPLER_C), metavar="SAMPLER.spice",
                         help="capacitance-only netlist of the sampler for --load sampler_c "
                              "(default: build/extracted/tdc_samp_dff_1_c.spice)")
@@ -1045,7 +1087,7 @@ def main(argv=None):
         if len(set(names)) != len(names):
             raise BenchError("two sizings share a name")
         sampler = read_sampler(options.sampler, sizings)
-        twin = read_sampler(options.sampler_c, sizings) if options.load == "sampler_c" else None
+        twin = read_sampler(options.sampler_c, sizings) if options.load in ("sampler_c", "auto") else None
         wiring = read_wiring(options.wiring)
         work = Path(options.work)
         output = Path(options.json) if options.json else work / "stage_mc.json"

@@ -265,6 +265,19 @@ def test_stand_in_pairing_is_the_largest_stray_in_either_order():
         assert check["pairing"] == {"rise": pytest.approx(0.07e-12), "fall": pytest.approx(0.07e-12)}
 
 
+@pytest.mark.parametrize("tt, ss, chosen", [
+    (0.00499, 0.00499, True), (0.00501, 0.0, False), (0.0, 0.00501, False),
+    (-0.00499, -0.00499, True), (-0.00501, 0.0, False), (0.0, -0.00501, False),
+])
+def test_capacitor_chosen_within_the_limit_at_both_corners(tt, ss, chosen):
+    assert stage_mc.capacitor_chosen({"tt": tt, "ss": ss}) is chosen
+
+
+def test_capacitor_choice_needs_both_corners():
+    with pytest.raises(stage_mc.BenchError, match="compared at tt, not at every one of tt, ss"):
+        stage_mc.capacitor_chosen({"tt": 0.001})
+
+
 def test_stand_in_check_without_pairs_is_refused():
     with pytest.raises(stage_mc.BenchError, match="no paired samples"):
         stage_mc.pair_check(delays(90e-12), delays(90e-12), {}, {}, [])
@@ -455,8 +468,8 @@ def refused(result, message, work):
 
 
 def small(work, nand, inv, sampler=SAMPLER, wiring=WIRING):
-    return ("--sizing", f"case:{nand}:{inv}", "--sampler", sampler, "--samples", 4, "--device-samples", 4,
-            "--pair", 2, "--wiring", wiring, "--workers", 2, "--work", work)
+    return ("--sizing", f"case:{nand}:{inv}", "--sampler", sampler, "--sampler-c", SAMPLER, "--samples", 4,
+            "--device-samples", 4, "--pair", 2, "--wiring", wiring, "--workers", 2, "--work", work)
 
 
 def test_script_refuses_a_missing_netlist(tmp_path):
@@ -482,7 +495,7 @@ def test_script_refuses_a_missing_tap_wiring_file(tmp_path):
 @pytest.mark.parametrize("pair", [0, 5])
 def test_script_refuses_a_pair_count_outside_the_samples(tmp_path, pair):
     result = run(*small(tmp_path, NAND, INV), "--pair", pair)
-    refused(result, "--pair must be 1 to --samples, for the stand-in check of --load capacitor", tmp_path)
+    refused(result, "--pair must be 1 to --samples, for the stand-in check of --load auto", tmp_path)
 
 
 def test_script_refuses_a_sampler_with_wrong_ports(tmp_path):
@@ -512,7 +525,8 @@ def test_script_with_too_few_samples_is_undecided(tmp_path):
     assert result.stdout.splitlines()[0].split()[:3] == ["sizing", "N", "rise"]
     figures = json.loads((tmp_path / "stage_mc.json").read_text())
     assert figures["loads"]["sampler"] == str(SAMPLER)
-    assert figures["loads"]["stand_in"] == "capacitor"
+    assert figures["loads"]["stand_in"] == "auto"
+    assert set(figures["sizings"][0]["capacitor_fit"]) == {"tt", "ss"}
     assert figures["block"] == "make block at tests/cases/stage"
     check = figures["sizings"][0]["stand_in_check"]
     assert len(check["seeds"]) == 2

@@ -7,7 +7,7 @@ The design is described in the reference manual under `doc/`.
 ## Build and test
 
     make          # builds beadline, generates every cell under build/ and streams GDS and LEF
-    make check    # the routed block, unit tests (ctest and pytest), characterisation, signoff run signoff/beadline.toml, the stage mismatch bench, the sampler bench, and the pending list
+    make check    # the routed block, unit tests (ctest and pytest), characterisation, signoff run signoff/beadline.toml, the stage mismatch bench with its stand-in check, the sampler bench, and the pending list
 
 `make lib` characterises the cells: `signoff extract` writes the extracted netlists to `build/extracted/`, the measuring step (`char/measure.py`) writes the ngspice tables to `build/char/`, and the writing step (`char/write.py`) writes the Liberty files to `build/lib/` and each cell's Verilog model to `build/cells/NAME/`. `make lib-write` runs the writing step alone, in seconds. The writing step refuses a table that is not monotone along the load axis or that holds a point off the surface of its neighbours by more than the bounds in `char/surface.toml`, which `python3 char/surface.py --measure` writes from the library's own tables. `make char-benchmark` times the measuring step on one core, two and all.
 
@@ -15,7 +15,7 @@ The design is described in the reference manual under `doc/`.
 
 `make sampler` (`python3 benches/sampler.py`, part of `make check`) compares the sampler flip-flop `tdc_samp_dff_1` with the kit's `sky130_fd_sc_hd__dfxtp_1` at tt and ss: clock to Q with D driven from an extracted tap, the D and CLK pin capacitance as charge over swing, the energy per clock cycle, and the D capacitance checked against the lumped capacitor that gives the same tap delay. Both cells are run as extracted with wire resistance, `build/extracted/tdc_samp_dff_1.spice` from `signoff extract signoff/beadline.toml tdc_samp_dff_1` and `build/extracted/sky130_fd_sc_hd__dfxtp_1.spice` from `signoff extract benches/kit/kit.toml sky130_fd_sc_hd__dfxtp_1`, and `--netlist` runs another netlist of `tdc_samp_dff_1`, such as its schematic. The figures are written to `build/sampler/sampler.json` and the table to `build/sampler/sampler.txt`, and `--jobs` sets the number of ngspice runs at once.
 
-`make sizings` generates the alternative delay-stage sizings of `benches/sizings/` and extracts them for the stage bench. `make views` copies the generated `.mag`, LEF and Verilog files to their committed places in `cells/NAME/` and the Liberty files to `lib/`. `make lef-views` streams the committed layouts and copies only the LEF files, and `make views` runs it after copying the layouts. `make lib-views` copies only the Liberty and Verilog files. A source change must be committed with its views, because sign-off compares each committed view with the one just built.
+`make stage-mc` runs the stage mismatch bench (`benches/stage_mc.py`), part of `make check`. Its taps carry a capacitor equal to the sampler's D charge over swing, checked against the extracted sampler on ten paired seeds, and the routed block's wiring from the committed `benches/tap_wiring.toml`. `make stage-loads` (`benches/stage_loads.py`) times one Monte Carlo sample with each tap load and compares their nominal stage delays at tt and ss. `make twins` extracts capacitance-only twins of `dly_inv_4` and `tdc_samp_dff_1` (`benches/twins/twins.toml`) for the loads and the tap wiring. The benches load a copy of the kit's model section that holds only the transistors their decks name, written under the system's temporary folder. `make sizings` generates the alternative delay-stage sizings of `benches/sizings/` and extracts them for the stage bench. `make views` copies the generated `.mag`, LEF and Verilog files to their committed places in `cells/NAME/` and the Liberty files to `lib/`. `make lef-views` streams the committed layouts and copies only the LEF files, and `make views` runs it after copying the layouts. `make lib-views` copies only the Liberty and Verilog files. A source change must be committed with its views, because sign-off compares each committed view with the one just built.
 
 ## Tools
 
