@@ -28,7 +28,6 @@ from wiring_cap_hand import HandError, read_tech
 ROOT = Path(__file__).resolve().parents[1]
 
 
-
 @dataclass(frozen=True)
 class Corner:
     name: str

@@ -86,23 +86,23 @@ cell               device    W (um)      L (um)      fingers   note
 ``dly_inv_4``      pMOS      2 x 2.00    0.15        2         VPWR in the middle
 =================  ========  ==========  ==========  ========  =============================
 
-The sizes come from the stage mismatch bench (``benches/stage_mc.py``), which runs a stage on the extracted cells between a driver slice and the next slice, with a sampler and one row hop on each tap. The comparison below is ``make stage-sizings`` at ``72d4158``, 1000 mismatch samples of each sizing at tt, 1.8 V and 25 C, run before the sampler existed with the kit's ``dfxtp_1`` D pin capacitance (1.678 fF) on each tap. With the extracted ``tdc_samp_dff_1`` on each tap, the library's stage is 87.78 ps with a sigma of 0.69 ps (0.79%) in ``make stage-mc`` at ``8e0dc09`` (200 samples), against 88.10 and 0.70 ps with the capacitor. The sizings have not been run again with the sampler (``review:doc:stage_sizings_load`` in ``signoff/pending``). The stage mismatch bench document gives the testbench and every figure.
+The sizes come from the stage mismatch bench (``benches/stage_mc.py``), which runs a stage on the extracted cells between a driver slice and the next slice, with the routed block's wiring on each tap (2.424 fF) and NAND output (0.375 fF) and the sampler's load on each tap. The comparison below is ``make stage-sizings`` at ``44c4834``, 1000 mismatch samples of each sizing at tt, 1.8 V and 25 C. The sampler's load is a capacitor of its D charge (1.727 fF), checked against the extracted sampler on ten seeds, except for the smaller inverter, where the capacitor lies 0.53% from the sampler and the sampler's capacitance-only twin stands in. The stage mismatch bench document gives the testbench and every figure.
 
 ==============================  ===========  =============  ===============  ======
 NAND (pMOS / nMOS W, um)        inverter     stage (ps)     sigma (ps)       sigma
                                                                              / mean
 ==============================  ===========  =============  ===============  ======
-1.26 / 0.84                     dly_inv_4    107.89         1.35             1.26%
-1.65 / 1.10                     dly_inv_4    94.35          0.89             0.95%
-1.26 / 0.84, L = 0.25 um        dly_inv_4    160.63         1.64             1.02%
-2.04 / 1.36 (``dly_nand2_1``)   dly_inv_4    88.11          0.70             0.80%
-2.04 / 1.36                     2 x 1.5/1.0  86.41          0.71             0.83%
-2.04 / 1.36                     3 x 2.0/1.3  94.34          0.78             0.83%
+1.26 / 0.84                     dly_inv_4    115.89         1.44             1.24%
+1.65 / 1.10                     dly_inv_4    101.40         0.95             0.94%
+1.26 / 0.84, L = 0.25 um        dly_inv_4    170.69         1.72             1.01%
+2.04 / 1.36 (``dly_nand2_1``)   dly_inv_4    94.60          0.75             0.80%
+2.04 / 1.36                     2 x 1.5/1.0  93.65          0.78             0.83%
+2.04 / 1.36                     3 x 2.0/1.3  99.57          0.82             0.82%
 ==============================  ===========  =============  ===============  ======
 
-The spread falls and the stage gets faster as the NAND widens, up to the largest nMOS finger of the template (1.36 um), which ``dly_nand2_1`` uses. A wider NAND would split each column into three fingers and take at least eight sites instead of five. A longer channel matches better than the 0.84 um NAND it starts from, but it slows the stage by half and takes two more sites. The inverter's size changes the relative spread by about the sampling error of the sigmas (2%), so ``dly_inv_4`` keeps a drive of 2.6 um nMOS and 4.0 um pMOS, as the kit's ``inv_4``, for the wiring of the tap in a block, which the bench models only as one hop.
+The spread falls and the stage gets faster as the NAND widens, up to the largest nMOS finger of the template (1.36 um), which ``dly_nand2_1`` uses. A wider NAND would split each column into three fingers and take at least eight sites instead of five. A longer channel matches better than the 0.84 um NAND it starts from, but it slows the stage by half and takes two more sites. The inverter's size changes the relative spread by about the sampling error of the sigmas (2%), so ``dly_inv_4`` keeps a drive of 2.6 um nMOS and 4.0 um pMOS, as the kit's ``inv_4``. No other sizing wins with the block's load: the order is the one that the kit's ``dfxtp_1`` D capacitance and a 0.472 fF hop gave at ``72d4158``, and every stage is 5.5% to 8.4% slower.
 
-The Monte Carlo sigma is cross-checked against a sensitivity estimate, the delay change for a one-sigma threshold shift of each device (a source in series with its gate), added in quadrature over every device that the Monte Carlo varies. The estimate lies between 0.86 and 0.97 of the Monte Carlo sigma for every sizing and edge in the run above, within the 25% that the bench requires. On the library's cells with the sampler on each tap, ``make stage-mc`` at ``8e0dc09`` (200 samples) gave 0.92 (rise), 0.89 (fall) and 0.96 (stage).
+The Monte Carlo sigma is cross-checked against a sensitivity estimate, the delay change for a one-sigma threshold shift of each device (a source in series with its gate), added in quadrature over the devices of the three slices. The estimate lies between 0.86 and 0.97 of the Monte Carlo sigma for every sizing and edge in the run above, within the 25% that the bench requires.
 
 Extraction
 ~~~~~~~~~~

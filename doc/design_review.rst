@@ -76,7 +76,7 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - A Monte Carlo cross-check within a factor of two cannot catch a factor of two.
      - degrades a result
      - A sensitivity estimate from extra simulations, within 25%.
-     - ``make stage-mc``, part of ``make check``, fails outside 25% or when its sample count leaves the result undecided. On the library's cells at ``d282ae3`` the estimate is 0.95 to 0.99 of the Monte Carlo sigma, and over the eight sizings of ``make stage-sizings`` at ``72d4158`` it is 0.86 to 0.97 (stage mismatch bench document).
+     - ``make stage-mc``, part of ``make check``, fails outside 25% or when its sample count leaves the result undecided. Over the eight sizings of ``make stage-sizings`` at ``44c4834``, with the routed block's wiring and the sampler's load, the estimate is 0.86 to 0.97 of the Monte Carlo sigma (stage mismatch bench document).
    * - P1
      - No bench clocks STOP or reads Q. With taps 80 ps apart and STOP reaching bits 8 to 15 20 ps later than bits 0 to 7, the step from bit 7 to 8 is 60 ps (a DNL of -0.25 LSB) and the benches report 0. Sampler offset and a reversed Q order pass as well.
      - degrades a result
