@@ -90,7 +90,7 @@ def file_hash(path):
 def header(title, cell, netlist, corner):
     lines = [
         f"* {title}",
-        ngspice.library_line(corner.process),
+        ngspice.library_line(corner.process, [netlist]),
         f".include {Path(netlist).resolve()}",
         f".temp {number(corner.temp)}",
         f".option gmin={GMIN_S:g}",

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The timing and power views of the library come from the project's own ngspice runs on the netlists that ``signoff extract signoff/beadline.toml`` writes, with the kit's models from ``libs.tech/combined/sky130.lib.spice``. Sign-off simulates the same netlists with the same models, so its ``arcs`` check compares like with like.
+The timing and power views of the library come from the project's own ngspice runs on the netlists that ``signoff extract signoff/beadline.toml`` writes, with the kit's models from ``libs.tech/combined/sky130.lib.spice``. Each deck loads a copy of the corner's section in which the transistor models are cut to those that the cell's netlist names, written under the system's temporary folder, and every other file of the section is read from the kit. The copy gave the same tables as the whole section to the last digit for every cell at both corners (``char/measure.py`` at ``33716f3`` against ``make lib`` at ``966a250``). Sign-off simulates the same netlists with the same models, so its ``arcs`` check compares like with like.
 
 The characteriser in ``char/`` has two steps. The measuring step (``char/measure.py``) runs ngspice and writes each cell's tables at each corner to ``build/char/NAME_CORNER.json``. The writing step (``char/write.py``) turns those tables into the two Liberty files and each cell's Verilog model in about a second, so that a change to the writer, or the ``arc_table_copied`` fault, is rebuilt without simulating again.
 
@@ -22,7 +22,7 @@ The characteriser in ``char/`` has two steps. The measuring step (``char/measure
    * - ``make char-benchmark``
      - the measuring step on one core, two and all, each into ``build/char_benchmark/JOBS/``
 
-Work is split into units of one table at one corner. A table is one arc, one output edge and one side state, swept over 7 input slews by 7 loads from a ``.control`` loop in a single ngspice process that loads the models once. Loading the models takes about 9 s of each run and the 49 transients about 2 s, so the operating points for a cell's leakage are run at the start of its first table, and the sources are then set back, rather than in a run of their own. A cell with an output and no arc (a tie cell) gets a leakage run alone. The units run on a pool of workers, as many as the cores by default (``--jobs``), each in its own folder under ``build/char/run/`` with one ngspice thread.
+Work is split into units of one table at one corner. A table is one arc, one output edge and one side state, swept over 7 input slews by 7 loads from a ``.control`` loop in a single ngspice process that loads the models once. Loading the models takes about 1 s of each run with the cut copy (about 9 s with the whole section) and the 49 transients about 2 s, so the operating points for a cell's leakage are run at the start of its first table, and the sources are then set back, rather than in a run of their own. A cell with an output and no arc (a tie cell) gets a leakage run alone. The units run on a pool of workers, as many as the cores by default (``--jobs``), each in its own folder under ``build/char/run/`` with one ngspice thread.
 
 Conditions
 ----------

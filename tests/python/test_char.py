@@ -27,7 +27,7 @@ STAND_IN_INPUT_PF = 0.002
 STAND_IN_LEAKAGE_NW = 1800.0
 
 
-def no_models(section):
+def no_models(section, netlists=None, devices=()):
     return f"* {section} models left out"
 
 
