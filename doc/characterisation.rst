@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-The timing and power views of the library come from the project's own ngspice runs on the netlists that ``signoff extract signoff/beadline.toml`` writes, with the kit's models from ``libs.tech/combined/sky130.lib.spice``. Each deck loads a copy of the corner's section in which the transistor models are cut to those that the cell's netlist names, written under the system's temporary folder, and every other file of the section is read from the kit. The copy gave the same tables as the whole section to the last digit for every cell at both corners (``char/measure.py`` at ``33716f3`` against ``make lib`` at ``966a250``). Sign-off simulates the same netlists with the same models, so its ``arcs`` check compares like with like.
+The timing and power views of the library come from the project's own ngspice runs on the netlists that ``signoff extract signoff/beadline.toml`` writes, with the kit's models from ``libs.tech/combined/sky130.lib.spice``. Each deck loads a copy of the corner's section in which the transistor models are cut to those that the cell's netlist names, written under the system's temporary folder, and every other file of the section is read from the kit. The copy gave the same tables as the whole section to the last digit for every cell at both corners (``char/measure.py`` at ``f37fb28`` against ``make lib`` at ``966a250``). Sign-off simulates the same netlists with the same models, so its ``arcs`` check compares like with like.
 
 The characteriser in ``char/`` has two steps. The measuring step (``char/measure.py``) runs ngspice and writes each cell's tables at each corner to ``build/char/NAME_CORNER.json``. The writing step (``char/write.py``) turns those tables into the two Liberty files and each cell's Verilog model in about a second, so that a change to the writer, or the ``arc_table_copied`` fault, is rebuilt without simulating again.
 
