@@ -43,15 +43,9 @@ class WiringError(Exception):
 
 def read_text(path, what):
     try:
-        return Path(path).read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise WiringError(f"{path}: no such {what}") from None
-    except IsADirectoryError:
-        raise WiringError(f"{path}: the {what} is a folder") from None
-    except OSError as error:
-        raise WiringError(f"{path}: cannot read the {what}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise WiringError(f"{path}: the {what} is not UTF-8 text") from None
+        return hops.read_text(path, what)
+    except hops.HopError as error:
+        raise WiringError(str(error)) from None
 
 
 def shown(path):
@@ -322,6 +316,33 @@ def toml_string(text):
     return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
+def pin_tables(name, pins):
+    lines = []
+    for pin in pins:
+        lines += [
+            "",
+            f"[{name}.{pin['master']}]",
+            f"netlist = {toml_string(shown(pin['netlist']))}",
+            f"subckt = {toml_string(pin['subckt'])}",
+            f"pin = {toml_string(pin['pin'])}",
+            f"ff = {number(pin['ff'])}",
+        ]
+    return lines
+
+
+def net_tables(name, rows):
+    lines = []
+    for row in rows:
+        lines += [
+            "",
+            f"[[{name}]]",
+            f"net = {toml_string(row['net'])}",
+            f"total_ff = {number(row['total_ff'])}",
+            f"wiring_ff = {number(row['wiring_ff'])}",
+        ]
+    return lines
+
+
 def write_toml(result, commit, netlist_path, def_path):
     hand = result["hand"]
     lines = [
@@ -343,23 +364,7 @@ def write_toml(result, commit, netlist_path, def_path):
         "[cells]",
         f"total_ff = {number(result['in_cells'])}",
     ]
-    for pin in result["pins"]:
-        lines += [
-            "",
-            f"[cells.{pin['master']}]",
-            f"netlist = {toml_string(shown(pin['netlist']))}",
-            f"subckt = {toml_string(pin['subckt'])}",
-            f"pin = {toml_string(pin['pin'])}",
-            f"ff = {number(pin['ff'])}",
-        ]
-    for row in result["rows"]:
-        lines += [
-            "",
-            "[[tap]]",
-            f"net = {toml_string(row['net'])}",
-            f"total_ff = {number(row['total_ff'])}",
-            f"wiring_ff = {number(row['wiring_ff'])}",
-        ]
+    lines += pin_tables("cells", result["pins"]) + net_tables("tap", result["rows"])
     lines += [
         "",
         "# routed length by layer times the sky130hd capacitance per length that OpenROAD uses",
@@ -388,23 +393,7 @@ def write_toml(result, commit, netlist_path, def_path):
         f"nets = {len(output['rows'])}",
         f"cells_ff = {number(output['in_cells'])}",
     ]
-    for pin in output["pins"]:
-        lines += [
-            "",
-            f"[nand_output.cells.{pin['master']}]",
-            f"netlist = {toml_string(shown(pin['netlist']))}",
-            f"subckt = {toml_string(pin['subckt'])}",
-            f"pin = {toml_string(pin['pin'])}",
-            f"ff = {number(pin['ff'])}",
-        ]
-    for row in output["rows"]:
-        lines += [
-            "",
-            "[[nand_output.net]]",
-            f"net = {toml_string(row['net'])}",
-            f"total_ff = {number(row['total_ff'])}",
-            f"wiring_ff = {number(row['wiring_ff'])}",
-        ]
+    lines += pin_tables("nand_output.cells", output["pins"]) + net_tables("nand_output.net", output["rows"])
     return "\n".join(lines) + "\n"
 
 
