@@ -180,7 +180,7 @@ Verilog models
 
 ``cells/NAME/NAME.v`` is generated from the pin description and the function. Each arc has a ``specify`` path whose rise and fall delays are the typical corner's ``cell_rise`` and ``cell_fall`` at the middle slew and the middle load of the table, in ns to 1 ps. A follower pin is a port with no path. The power pins are ports under ``USE_POWER_PINS``.
 
-The ports of every committed model, and of the writer's text for every modelled cell, are held to the cell's schematic and LEF in ``tests/python/test_verilog_ports.py``. The models are read by Yosys with ``USE_POWER_PINS`` defined, and every port of the ``.subckt`` line must then be a model port with the direction of its LEF pin (``INPUT`` as ``input``, ``OUTPUT`` as ``output``, ``INOUT`` as ``inout``), with no other port. Without the define, the model must have exactly the ports whose LEF ``USE`` is neither ``POWER`` nor ``GROUND``. A model that Yosys cannot read fails, as does a cell of ``MODEL_CELLS`` that has no model. Copies of ``dly_inv_4.v`` with a supply renamed inside the ``USE_POWER_PINS`` block (``VPB`` as ``VNW``, ``VPWR`` as ``VDD``) are kept in ``tests/cases/verilog_ports/`` and must be refused with the port named.
+The ports of every committed model, and of the writer's text for every modelled cell, are held to the cell's schematic and LEF in ``tests/python/test_verilog_ports.py``. The models are read by Yosys with ``USE_POWER_PINS`` defined, and every port of the ``.subckt`` line must then be a model port with the direction of its LEF pin (``INPUT`` as ``input``, ``OUTPUT`` as ``output``, ``INOUT`` as ``inout``), with no other port. Without the define, the model must have exactly the ports whose LEF ``USE`` is neither ``POWER`` nor ``GROUND``. A model that Yosys cannot read fails, as does a cell of ``MODEL_CELLS`` that has no model. Two planted patches in ``tests/cases/verilog_ports/`` rename a supply inside the ``USE_POWER_PINS`` block of ``dly_inv_4.v`` (``VPB`` as ``VNW``, ``VPWR`` as ``VDD``). The test applies each to a copy of the committed model, which must be refused with the port named, and a copy cut short inside the block must fail to read.
 
 Senses, corners and library names
 ---------------------------------

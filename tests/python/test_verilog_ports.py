@@ -141,18 +141,8 @@ def test_written_model_ports(tmp_path, cell, power_pins):
 # planted cases
 
 PLANTED = {
-    "dly_inv_4_vnw.v": [
-        "dly_inv_4: port VPB of cells/dly_inv_4/dly_inv_4.spice is no port of "
-        "tests/cases/verilog_ports/dly_inv_4_vnw.v with USE_POWER_PINS",
-        "dly_inv_4: port VNW of tests/cases/verilog_ports/dly_inv_4_vnw.v with USE_POWER_PINS is no port of "
-        "cells/dly_inv_4/dly_inv_4.spice",
-    ],
-    "dly_inv_4_vdd.v": [
-        "dly_inv_4: port VPWR of cells/dly_inv_4/dly_inv_4.spice is no port of "
-        "tests/cases/verilog_ports/dly_inv_4_vdd.v with USE_POWER_PINS",
-        "dly_inv_4: port VDD of tests/cases/verilog_ports/dly_inv_4_vdd.v with USE_POWER_PINS is no port of "
-        "cells/dly_inv_4/dly_inv_4.spice",
-    ],
+    "supply_vpb_as_vnw.patch": ("VPB", "VNW"),
+    "supply_vpwr_as_vdd.patch": ("VPWR", "VDD"),
 }
 
 
@@ -161,25 +151,42 @@ def case_problems(model, power_pins=True):
     return port_problems("dly_inv_4", Path(model), folder / "dly_inv_4.spice", folder / "dly_inv_4.lef", power_pins)
 
 
-@pytest.mark.parametrize("model", PLANTED)
-def test_a_renamed_supply_is_found(model):
-    assert case_problems(CASES / model) == PLANTED[model]
+def planted_copy(tmp_path, patch):
+    """The committed model copied under tmp_path with a planted patch applied; a patch that no longer applies fails."""
+    copy = tmp_path / "cells" / "dly_inv_4" / "dly_inv_4.v"
+    copy.parent.mkdir(parents=True)
+    shutil.copyfile(ROOT / "cells" / "dly_inv_4" / "dly_inv_4.v", copy)
+    applied = subprocess.run(["patch", "-p1", "--batch", "-d", str(tmp_path), "-i", str(CASES / patch)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, f"{patch} does not apply: {applied.stdout.strip()} {applied.stderr.strip()}"
+    return copy
+
+
+@pytest.mark.parametrize("patch", PLANTED)
+def test_a_renamed_supply_is_found(tmp_path, patch):
+    first, renamed = PLANTED[patch]
+    copy = planted_copy(tmp_path, patch)
+    assert case_problems(copy) == [
+        f"dly_inv_4: port {first} of cells/dly_inv_4/dly_inv_4.spice is no port of {copy} with USE_POWER_PINS",
+        f"dly_inv_4: port {renamed} of {copy} with USE_POWER_PINS is no port of cells/dly_inv_4/dly_inv_4.spice",
+    ]
 
     # the supplies are outside the module without the define, so the rename shows only with it
-    assert case_problems(CASES / model, power_pins=False) == []
+    assert case_problems(copy, power_pins=False) == []
 
 
-@pytest.mark.parametrize(
-    "model, message",
-    [
-        ("dly_inv_4_truncated.v", "tests/cases/verilog_ports/dly_inv_4_truncated.v with USE_POWER_PINS: yosys cannot "
-         "read it: ERROR: Unterminated preprocessor conditional!"),
-        ("missing.v", "tests/cases/verilog_ports/missing.v: no Verilog model of dly_inv_4"),
-    ],
-)
-def test_an_unreadable_model_fails(model, message):
+def test_a_cut_short_model_fails(tmp_path):
+    model = tmp_path / "dly_inv_4.v"
+    lines = (ROOT / "cells" / "dly_inv_4" / "dly_inv_4.v").read_text().splitlines(keepends=True)
+    model.write_text("".join(lines[:10]))
+    message = f"{model} with USE_POWER_PINS: yosys cannot read it: ERROR: Unterminated preprocessor conditional!"
     with pytest.raises(AssertionError, match=re.escape(message)):
-        case_problems(CASES / model)
+        case_problems(model)
+
+
+def test_a_missing_model_fails(tmp_path):
+    with pytest.raises(AssertionError, match=re.escape(f"{tmp_path / 'missing.v'}: no Verilog model of dly_inv_4")):
+        case_problems(tmp_path / "missing.v")
 
 
 def test_a_model_of_another_cell_fails(tmp_path):
