@@ -167,7 +167,7 @@ $(1)/delay_line.odb $(1)/delay_line.def &: $(1)/delay_line.flat.v block/delay_li
 	N=$(2) BLOCK_DIR=$(1) THREADS=$(JOBS) openroad -no_init -exit block/delay_line.tcl \
 		>$(1)/pnr.log 2>&1 || { tail -n 30 $(1)/pnr.log; exit 1; }
 
-$(1)/delay_line.gds: $(1)/delay_line.def block/def2gds.tcl
+$(1)/delay_line.gds: $(1)/delay_line.def block/def2gds.tcl block/read_def.tcl
 	BLOCK_DIR=$(1) $(MAGIC) block/def2gds.tcl </dev/null >$(1)/def2gds.log 2>&1 \
 		|| { tail -n 30 $(1)/def2gds.log; exit 1; }
 endef
@@ -184,8 +184,9 @@ block-hops: build/block/delay_line.def
 
 # the block extracted flat with capacitance only, as sign-off extracts the cells; Magic leaves its .ext
 # files in build/block/extract
-build/block/delay_line.c.spice: build/block/delay_line.def block/extract.tcl \
+build/block/delay_line.c.spice: build/block/delay_line.def block/extract.tcl block/read_def.tcl \
 		$(foreach cell,$(BLOCK_CELLS),cells/$(cell)/$(cell).mag)
+	rm -f $@
 	BLOCK_DIR=build/block $(MAGIC) block/extract.tcl </dev/null >build/block/extract.log 2>&1 \
 		|| { tail -n 30 build/block/extract.log; exit 1; }
 	test -s $@ || { tail -n 30 build/block/extract.log; echo "Magic wrote no $@"; exit 1; }
