@@ -57,11 +57,8 @@ def nominal_delays(sizing, loads, corner, workers, work):
 
 def choose(figures):
     """The cheapest stand-in whose nominal stage delay is within PAIR_LIMIT of the full sampler's at every corner."""
-    fitting = []
-    for kind in STAND_INS:
-        differences = [figures["corners"][corner]["difference"][kind] for corner in figures["corners"]]
-        if all(abs(value) <= PAIR_LIMIT for value in differences):
-            fitting.append(kind)
+    fitting = [kind for kind in STAND_INS if stage_mc.fits_every_corner(
+        {corner: entry["difference"][kind] for corner, entry in figures["corners"].items()})]
     if not fitting:
         return None
     return min(fitting, key=lambda kind: figures["cost"][kind]["sample"])

@@ -902,12 +902,14 @@ def capacitor_fits(runner, sizing, wiring, full_nominals):
     for name, future in futures.items():
         found = runner.gather([future])[0]
         differences[name] = stage_of(found) / stage_of(full_nominals[name]) - 1
-    return differences, capacitor_chosen(differences)
+    return differences, fits_every_corner(differences)
 
 
-def capacitor_chosen(differences):
+def fits_every_corner(differences):
+    """Whether a stand-in's relative differences from the full sampler, by corner, are within PAIR_LIMIT at every
+    corner of CORNERS."""
     if set(differences) != {corner.name for corner in CORNERS}:
-        raise BenchError(f"the capacitor was compared at {', '.join(differences) or 'no corner'}, "
+        raise BenchError(f"the stand-in was compared at {', '.join(differences) or 'no corner'}, "
                          f"not at every one of {', '.join(corner.name for corner in CORNERS)}")
     return all(abs(value) <= PAIR_LIMIT for value in differences.values())
 

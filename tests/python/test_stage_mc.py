@@ -270,12 +270,12 @@ def test_stand_in_pairing_is_the_largest_stray_in_either_order():
     (-0.00499, -0.00499, True), (-0.00501, 0.0, False), (0.0, -0.00501, False),
 ])
 def test_capacitor_chosen_within_the_limit_at_both_corners(tt, ss, chosen):
-    assert stage_mc.capacitor_chosen({"tt": tt, "ss": ss}) is chosen
+    assert stage_mc.fits_every_corner({"tt": tt, "ss": ss}) is chosen
 
 
 def test_capacitor_choice_needs_both_corners():
-    with pytest.raises(stage_mc.BenchError, match="compared at tt, not at every one of tt, ss"):
-        stage_mc.capacitor_chosen({"tt": 0.001})
+    with pytest.raises(stage_mc.BenchError, match="stand-in was compared at tt, not at every one of tt, ss"):
+        stage_mc.fits_every_corner({"tt": 0.001})
 
 
 def test_stand_in_check_without_pairs_is_refused():
