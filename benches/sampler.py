@@ -15,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ngspice
-from stage_mc import NAND_PORTS, INV_PORTS, BenchError, Cell, hop_capacitance
+from stage_mc import CORNERS, NAND_PORTS, INV_PORTS, BenchError, Cell, Corner, hop_capacitance
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -31,16 +31,6 @@ SAMPLER_PORTS = ("CLK", "D", "Q", "VPWR", "VGND", "VPB", "VNB")
 TAP_INV = "dly_inv_4"
 TAP_NAND = "dly_nand2_1"
 
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    section: str
-    vdd: float
-    temperature: float
-
-
-CORNERS = (Corner("tt", "tt", 1.80, 25), Corner("ss", "ss", 1.60, 100))
 
 # bench conditions
 CLOCK_SLEW = 60e-12
