@@ -58,7 +58,7 @@ The times below were measured with ``.ci/run`` on a clean clone with an empty HO
 
 Most of the time saved came from three changes. The stage bench's taps carry a capacitor of the sampler's D charge in place of the sampler extracted with wire resistance, checked against the full sampler on ten paired seeds (stage mismatch bench document, Tap load). Every ngspice deck of the benches and the characteriser loads a copy of the kit's model section cut to the transistors that it names, which loads in about 1 s where the whole section takes about 9 s. pytest runs its tests on both cores (pytest-xdist).
 
-The stage Monte Carlo and the sampler bench together took 179 s, inside the 5 minutes that leave the sampler's offset bench its share of the 7 minutes. The same run at ``a98203b``, after a change to the tap wiring script alone, took 492 s in all and 223 s for the two benches (79 s and 144 s), and at ``70ebbb7``, after the block scripts shared their DEF reading, 605 s in all, 133 s of unit tests and 247 s for the two benches (94 s and 153 s), so the lines vary by up to a third from run to run, and the two benches stayed inside their 5 minutes in every run. Within sign-off, the ``faults`` check took 55 s. It includes ``arc_table_copied``, whose copy is rebuilt by ``make lib-write lib-views`` in under a second (R9), and ``en_left_to_abutment``, whose copy runs ``make block`` again.
+The stage Monte Carlo and the sampler bench together took 179 s, inside the 5 minutes that leave the sampler's offset bench its share of the 7 minutes. The same run at ``a98203b``, after a change to the tap wiring script alone, took 492 s in all and 223 s for the two benches (79 s and 144 s), and at ``70ebbb7``, after the block scripts shared their DEF reading, 605 s in all, 133 s of unit tests and 247 s for the two benches (94 s and 153 s), and at ``4074e63``, after a change to the sampler bench's corner table alone, 710 s in all and 313 s for the two benches (120 s and 193 s). In that run every line was slower, the build 94 s against 62 to 88 s and sign-off 111 s against 79 to 94 s, so the host ran slower, and the two benches passed their 5 minutes by 13 s. The lines vary by up to half from run to run, so the benches hold no margin on a slow host, and the overrun stands in ``signoff/pending``. Within sign-off, the ``faults`` check took 55 s. It includes ``arc_table_copied``, whose copy is rebuilt by ``make lib-write lib-views`` in under a second (R9), and ``en_left_to_abutment``, whose copy runs ``make block`` again.
 
 Characterisation
 ----------------
