@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 BEADLINE := build/cmake/beadline
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings twins stage-mc stage-loads stage-sizings sampler block stack3 block-picture block-hops block-extract tap-wiring clean
+.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings twins stage-mc stage-loads stage-sizings sampler sampler-offset sampler-offset-kit block stack3 block-picture block-hops block-extract tap-wiring clean
 
 all: layouts stream
 
@@ -148,6 +148,15 @@ build/extracted/sky130_fd_sc_hd__dfxtp_1.spice: benches/kit/kit.toml
 sampler: extract build/extracted/sky130_fd_sc_hd__dfxtp_1.spice
 	python3 benches/sampler.py --jobs $(JOBS)
 
+# the sampler's decision offset over mismatch against a sensitivity estimate, and the kit's dfxtp_1 on the same
+# bench for the manual
+sampler-offset: extract benches/tap_wiring.toml
+	python3 benches/sampler_offset.py
+
+sampler-offset-kit: extract build/extracted/sky130_fd_sc_hd__dfxtp_1.spice benches/tap_wiring.toml
+	python3 benches/sampler_offset.py --netlist build/extracted/sky130_fd_sc_hd__dfxtp_1.spice \
+		--work build/sampler_offset_kit
+
 # the routed delay line: Yosys elaborates, OpenROAD places and routes, Magic writes the GDS. Router
 # violations leave every output written; only a tool error fails the target. stack3 is the three-row
 # stack (one measured slice) in build/block/stack3.
@@ -212,7 +221,7 @@ signoff: all lib
 # every step runs whatever the ones before it did, so that signoff judges the block even when make
 # block failed, and any failure fails make check at the end; the block comes first because the
 # unit tests read it
-CHECK_STEPS := block test lib signoff stage-mc sampler
+CHECK_STEPS := block test lib signoff stage-mc sampler sampler-offset
 
 check:
 	@failed=""; for step in $(CHECK_STEPS); do \
