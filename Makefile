@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 BEADLINE := build/cmake/beadline
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings twins stage-mc stage-loads stage-sizings sampler sampler-offset sampler-offset-kit block stack3 block-picture block-hops block-extract tap-wiring clean
+.PHONY: all tool layouts stream views lef-views lib-views extract lib lib-write char-benchmark check test signoff sizings twins stage-mc stage-loads stage-sizings sampler sampler-sizings sampler-sizing-study sampler-offset sampler-offset-kit block stack3 block-picture block-hops block-extract tap-wiring clean
 
 all: layouts stream
 
@@ -99,6 +99,43 @@ $(foreach cell,$(SIZINGS) nand_plain_c,$(eval $(call sizing_rule,$(cell))))
 
 sizings: $(foreach cell,$(SIZINGS) nand_plain_c,build/sizings/$(cell)/$(cell).mag)
 	signoff extract benches/sizings/sizings.toml $(SIZINGS) nand_plain_c
+
+# sizings of the sampler's D inverter and master latch for its decision-offset Monte Carlo
+SAMPLER_SIZINGS := samp_d2 samp_m2 samp_m3 samp_m4
+
+# the LEF is only for the drc and lvs checks of signoff run benches/sampler_sizings/sampler_sizings.toml
+define sampler_sizing_rule
+build/sampler_sizings/$(1)/$(1).mag: benches/sampler_sizings/$(1).slice tech/template.toml $(BEADLINE)
+	@mkdir -p $$(@D)
+	$(BEADLINE) -t tech/template.toml -o $$@ $$<
+
+build/sampler_sizings/cells/$(1)/$(1).lef build/sampler_sizings/gds/$(1).gds &: build/sampler_sizings/$(1)/$(1).mag \
+		tech/stream.tcl
+	@mkdir -p build/sampler_sizings/cells/$(1) build/sampler_sizings/gds
+	CELL=$(1) LAYOUT_DIR=build/sampler_sizings BUILD_DIR=build/sampler_sizings $(MAGIC) tech/stream.tcl </dev/null \
+		>build/sampler_sizings/stream_$(1).log 2>&1 || { cat build/sampler_sizings/stream_$(1).log; exit 1; }
+endef
+$(foreach cell,$(SAMPLER_SIZINGS),$(eval $(call sampler_sizing_rule,$(cell))))
+
+sampler-sizings: $(foreach cell,$(SAMPLER_SIZINGS),build/sampler_sizings/$(cell)/$(cell).mag \
+		build/sampler_sizings/cells/$(cell)/$(cell).lef)
+	signoff extract benches/sampler_sizings/sampler_sizings.toml $(SAMPLER_SIZINGS)
+
+# the offset bench and the sampler bench (tt) on the library's sampler and each sizing, and the table that weighs
+# them; the sampler bench takes a netlist only under the library cell's name, so each sizing's is renamed in a copy
+SAMPLER_STUDY := tdc_samp_dff_1 $(SAMPLER_SIZINGS)
+
+sampler-sizing-study: sampler-sizings extract benches/tap_wiring.toml stage-mc
+	for cell in $(SAMPLER_STUDY); do \
+		mkdir -p build/sampler_sizings/$$cell; \
+		sed -e "s/^\.subckt $$cell /.subckt tdc_samp_dff_1 /" -e "s/^\.ends $$cell\$$/.ends tdc_samp_dff_1/" \
+			build/extracted/$$cell.spice > build/sampler_sizings/$$cell/tdc_samp_dff_1.spice; \
+		python3 benches/sampler.py --netlist build/sampler_sizings/$$cell/tdc_samp_dff_1.spice --cell tdc_samp_dff_1 \
+			--corner tt --out build/sampler_sizings/$$cell/sampler; \
+		python3 benches/sampler_offset.py --netlist build/extracted/$$cell.spice \
+			--work build/sampler_sizings/$$cell/offset; \
+	done
+	python3 benches/sampler_sizing.py $(foreach cell,$(SAMPLER_STUDY),--sizing $(cell):$(if $(filter tdc_samp_dff_1,$(cell)),cells/$(cell),benches/sampler_sizings)/$(cell).slice:build/sampler_sizings/$(cell)/offset/sampler_offset.json:build/sampler_sizings/$(cell)/sampler/sampler.json)
 
 # capacitance-only twins of the inverter and the sampler: the committed layout and schematic under the name
 # NAME_c, for the stage bench's loads and the tap wiring of the routed block (dly_nand2_1 is extracted so already)
