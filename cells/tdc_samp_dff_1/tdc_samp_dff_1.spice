@@ -5,17 +5,17 @@ XMP_CKB CKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMN_CK CK CKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP_CK CK CKB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 * input inverter
-XMN_DB DB D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP_DB DB D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMN_DB DB D VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMP_DB DB D VPWR VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 * master: input gate, forward inverter, feedback gate, feedback inverter
-XMP_MI DB CK M VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XMN_MI M CKB DB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN_MB MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP_MB MB M VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XMP_MF M CKB F VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
-XMN_MF F CK M VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN_F F MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP_F F MB VPWR VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMP_MI DB CK M VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+XMN_MI M CKB DB VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMN_MB MB M VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMP_MB MB M VPWR VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+XMP_MF M CKB F VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+XMN_MF F CK M VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMN_F F MB VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMP_F F MB VPWR VPB sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
 * slave: input gate, forward inverter, feedback gate, feedback inverter
 XMP_SI MB CKB S VPB sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMN_SI S CK MB VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -462,9 +462,10 @@ def test_whole_bench_on_the_stand_in(tmp_path):
     figures = json.loads((tmp_path / "sampler.json").read_text())["cells"]["tdc_samp_dff_1"]["corners"]["tt"]
     assert 100e-12 < figures["clock_to_q"]["rise"] < 400e-12
     assert 100e-12 < figures["clock_to_q"]["fall"] < 400e-12
-    for pin in ("d_capacitance", "clk_capacitance"):
+    # D enters a 1.10 and 0.84 um inverter, CLK one of 0.55 and 0.42 um
+    for pin, low, high in (("d_capacitance", 1.5e-15, 4e-15), ("clk_capacitance", 0.8e-15, 2e-15)):
         for edge in sampler.EDGES:
-            assert 0.8e-15 < figures[pin][edge] < 2e-15
+            assert low < figures[pin][edge] < high
     energy = figures["energy"]
     assert energy["d_low"] == pytest.approx(energy["d_high"], rel=0.05)
     assert energy["d_toggling"] > 1.5 * energy["d_low"]
