@@ -133,7 +133,7 @@ sampler-sizing-study: sampler-sizings extract benches/tap_wiring.toml stage-mc
 		python3 benches/sampler.py --netlist build/sampler_sizings/$$cell/tdc_samp_dff_1.spice --cell tdc_samp_dff_1 \
 			--corner tt --out build/sampler_sizings/$$cell/sampler; \
 		python3 benches/sampler_offset.py --netlist build/extracted/$$cell.spice \
-			--work build/sampler_sizings/$$cell/offset; \
+			--work build/sampler_sizings/$$cell/offset --no-limit; \
 	done
 	python3 benches/sampler_sizing.py $(foreach cell,$(SAMPLER_STUDY),--sizing $(cell):$(if $(filter tdc_samp_dff_1,$(cell)),cells/$(cell),benches/sampler_sizings)/$(cell).slice:build/sampler_sizings/$(cell)/offset/sampler_offset.json:build/sampler_sizings/$(cell)/sampler/sampler.json)
 
@@ -192,7 +192,7 @@ sampler-offset: extract benches/tap_wiring.toml
 
 sampler-offset-kit: extract build/extracted/sky130_fd_sc_hd__dfxtp_1.spice benches/tap_wiring.toml
 	python3 benches/sampler_offset.py --netlist build/extracted/sky130_fd_sc_hd__dfxtp_1.spice \
-		--work build/sampler_offset_kit
+		--work build/sampler_offset_kit --no-limit
 
 # the routed delay line: Yosys elaborates, OpenROAD places and routes, Magic writes the GDS. Router
 # violations leave every output written; only a tool error fails the target. stack3 is the three-row

@@ -67,6 +67,8 @@ SAMPLERS_PER_DECK = 2
 DEFAULT_SAMPLES = 74
 DEFAULT_DEVICE_SAMPLES = 500
 DEFAULT_SEED = 1
+# offset sigma of the library's sampler at tt, from the run that chose its sizing (5.34 and 9.91 ps) with 5% above
+SIGMA_LIMIT = {"rise": 5.6e-12, "fall": 10.4e-12}
 AGREEMENT = stage_mc.AGREEMENT
 DECIDED_AT = stage_mc.DECIDED_AT
 
@@ -591,8 +593,13 @@ def summarise(offsets, sensitivity, devices, nominal, clock_slew):
     }
 
 
-def verdicts(summary):
+def verdicts(summary, limits=None):
     messages = []
+    for test, limit in (limits or {}).items():
+        sigma = summary["offset"][test]["sigma"]
+        if not sigma <= limit:
+            messages.append(f"offset sigma on a {test} of D is {sigma * 1e12:.3f} ps, above the limit of "
+                            f"{limit * 1e12:g} ps")
     slew_ = summary["clock_slew"]
     if abs(slew_ / CLOCK_SLEW - 1) > CLOCK_SLEW_TOLERANCE:
         messages.append(f"CLK slew {slew_ * 1e12:.1f} ps, more than {CLOCK_SLEW_TOLERANCE * 100:g}% from "
@@ -705,6 +712,9 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=DEFAULT_SEED, help="base seed of every sample")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once")
     parser.add_argument("--work", default=str(ROOT / "build" / "sampler_offset"), help="folder of the run folders")
+    parser.add_argument("--no-limit", action="store_true",
+                        help="report the offset sigma without holding it to the library sampler's limit, for another "
+                             "cell or sizing")
     options = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -738,7 +748,7 @@ def main(argv=None):
     output.write_text(json.dumps(summary, indent=2) + "\n")
     text.write_text(report + "\n")
     status = 0
-    for message in verdicts(summary):
+    for message in verdicts(summary, None if options.no_limit else SIGMA_LIMIT):
         print(f"sampler_offset: {message}", file=sys.stderr)
         status = 1
     return status

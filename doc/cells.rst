@@ -10,12 +10,12 @@ cell                sites  width     area         function
 ``tap``             1      0.46 um   2.502 um2    n-tap to VPWR, p-tap to VGND
 ``dly_nand2_1``     5      2.30 um   12.512 um2   Y = !(A & EN), with the enable bus
 ``dly_inv_4``       4      1.84 um   10.010 um2   Y = !A
-``tdc_samp_dff_1``  20     9.20 um   50.048 um2   Q = D at the rising edge of CLK
+``tdc_samp_dff_1``  26     11.96 um  65.062 um2   Q = D at the rising edge of CLK
 ``fill_1``          1      0.46 um   2.502 um2    none
 ``fill_4``          4      1.84 um   10.010 um2   none
 ==================  =====  ========  ===========  ========================================
 
-The areas are the ``area_um2`` figures of ``signoff run signoff/beadline.toml`` at ``3be170a``, and that of ``tdc_samp_dff_1`` at ``d0e04a8``.
+The areas are the ``area_um2`` figures of ``signoff run signoff/beadline.toml`` at ``3be170a``, and that of ``tdc_samp_dff_1`` at ``3510461``.
 
 Delay stage
 -----------
@@ -169,13 +169,13 @@ stripe   gate       pMOS between       nMOS between       device
 2        CLK        VPWR, CKB          VGND, CKB          first clock inverter
 break
 3        CKB        CK, VPWR           CK, VGND           second clock inverter
-4        D          VPWR, DB           VGND, DB           input inverter
+4        D          VPWR, DB           VGND, DB           input inverter (wide)
 5        VGND       DB, DB             DB, F (off)        isolation
-6        CK         DB, M              F, M               master input pMOS, feedback nMOS
-7        CKB        M, F               M, DB              master feedback pMOS, input nMOS
+6        CK         DB, M              F, M               master input pMOS, feedback nMOS (wide)
+7        CKB        M, F               M, DB              master feedback pMOS, input nMOS (wide)
 8        VGND       F, F               DB, F (off)        isolation
-9        MB         F, VPWR            F, VGND            master feedback inverter
-10       M          VPWR, MB           VGND, MB           master forward inverter
+9        MB         F, VPWR            F, VGND            master feedback inverter (wide)
+10       M          VPWR, MB           VGND, MB           master forward inverter (wide)
 11       VGND       MB, MB             MB, G (off)        isolation
 12       CKB        MB, S              G, S               slave input pMOS, feedback nMOS
 13       CK         S, G               S, MB              slave feedback pMOS, input nMOS
@@ -184,23 +184,61 @@ break
 16       S          VPWR, SB           VGND, SB           slave forward inverter
 =======  =========  =================  =================  ==================================
 
-Every gate on VGND is contacted below its nMOS and strapped to the rail (the beadline tool document, Diffusion rows), so the four isolating stripes take neither contact row and need no route. The 16 stripes and the break take 20 sites (9.20 um). The schematic lists the eight devices of the isolating stripes beside the 24 of the flip-flop, because the layout holds them.
+Every gate on VGND is contacted below its nMOS and strapped to the rail (the beadline tool document, Diffusion rows), so the four isolating stripes take neither contact row and need no route. The stripes marked wide carry 1.10 um pMOS and 0.84 um nMOS (Sizing), and the others 0.55 and 0.42 um. Each of the six places where a row changes width at a shared contact takes a site, so the 16 stripes and the break take 26 sites (11.96 um). The schematic lists the eight devices of the isolating stripes beside the 24 of the flip-flop, because the layout holds them.
 
-A split stripe with its pMOS on VPWR and its nMOS on VGND would isolate the clock inverters in one site instead of the break's two, for 19 sites. Its pMOS half must take the upper contact row (track 7), which leaves both neighbours the lower one. In scratch runs of ``beadline`` while the cell was designed (not committed), none of the 1152 orders of the ten groups of stripes that need five isolations and at most one split stripe routed in 19 sites with the template's costs, with four to twelve pin places for each order, and none of the first 902 routed with the retry costs as well. With a break in place of the split stripe (20 sites), the best orders left one net open with the template's costs, and the order above routes with the retry costs (the beadline tool document, Router). The pin places are those of that order.
+In the first drawing, with every device at the least width, a split stripe with its pMOS on VPWR and its nMOS on VGND would have isolated the clock inverters in one site instead of the break's two, for 19 sites in place of 20. Its pMOS half must take the upper contact row (track 7), which leaves both neighbours the lower one. In scratch runs of ``beadline`` while the cell was designed (not committed), none of the 1152 orders of the ten groups of stripes that need five isolations and at most one split stripe routed in 19 sites with the template's costs, with four to twelve pin places for each order, and none of the first 902 routed with the retry costs as well. With a break in place of the split stripe (20 sites), the best orders left one net open with the template's costs, and the order above routes with the retry costs (the beadline tool document, Router). The pin places are those of that order, and the redrawn cell keeps both.
 
 Area
 ~~~~
 
-The sampler is 20 sites, 50.048 um2, 2.50 times the 20.02 um2 of ``sky130_fd_sc_hd__dfxtp_1``, whose row is half as tall. The ``[[goal]]`` of ``signoff/beadline.toml`` holds ``tdc_samp_dff_1.area_um2`` to at most 50.05 um2, and ``goals`` passed in ``signoff run signoff/beadline.toml`` at ``d0e04a8``. With breaks alone it would take 24 sites.
+The sampler is 26 sites, 65.062 um2, 3.25 times the 20.02 um2 of ``sky130_fd_sc_hd__dfxtp_1``, whose row is half as tall. The ``[[goal]]`` of ``signoff/beadline.toml`` holds ``tdc_samp_dff_1.area_um2`` to at most 65.07 um2, and ``goals`` passed in ``signoff run signoff/beadline.toml`` at ``3510461``. The first drawing was 20 sites (50.048 um2) under a goal of 50.05 um2. The goal was set again from the redrawn layout because the offset bench chose wider devices for the D inverter and the master latch, which cost the six sites of their width steps (Sizing). With breaks alone the first drawing would have taken 24 sites.
 
 Device sizes
 ~~~~~~~~~~~~
 
-Every nMOS is 0.42 um wide, the least that diff/tap.2 allows, and every pMOS 0.55 um, all at L = 0.15 um. One width in each row lets every shared contact keep one width, where a width step would take a site. The sizes were chosen for the line:
+The D inverter and the four stripes of the master latch (CK, CKB, M and MB) carry 1.10 um pMOS and 0.84 um nMOS, and every other device 0.55 um pMOS and 0.42 um nMOS, the least that diff/tap.2 allows. Every gate is 0.15 um long.
 
-* The D inverter is the tap's only load from the sampler. At 0.42 and 0.55 um the D pin takes 1.73 fF after extraction, against 1.83 fF for ``dfxtp_1`` on the same bench, beside the next stage's A pin on the same tap.
-* The first clock inverter is the only load on STOP. The CLK pin takes 1.70 fF, so the 18 samplers of the line put 30.6 fF on STOP, against 36.5 fF with ``dfxtp_1``.
-* Clock to Q with D from a real tap is 391 ps (rise) and 433 ps (fall) at tt, 13% and 22% slower than ``dfxtp_1`` on the same bench. Clock to Q only delays the moment at which the code can be read. It is the same for every bit of the line and does not enter the width of a code, so the smallest devices are kept.
+* The decision offset is set in the D inverter and the master latch, and its spread over mismatch sets the spread of the code (Decision offset). Their size comes from the sizing study below.
+* The first clock inverter is the only load on STOP and stays at the least width. The CLK pin takes 1.72 fF after extraction, so the 18 samplers of the line put 31.0 fF on STOP, against 36.5 fF with ``dfxtp_1``.
+* The D pin takes 3.01 fF, against 1.73 fF in the first drawing and 1.83 fF for ``dfxtp_1`` on the same bench, and it loads every tap of the line beside the next stage's A pin.
+* The slave and the output inverter stay at the least width. Clock to Q only delays the moment at which the code can be read. It is the same for every bit of the line and does not enter the width of a code.
+
+Sizing
+~~~~~~
+
+``make sampler-sizing-study`` generates the four sizings of ``benches/sampler_sizings/`` (``make sampler-sizings``), and runs the offset bench and the sampler bench at tt on each and on the first drawing, all extracted with wire resistance. ``benches/sampler_sizing.py`` weighs them. A code width is one stage delay plus the difference of two neighbouring offsets, so its sigma is sqrt(s\ :sup:`2` + 2 o\ :sup:`2`), with s the stage's sigma (0.747 ps, ``make stage-mc``) and o the offset sigma on a rising D. Mismatch falls as the square root of the area, so the sizings are compared by that sigma times the square root of the slice's area, the sampler with ``tap``, ``dly_nand2_1`` and ``dly_inv_4`` (10 sites). The figures are the runs at ``6557ea8``.
+
+===============  =====  ===============  =============  ===========  =========  ==========  =============  ==========  ===========  ===============
+sizing           sites  D inv / master   rise sigma ps  fall sigma   D (fF)     CLK (fF)    clock to Q ps  slice um2   code ps      sigma x sqrt(A)
+===============  =====  ===============  =============  ===========  =========  ==========  =============  ==========  ===========  ===============
+first drawing    20     1x / 1x          8.70           17.62        1.727      1.699       391 / 433      75.07       12.33        106.9
+``samp_d2``      22     2x / 1x          6.95           15.38        3.074      1.886       360 / 431      80.08       9.86         88.2
+``samp_m2``      26     2x / 2x          5.34           9.91         3.014      1.722       350 / 456      90.09       7.59         72.0
+``samp_m3``      26     3x / 3x          5.67           10.16        4.278      1.722       350 / 474      90.09       8.05         76.4
+``samp_m4``      36     4x / 4x          5.44           10.39        6.138      1.720       374 / 523      115.11      7.73         83.0
+===============  =====  ===============  =============  ===========  =========  ==========  =============  ==========  ===========  ===============
+
+1x is 0.55 um pMOS and 0.42 um nMOS, and the nMOS of ``samp_m4`` is drawn as three fingers. ``samp_m2`` gives the least spread for its area and is the sampler now. Past twice the least width the offset sigma no longer falls in these runs, while the D capacitance and the area grow. ``samp_m3`` failed two checks of its own runs, which do not bear on the choice: its sensitivity estimate came to 0.743 of the Monte Carlo sigma on a falling D, outside the 25% band, and its lumped D load lay more than 20% from its charge figure. The larger D capacitance loads every tap and slows the stage (Delay stage), but the stage's own spread stays far below the offset's share of a code width.
+
+Decision offset
+~~~~~~~~~~~~~~~
+
+The offset bench (sampler offset bench document) gives the sampler's decision offset over 74 mismatch samples at tt, against ``dfxtp_1`` on the same bench. The library's sampler is a run at ``36a5a7d``, and the first drawing and ``dfxtp_1`` are runs at ``6557ea8``.
+
+=========================  =====  ==================  ==================  ==================
+figure                     unit   ``tdc_samp_dff_1``  first drawing       ``dfxtp_1``
+=========================  =====  ==================  ==================  ==================
+mean offset, D rise        ps     63.35               76.54               40.16
+mean offset, D fall        ps     33.05               91.25               85.06
+sigma, D rise              ps     5.33                8.70                6.40
+sigma, D fall              ps     9.91                17.62               10.37
+code width sigma (rise)    ps     7.53                12.31               9.05
+metastable, rise and fall         65 and 74 of 74     73 and 74 of 74     55 and 52 of 74
+=========================  =====  ==================  ==================  ==================
+
+The code width sigma is the offset's share alone, sqrt(2) times the sigma on a rising D. On a rising D the redrawn sampler spreads 17% less than ``dfxtp_1``, and it decides 23 ps earlier. The aperture (setup plus hold) comes with the sequential arcs and stands in ``signoff/pending``.
+
+The bench's own limit on the offset sigma in ``make check`` (5.6 ps on a rising D and 10.4 ps on a falling D) stands in for a ``[[spec]]`` row of ``signoff/beadline.toml``. ``signoff`` runs a library's bench as one run a mismatch sample, and each run loads the models and the cells again. With the whole model section (about 7 s a load) and about ten transients of 0.5 s in each of 74 runs, the row would take an estimated 1000 s of CPU time, about eight minutes on two cores, where the library's sign-off has 3.
 
 After extraction
 ~~~~~~~~~~~~~~~~
@@ -227,4 +265,4 @@ The rise and fall pin capacitances agree to the last digit shown, because the ch
 
 The D capacitance is checked against a second simulation: the capacitor that, put on the tap in place of the sampler, gives the same tap delay, found by 12 steps of bisection between 0 and 20 fF. The bench fails if the two differ by more than 20%, which a factor of two or a charge taken on the wrong edge would exceed. The capacitor is 0.884 (rise) and 0.850 (fall) of the charge figure at tt for the sampler, and 0.827 and 0.807 for ``dfxtp_1``. It comes out smaller because part of the input inverter's Miller charge arrives after the tap has crossed 50%.
 
-The sampler's own TDC figures (decision offset, its spread over mismatch and the aperture), its Liberty and its Verilog model are not built yet and stand in ``signoff/pending``.
+The sampler's aperture, its Liberty and its Verilog model come with its sequential arcs and stand in ``signoff/pending``.

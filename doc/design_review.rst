@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below come from the review of the architecture (R1 to R13), from a second reading of the plan (P1 and P2), from the review of steps 4 to 6 and of the first cells against the kit's (B1 to B8), from the review of the sampler step (S1 to S4), and from the review of steps 6 and 7 (T3, the only one of T1 to T5 whose part is built). Each row gives the failing case, how much it matters, the fix in the design or the reason there is none, and the test or run that covers it. A part that is not built yet says so, and its item stands in ``signoff/pending``.
+The findings below come from the review of the architecture (R1 to R13), from a second reading of the plan (P1 and P2), from the review of steps 4 to 6 and of the first cells against the kit's (B1 to B8), from the review of the sampler step (S1 to S4), and from the review of steps 6 and 7 (T3 and T5, the two of T1 to T5 whose parts are built). Each row gives the failing case, how much it matters, the fix in the design or the reason there is none, and the test or run that covers it. A part that is not built yet says so, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -146,9 +146,14 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - The sampler's offset spread adds sqrt(2) sigma to a code width, not sigma.
      - degrades a result
      - The flip offset of each mismatch sample, added in quadrature as sqrt(2) sigma, cross-checked against a sensitivity estimate within 25%.
-     - Not built (``plan:bench:sampler_offset``).
+     - ``make sampler-offset`` (``benches/sampler_offset.py``, in ``make check``): 74 offsets an edge, which decide the agreement, and the bench fails an undecided or failed agreement. The search, the least and greatest offset, a missing or garbled netlist and one nominal offset against a deck that steps D by 0.5 ps are tested in ``tests/python/test_sampler_offset.py``. The estimate is 1.015 (rise) and 0.863 (fall) of the Monte Carlo sigma of the library's sampler at ``36a5a7d`` (sampler offset bench document).
    * - T3
      - The stand-in load of the stage bench was to be checked against the full sampler on the same seeds, but the samplers sat between the slices and shifted the mismatch draws, so the per-sample differences spread by 2.27 ps and the check needed 73 samples of the full sampler.
      - breaks the budget
      - The samplers (or the stand-in capacitors) follow every slice in the deck, so the slices draw the same values whatever the load, and ten seeds decide the check.
      - ``test_samplers_follow_every_slice``, ``test_twin_pairs_with_the_full_sampler`` and ``test_capacitor_pairs_with_the_full_sampler`` in ``tests/python/test_stage_mc.py``. On the first seed the capacitance-only twin of the sampler and the capacitor of the sampler's D charge shift the rise and fall delays by the same amount as the full sampler, to within 0.001 ps for the twin and 0.049 ps for the capacitor, which does not follow the sampler's own mismatch. The stand-in check of ``make stage-mc`` pairs ten seeds in every run (stage mismatch bench document, Tap load).
+   * - T5
+     - The sampler's decision-offset spread was about 11.4 ps at tt against 0.69 ps for the stage delay, so each code width spread by about 16 ps, and the sampler's devices were at the least width with no Monte Carlo behind them.
+     - degrades the main result
+     - The sampler sized by a Monte Carlo run of five sizings of the D inverter and the master latch, chosen for the least code-width spread for the slice's area, with the bench's own limit on its offset sigma.
+     - ``make sampler-sizing-study`` at ``6557ea8`` (cells document, Sizing). The sampler was redrawn with its D inverter and master latch at 1.10 and 0.84 um, 26 sites, and its offset sigma on a rising D fell from 8.70 to 5.34 ps. ``make sampler-offset`` holds it to 5.6 ps in ``make check``.

@@ -119,6 +119,31 @@ def test_agreement_band(rise, fall, agreed):
     assert sampler_offset.compare(spread, total, 100)[3] == agreed
 
 
+def summary_with(rise, fall, slew=60 * PS):
+    return {"clock_slew": slew, "offset": {"rise": {"sigma": rise}, "fall": {"sigma": fall}}, "decided": True,
+            "agreed": True, "count": {"rise": 74, "fall": 74}, "sigma_relative_error": 0.08,
+            "sensitivity": {"ratio": {"rise": 1.0, "fall": 1.0}}}
+
+
+@pytest.mark.parametrize("rise, fall, failed", [
+    (5.59, 10.39, []),
+    (5.61, 10.39, ["rise"]),
+    (5.59, 10.41, ["fall"]),
+])
+def test_sigma_limit(rise, fall, failed):
+    messages = sampler_offset.verdicts(summary_with(rise * PS, fall * PS), sampler_offset.SIGMA_LIMIT)
+    assert [test for test in sampler_offset.TESTS if any(f"on a {test} of D" in text for text in messages)] == failed
+
+
+def test_no_limit_for_another_cell():
+    assert sampler_offset.verdicts(summary_with(50 * PS, 50 * PS), None) == []
+
+
+@pytest.mark.parametrize("slew, passed", [(65.9, True), (66.1, False), (54.1, True), (53.9, False)])
+def test_clock_slew_band(slew, passed):
+    assert (sampler_offset.verdicts(summary_with(5 * PS, 5 * PS, slew * PS)) == []) == passed
+
+
 # waveforms
 
 def test_one_crossing_is_read():
