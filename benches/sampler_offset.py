@@ -30,7 +30,8 @@ TAP_INV = "dly_inv_4"
 CLOCK_INV = "dly_inv_4"
 MISMATCH = stage_mc.MISMATCH
 
-# STOP reaches every sampler with a 60 ps slew (20% to 80%) at tt; a dly_inv_4 drives each CLK, loaded to that slew
+# STOP is taken to reach every sampler with a 60 ps slew (20% to 80%) at tt, and a dly_inv_4 loaded to about that
+# drives each CLK
 CLOCK_SLEW = 60e-12
 CLOCK_SLEW_TOLERANCE = 0.10
 CLOCK_LOAD = 18e-15
@@ -38,17 +39,16 @@ SOURCE_RAMP = 40e-12
 Q_LOAD = 2e-15
 
 # one test a sampler: Q starts at the old value of D, held there through the operating point on the input of the
-# inverter that drives Q, and D rises (or falls) into the CLK edge at TEST_CLOCK; Q is read READ_AFTER past that
-# edge, beyond the drawn cell's clock to Q of about 430 ps. A first CLK pulse that loaded the old value instead
-# left the rising offsets 2 to 4 ps off until the slave had settled for about 1 ns.
+# inverter that drives Q, and D rises (or falls) into the CLK edge at TEST_CLOCK. Q is read READ_AFTER past that
+# edge, beyond the drawn cell's clock to Q of 350 and 456 ps. A first CLK pulse that loaded the old value instead
+# left the rising offsets 2 to 4 ps off, because the slave had not settled by the test edge.
 TESTS = ("rise", "fall")
 TEST_CLOCK = 0.35e-9
 READ_AFTER = 600e-12
 STOP_TIME = TEST_CLOCK + READ_AFTER + 100e-12
 CLOCK_WINDOW = (TEST_CLOCK - 100e-12, TEST_CLOCK + 250e-12)
 DATA_WINDOW = (20e-12, TEST_CLOCK + 400e-12)
-# 10 ps moved the offsets of twelve samples by 0.1 to 0.25 ps from a run at 5 ps, and 5 ps by 0.1 ps or less from
-# one at 2 ps, against spreads of about 10 ps
+# 10 ps moved the offsets of twelve samplers by 0.4 ps or less from a run at 2 ps, against spreads of 5 to 18 ps
 TIME_STEP = 10e-12
 
 # the lead of the D source's edge over the CLK source's edge stays in this range, so that D starts after time zero
@@ -219,6 +219,9 @@ def read_test(time, vectors, label, test, vdd):
     """The D and CLK crossings, Q at READ_AFTER past CLK, whether Q took the new value, and whether it stood further
     than METASTABLE_SHARE of the supply from both rails."""
     half = vdd / 2
+    missing = [name for name in (f"v(clk{label})", f"v(tap{label})", f"v(q{label})") if name not in vectors]
+    if missing:
+        raise BenchError(f"the transient holds no {', '.join(missing)}")
     clock = crossing(time, vectors[f"v(clk{label})"], half, True, *CLOCK_WINDOW)
     data = crossing(time, vectors[f"v(tap{label})"], half, test == "rise", *DATA_WINDOW)
     volts = value_at(time, vectors[f"v(q{label})"], clock + READ_AFTER)

@@ -86,7 +86,7 @@ cell               device    W (um)      L (um)      fingers   note
 ``dly_inv_4``      pMOS      2 x 2.00    0.15        2         VPWR in the middle
 =================  ========  ==========  ==========  ========  =============================
 
-The sizes come from the stage mismatch bench (``benches/stage_mc.py``), which runs a stage on the extracted cells between a driver slice and the next slice, with the routed block's wiring on each tap (2.424 fF) and NAND output (0.375 fF) and the sampler's load on each tap. The comparison below is ``make stage-sizings`` at ``44c4834``, 1000 mismatch samples of each sizing at tt, 1.8 V and 25 C. The sampler's load is a capacitor of its D charge (1.727 fF), checked against the extracted sampler on ten seeds, except for the smaller inverter, where the capacitor lies 0.53% from the sampler and the sampler's capacitance-only twin stands in. The stage mismatch bench document gives the testbench and every figure.
+The sizes come from the stage mismatch bench (``benches/stage_mc.py``), which runs a stage on the extracted cells between a driver slice and the next slice, with the routed block's wiring on each tap (2.424 fF) and NAND output (0.375 fF) and the sampler's load on each tap. The comparison below is ``make stage-sizings`` at ``44c4834``, 1000 mismatch samples of each sizing at tt, 1.8 V and 25 C. The sampler's load is a capacitor of the D charge of its first drawing (1.727 fF), checked against the extracted sampler on ten seeds, except for the smaller inverter, where the capacitor lies 0.53% from the sampler and the sampler's capacitance-only twin stands in. The stage mismatch bench document gives the testbench and every figure.
 
 ==============================  ===========  =============  ===============  ======
 NAND (pMOS / nMOS W, um)        inverter     stage (ps)     sigma (ps)       sigma
@@ -101,6 +101,8 @@ NAND (pMOS / nMOS W, um)        inverter     stage (ps)     sigma (ps)       sig
 ==============================  ===========  =============  ===============  ======
 
 The spread falls and the stage gets faster as the NAND widens, up to the largest nMOS finger of the template (1.36 um), which ``dly_nand2_1`` uses. A wider NAND would split each column into three fingers and take at least eight sites instead of five. A longer channel matches better than the 0.84 um NAND it starts from, but it slows the stage by half and takes two more sites. The inverter's size changes the relative spread by about the sampling error of the sigmas (2%), so ``dly_inv_4`` keeps a drive of 2.6 um nMOS and 4.0 um pMOS, as the kit's ``inv_4``. No other sizing wins with the block's load: the order is the one that the kit's ``dfxtp_1`` D capacitance and a 0.472 fF hop gave at ``72d4158``, and every stage is 5.5% to 8.4% slower.
+
+With the redrawn sampler (Sampler, Sizing), whose D pin takes 3.01 fF, the library's stage is 97.14 ps with a sigma of 0.77 ps (0.80%) in ``python3 benches/stage_mc.py`` at ``36a5a7d``, 2.6 ps slower than with the first drawing and the block's earlier wiring, at the same relative spread. The sizings above were not run again with it.
 
 The Monte Carlo sigma is cross-checked against a sensitivity estimate, the delay change for a one-sigma threshold shift of each device (a source in series with its gate), added in quadrature over the devices of the three slices. The estimate lies between 0.86 and 0.97 of the Monte Carlo sigma for every sizing and edge in the run above, within the 25% that the bench requires.
 
@@ -243,26 +245,27 @@ The bench's own limit on the offset sigma in ``make check`` (5.6 ps on a rising 
 After extraction
 ~~~~~~~~~~~~~~~~
 
-``make sampler`` (``benches/sampler.py``) runs the sampler as ``signoff extract`` writes it, with wire resistance, beside ``sky130_fd_sc_hd__dfxtp_1`` extracted the same way (``signoff extract benches/kit/kit.toml sky130_fd_sc_hd__dfxtp_1``). D is driven by an extracted ``dly_inv_4`` tap, itself driven by a ``dly_nand2_1`` from a 40 ps ramp, and loaded by the next stage's A pin and one row hop (0.472 fF). CLK is a straight ramp of 60 ps (20% to 80%), and Q carries 5 fF. The bench checks that Q takes D at every rising edge and stays within 10% of the supply of its rail while D moves with CLK high and with CLK low, and fails otherwise. Pin capacitance is the charge into the pin over the swing, with the other input low. Energy is drawn from VPWR and VPB over two 4 ns cycles, less the load's C V\ :sup:`2` at each rise of Q. The figures below are ``python3 benches/sampler.py --jobs 4`` at ``d0e04a8``.
+``make sampler`` (``benches/sampler.py``) runs the sampler as ``signoff extract`` writes it, with wire resistance, beside ``sky130_fd_sc_hd__dfxtp_1`` extracted the same way (``signoff extract benches/kit/kit.toml sky130_fd_sc_hd__dfxtp_1``). D is driven by an extracted ``dly_inv_4`` tap, itself driven by a ``dly_nand2_1`` from a 40 ps ramp, and loaded by the next stage's A pin and one row hop (0.472 fF). CLK is a straight ramp of 60 ps (20% to 80%), and Q carries 5 fF. The bench checks that Q takes D at every rising edge and stays within 10% of the supply of its rail while D moves with CLK high and with CLK low, and fails otherwise. Pin capacitance is the charge into the pin over the swing, with the other input low. Energy is drawn from VPWR and VPB over two 4 ns cycles, less the load's C V\ :sup:`2` at each rise of Q. The figures below are ``make sampler JOBS=2`` at ``36a5a7d``, with the redrawn sampler.
 
 ======================  ====  ==============  ==============  ==========  ==========
 figure                  unit  tdc_samp_dff_1  tdc_samp_dff_1  dfxtp_1     dfxtp_1
                               tt              ss              tt          ss
 ======================  ====  ==============  ==============  ==========  ==========
-CLK to Q rise           ps    391.05          591.29          346.66      552.57
-CLK to Q fall           ps    433.31          659.60          355.30      575.59
-Q slew rise             ps    109.84          148.61          77.69       107.43
-Q slew fall             ps    71.00           108.71          42.35       62.30
-D capacitance           fF    1.73            1.69            1.83        1.78
-CLK capacitance         fF    1.70            1.67            2.03        1.99
-energy, D low           fJ    41.81           33.34           41.38       33.01
-energy, D high          fJ    41.83           33.35           41.48       33.16
-energy, D toggling      fJ    97.76           78.65           78.24       62.28
-Q off its rail, worst   mV    43.85           29.43           3.13        1.72
+CLK to Q rise           ps    349.54          525.82          346.66      552.57
+CLK to Q fall           ps    456.01          691.39          355.30      575.59
+Q slew rise             ps    108.28          145.64          77.69       107.43
+Q slew fall             ps    69.35           106.19          42.35       62.30
+D capacitance rise      fF    3.01            2.96            1.83        1.78
+D capacitance fall      fF    3.02            2.96            1.83        1.78
+CLK capacitance         fF    1.72            1.69            2.03        1.99
+energy, D low           fJ    58.70           46.71           41.38       33.01
+energy, D high          fJ    58.42           46.32           41.48       33.16
+energy, D toggling      fJ    131.38          106.08          78.24       62.28
+Q off its rail, worst   mV    47.56           31.83           3.13        1.72
 ======================  ====  ==============  ==============  ==========  ==========
 
-The rise and fall pin capacitances agree to the last digit shown, because the charge taken on one edge comes back on the other. The corners are tt (1.80 V, 25 C) and ss (1.60 V, 100 C). The clock to Q of the drawn cell is about twice that of its schematic on the same bench (196 and 203 ps at tt, ``python3 benches/sampler.py --netlist cells/tdc_samp_dff_1/tdc_samp_dff_1.spice`` at ``ad29e52``), because CK, CKB and SB each run most of the length of the cell on met1 and li1 with their resistance and capacitance.
+The rise and fall pin capacitances agree to within the last digit shown, because the charge taken on one edge comes back on the other. The first drawing gave 391 and 433 ps of clock to Q, 1.73 fF on D and 97.76 fJ a cycle with D toggling at tt on the same bench at ``d0e04a8``. The wider master and D inverter take more energy in every cycle. The corners are tt (1.80 V, 25 C) and ss (1.60 V, 100 C). The clock to Q of the first drawing was about twice that of its schematic on the same bench (196 and 203 ps at tt, ``python3 benches/sampler.py --netlist cells/tdc_samp_dff_1/tdc_samp_dff_1.spice`` at ``ad29e52``), because CK, CKB and SB each run most of the length of the cell on met1 and li1 with their resistance and capacitance.
 
-The D capacitance is checked against a second simulation: the capacitor that, put on the tap in place of the sampler, gives the same tap delay, found by 12 steps of bisection between 0 and 20 fF. The bench fails if the two differ by more than 20%, which a factor of two or a charge taken on the wrong edge would exceed. The capacitor is 0.884 (rise) and 0.850 (fall) of the charge figure at tt for the sampler, and 0.827 and 0.807 for ``dfxtp_1``. It comes out smaller because part of the input inverter's Miller charge arrives after the tap has crossed 50%.
+The D capacitance is checked against a second simulation: the capacitor that, put on the tap in place of the sampler, gives the same tap delay, found by 12 steps of bisection between 0 and 20 fF. The bench fails if the two differ by more than 20%, which a factor of two or a charge taken on the wrong edge would exceed. The capacitor is 0.845 (rise) and 0.820 (fall) of the charge figure at tt for the sampler, and 0.827 and 0.807 for ``dfxtp_1``. It comes out smaller because part of the input inverter's Miller charge arrives after the tap has crossed 50%.
 
 The sampler's aperture, its Liberty and its Verilog model come with its sequential arcs and stand in ``signoff/pending``.

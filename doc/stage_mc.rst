@@ -34,7 +34,7 @@ The decks use ngspice's KLU solver, because the samplers' coupling capacitors ma
 Tap load
 --------
 
-The line's taps carry ``tdc_samp_dff_1`` as ``signoff extract`` writes it with wire resistance (``build/extracted/tdc_samp_dff_1.spice``, the full sampler). Its D enters through an inverter, so its load on the tap is the same with CLK low as with CLK high. Two stand-ins cost less: the same layout extracted with capacitance only (``tdc_samp_dff_1_c``, from ``make twins``), and a capacitor equal to the sampler's D capacitance at the tap's slew. That capacitance is the charge into D over each tap edge, divided by the tap's swing, taken from a nominal run of the full sampler on tap1 of the sizing under study. It is 1.727 fF at tt and 1.695 fF at ss, the same on both edges, and the same for every sizing to the third decimal.
+The line's taps carry ``tdc_samp_dff_1`` as ``signoff extract`` writes it with wire resistance (``build/extracted/tdc_samp_dff_1.spice``, the full sampler). Its D enters through an inverter, so its load on the tap is the same with CLK low as with CLK high. Two stand-ins cost less: the same layout extracted with capacitance only (``tdc_samp_dff_1_c``, from ``make twins``), and a capacitor equal to the sampler's D capacitance at the tap's slew. That capacitance is the charge into D over each tap edge, divided by the tap's swing, taken from a nominal run of the full sampler on tap1 of the sizing under study. With the first drawing of the sampler it was 1.727 fF at tt and 1.695 fF at ss, the same on both edges, and the same for every sizing to the third decimal. The redrawn sampler's D inverter is twice as wide (cells document, Sizing), and its D charge is 3.015 fF at tt.
 
 ``make stage-loads`` at ``7af543c`` gave the figures below on the library's stage. A sample's time is the difference between runs of five samples and of one, each alone on an otherwise quiet machine, which share the model loading. Two earlier runs of the bench, one of them with runs of three samples, gave 3.06 and 3.61 s for the full sampler, 0.75 and 1.91 s for the twin and 0.26 and 0.43 s for the capacitor, so the times are good to about a third, and their order holds.
 
@@ -46,7 +46,7 @@ twin        1.30 s        94.221       +0.025%          136.155      +0.011%
 capacitor   0.31 s        94.595       +0.421%          136.681      +0.397%
 ==========  ============  ===========  ===============  ===========  ===============
 
-Before the copy of the kit's library and the 2 ps step, a sample took about 5.7 s with the full sampler, 3.8 s with the twin and 0.35 s with the capacitor, in a scratch run of one and of three samples of each load with six runs at once on the eight-core machine. The capacitor is the cheapest load whose nominal stage delay lies within 0.5% of the full sampler's at tt and at ss, so it is the library stage's stand-in. The bench makes this choice for each sizing (``--load auto``, the default): the capacitor where its nominal stage delay is within 0.5% of the full sampler's at both corners, and the twin elsewhere. ``--load`` can also name one load for every sizing.
+Before the copy of the kit's library and the 2 ps step, a sample took about 5.7 s with the full sampler, 3.8 s with the twin and 0.35 s with the capacitor, in a scratch run of one and of three samples of each load with six runs at once on the eight-core machine. With the first drawing, the capacitor was the cheapest load whose nominal stage delay lay within 0.5% of the full sampler's at tt and at ss, so it was the library stage's stand-in. With the redrawn sampler the capacitor's stage delay lies 0.81% (tt) and 0.73% (ss) above the full sampler's, and the library stage carries the twin (``python3 benches/stage_mc.py --workers 2`` at ``36a5a7d``). The bench makes this choice for each sizing (``--load auto``, the default): the capacitor where its nominal stage delay is within 0.5% of the full sampler's at both corners, and the twin elsewhere. ``--load`` can also name one load for every sizing.
 
 Every run checks its stand-in against the full sampler. The first ten seeds of the Monte Carlo (``--pair``) are run again with the full sampler, and the bench fails when the nominal stage delays differ by more than 0.5% or when the mean of the per-sample relative differences is larger than 0.5%. The samplers, or the capacitors that stand for them, are listed after every slice in the deck, so that the devices of the slices draw the same mismatch values whatever the load. With the samplers between the slices, as the bench had them before, one seed gave the fall delay other draws and the per-sample differences spread by 2.27 ps. Listed after, the twin follows the full sampler to within 0.005 ps in the pairs measured, and the capacitor to within 0.11 ps, because it does not follow the sampler's own mismatch. The bench prints how far each pair's difference strays from the nominal difference.
 
@@ -176,6 +176,8 @@ stage       94.59       0.75        0.71                 0.950
 ==========  ==========  ==========  ===================  ================
 
 The stage's sigma is 0.79% of its mean. The stand-in check in the same run found the capacitor's nominal stage delay 0.421% above the full sampler's (94.59 against 94.20 ps) and the mean per-sample difference 0.432% over the ten paired seeds, with every pair within 0.086 ps (rise) and 0.032 ps (fall) of the nominal difference. Both are inside the 0.5% limit, the mean difference by 0.07 points. With the full sampler and the 0.472 fF hop on every tap, the same bench gave 87.78 ps and a sigma of 0.69 ps at ``8e0dc09`` and took 1808 s on two cores, so the block's wiring slows the stage by 6.4 ps at nominal (94.20 against 87.82 ps with the full sampler on both) and leaves its relative spread at 0.79%.
+
+With the redrawn sampler on every tap, ``python3 benches/stage_mc.py --workers 2`` at ``36a5a7d`` gave a stage delay of 97.14 ps with a sigma of 0.77 ps (0.80%), rise 103.93 ps and fall 90.34 ps, with the twin on the taps and the block wiring of ``3510461`` (2.447 fF on every tap and 0.382 fF on every NAND output). The twin's nominal stage delay lay 0.123% above the full sampler's and the mean per-sample difference was 0.121%. The redrawn sampler and the block's new wiring slow the stage by 2.6 ps and leave its relative spread where it was. The run took 356 s on two workers beside other runs, where a run of the first drawing with the capacitor, also beside other runs, took 152 s.
 
 Against the routed column
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -164,7 +164,7 @@ def test_no_crossing_or_two_fail(values, rising):
 
 def test_missing_vector_fails():
     time = [0.0, 1e-9]
-    with pytest.raises(KeyError):
+    with pytest.raises(BenchError, match=r"holds no v\(tap0\)"):
         sampler_offset.read_test(time, {"v(clk0)": [0, 1.8], "v(q0)": [0, 0]}, "0", "rise", 1.8)
 
 
