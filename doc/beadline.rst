@@ -129,7 +129,7 @@ li1 of a bus column     0.145 by 0.17 um       li.3 (li.7)
 
 So two li1 wires of other nets may share a track only two nodes (0.46 um) apart, mcons never stand on neighbouring nodes, met1 pads of two nets never sit on adjacent tracks above one another, and poly pads on neighbouring stripes stay two tracks apart. An mcon never sits on a licon. A pin keeps its mcon site and met1 pad for the block router.
 
-When a net cannot be completed, it is routed again with the other routed nets made passable at a high cost. The nets found in its way raise the history cost of the places they hold, and the whole cell is routed again with the failed nets first. When the number of passes that the template allows is spent, the cell is routed again from scratch, history cleared, with each set of costs of the template's ``[[retry]]`` tables in turn. The one retry set (a via dearer at 10, a turn cheaper at 1) routes ``tdc_samp_dff_1``, which stays open with the first costs, and every other cell of the library routes with the first costs, so its layout does not depend on the retry. After the last set, the cell is refused with its open nets. Each open net is then routed once more with every other net's shapes passable, fixed ones included, and the nets whose shapes that route crosses are named with their places:
+When a net cannot be completed, it is routed again with the other routed nets made passable at a high cost. The nets found in its way raise the history cost of the places they hold, and the whole cell is routed again with the failed nets first. When the number of passes that the template allows is spent, the cell is routed again from scratch, history cleared, with each set of costs of the template's ``[[retry]]`` tables in turn. The one retry set (a via dearer at 10, a turn cheaper at 1) routed the first drawing of ``tdc_samp_dff_1``, which stays open with the first costs and is kept as a test case (``tests/cases/router/sampler_first_drawing.slice``). Every cell of the library, the redrawn sampler among them, routes with the first costs. After the last set, the cell is refused with its open nets. Each open net is then routed once more with every other net's shapes passable, fixed ones included, and the nets whose shapes that route crosses are named with their places:
 
 ::
 

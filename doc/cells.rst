@@ -188,7 +188,7 @@ break
 
 Every gate on VGND is contacted below its nMOS and strapped to the rail (the beadline tool document, Diffusion rows), so the four isolating stripes take neither contact row and need no route. The stripes marked wide carry 1.10 um pMOS and 0.84 um nMOS (Sizing), and the others 0.55 and 0.42 um. Each of the six places where a row changes width at a shared contact takes a site, so the 16 stripes and the break take 26 sites (11.96 um). The schematic lists the eight devices of the isolating stripes beside the 24 of the flip-flop, because the layout holds them.
 
-In the first drawing, with every device at the least width, a split stripe with its pMOS on VPWR and its nMOS on VGND would have isolated the clock inverters in one site instead of the break's two, for 19 sites in place of 20. Its pMOS half must take the upper contact row (track 7), which leaves both neighbours the lower one. In scratch runs of ``beadline`` while the cell was designed (not committed), none of the 1152 orders of the ten groups of stripes that need five isolations and at most one split stripe routed in 19 sites with the template's costs, with four to twelve pin places for each order, and none of the first 902 routed with the retry costs as well. With a break in place of the split stripe (20 sites), the best orders left one net open with the template's costs, and the order above routes with the retry costs (the beadline tool document, Router). The pin places are those of that order, and the redrawn cell keeps both.
+In the first drawing, with every device at the least width, a split stripe with its pMOS on VPWR and its nMOS on VGND would have isolated the clock inverters in one site instead of the break's two, for 19 sites in place of 20. Its pMOS half must take the upper contact row (track 7), which leaves both neighbours the lower one. In scratch runs of ``beadline`` while the cell was designed (not committed), none of the 1152 orders of the ten groups of stripes that need five isolations and at most one split stripe routed in 19 sites with the template's costs, with four to twelve pin places for each order, and none of the first 902 routed with the retry costs as well. With a break in place of the split stripe (20 sites), the best orders left one net open with the template's costs, and the order above routed with the retry costs (the beadline tool document, Router). The pin places are those of that order, and the redrawn cell keeps both. The redrawn cell routes with the template's costs.
 
 Area
 ~~~~

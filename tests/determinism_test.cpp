@@ -288,22 +288,22 @@ TEST(GeneratedBus, OuterGateCrossesTheInnerColumnOnMet1) {
     }
 }
 
-TEST(GeneratedCell, SamplerRoutesWithTheRetryCostsOnly) {
-    Generated g = generate(source_path("cells/tdc_samp_dff_1/tdc_samp_dff_1.slice"), tech());
+// the sampler's first drawing, every device at the least width, routed only with the retry costs
+TEST(GeneratedCell, SamplerFirstDrawingRoutesWithTheRetryCostsOnly) {
+    const std::string slice = source_path("tests/cases/router/sampler_first_drawing.slice");
+    Generated g = generate(slice, tech());
     ASSERT_TRUE(g.routing.complete);
     EXPECT_EQ(g.routing.cost_sets, 2);
 
     Template first_only = tech();
     first_only.retries.clear();
-    Generated open = generate(source_path("cells/tdc_samp_dff_1/tdc_samp_dff_1.slice"), first_only);
+    Generated open = generate(slice, first_only);
     EXPECT_FALSE(open.routing.complete);
     EXPECT_EQ(open.routing.cost_sets, 1);
 }
 
-TEST(GeneratedCell, EveryOtherCellRoutesWithTheFirstCosts) {
+TEST(GeneratedCell, EveryCellRoutesWithTheFirstCosts) {
     for (const std::string& slice : cell_slices()) {
-        if (slice.find("tdc_samp_dff_1") != std::string::npos)
-            continue;
         SCOPED_TRACE(slice);
         Generated g = generate(slice, tech());
         ASSERT_TRUE(g.routing.complete);

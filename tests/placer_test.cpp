@@ -434,8 +434,9 @@ TEST(PlacerSplit, NeighbourPadJustUnderPoly2IsRefusedWithBothLines) {
         << why;
 }
 
-TEST(PlacerSplit, SamplerNeighboursOfItsIsolatingGatesAlternateFreely) {
-    Placed p = place_file("cells/tdc_samp_dff_1/tdc_samp_dff_1.slice");
+// the sampler's first drawing: every isolating gate beside nMOS of 0.42 um is strapped below the row
+TEST(PlacerSplit, SamplerFirstDrawingNeighboursOfItsIsolatingGatesAlternateFreely) {
+    Placed p = place_file("tests/cases/router/sampler_first_drawing.slice");
     const Layout& l = p.placement.layout;
     EXPECT_EQ(shapes_of(l, Layer::polycont, "VGND").size(), 4u);
     for (auto& r : shapes_of(l, Layer::polycont, "VGND"))
