@@ -131,7 +131,7 @@ The findings below come from the review of the architecture (R1 to R13), from a 
      - Crossed transmission-gate pairs need an isolation on each side, and with breaks the sampler is 24 sites, so a row with the tap at its left end is 34 sites and fails LU.2 and LU.3 (reach 15.0 um).
      - blocks the block's DRC; degrades area
      - The tap stands between ``dly_inv_4`` and the sampler. Rail-tied isolation in one site, and an area goal against ``dfxtp_1``.
-     - ``routed`` in ``signoff run signoff/beadline.toml`` at ``d0e04a8``: Magic's full DRC (``drc(full)``) and the KLayout deck find no violation in the block, whose rows hold the tap between the inverter and the sampler. The sampler is 20 sites with four stripes on VGND that isolate one row each and one break, and ``goals`` passes its area (50.048 against at most 50.05 um2) in the same run. The split column is in the slice format with the ``PlacerSplit`` tests on each side of poly.2 at the cut and between the pads of a split stripe and its neighbour's, but no 19-site order of the sampler with it routed (cells document, Sampler).
+     - ``routed`` in ``signoff run signoff/beadline.toml`` at ``d0e04a8``: Magic's full DRC (``drc(full)``) and the KLayout deck find no violation in the block, whose rows hold the tap between the inverter and the sampler. The sampler is 20 sites with four stripes on VGND that isolate one row each and one break, and ``goals`` passes its area (50.048 against at most 50.05 um2) in the same run. The split column is in the slice format with the ``PlacerSplit`` tests on each side of poly.2 at the cut and between the pads of a split stripe and its neighbour's, but no 19-site order of the sampler with it routed (cells document, Sampler). The redrawn sampler of 26 sites passed ``routed`` and ``goals`` (65.062 against at most 65.07 um2) in ``signoff run signoff/beadline.toml`` at ``3510461``.
    * - S2
      - The constraint search started within 64 ps of its neighbour, where the kit's tables jump by up to 621 ps.
      - breaks the characterisation budget or writes wrong tables
