@@ -208,7 +208,7 @@ The D inverter and the four stripes of the master latch (CK, CKB, M and MB) carr
 Sizing
 ~~~~~~
 
-``make sampler-sizing-study`` generates the four sizings of ``benches/sampler_sizings/`` (``make sampler-sizings``), and runs the offset bench and the sampler bench at tt on each and on the first drawing, all extracted with wire resistance. ``benches/sampler_sizing.py`` weighs them. A code width is one stage delay plus the difference of two neighbouring offsets, so its sigma is sqrt(s\ :sup:`2` + 2 o\ :sup:`2`), with s the stage's sigma (0.747 ps, ``make stage-mc``) and o the offset sigma on a rising D. Mismatch falls as the square root of the area, so the sizings are compared by that sigma times the square root of the slice's area, the sampler with ``tap``, ``dly_nand2_1`` and ``dly_inv_4`` (10 sites). The figures are the runs at ``6557ea8``.
+``make sampler-sizing-study`` generates the four sizings of ``benches/sampler_sizings/`` (``make sampler-sizings``), and runs the offset bench and the sampler bench at tt on each and on the library's sampler, all extracted with wire resistance. ``benches/sampler_sizing.py`` weighs them. A code width is one stage delay plus the difference of two neighbouring offsets, so its sigma is sqrt(s\ :sup:`2` + 2 o\ :sup:`2`), with s the stage's sigma (0.747 ps, ``make stage-mc``) and o the offset sigma on a rising D. Mismatch falls as the square root of the area, so the sizings are compared by that sigma times the square root of the slice's area, the sampler with ``tap``, ``dly_nand2_1`` and ``dly_inv_4`` (10 sites). The figures are the runs at ``6557ea8``, when the library's sampler was still the first drawing. The library's sampler is ``samp_m2`` since, so a run now gives that row twice.
 
 ===============  =====  ===============  =============  ===========  =========  ==========  =============  ==========  ===========  ===============
 sizing           sites  D inv / master   rise sigma ps  fall sigma   D (fF)     CLK (fF)    clock to Q ps  slice um2   code ps      sigma x sqrt(A)
