@@ -72,7 +72,7 @@ Most of the time saved came from three changes. The stage bench's taps carry a c
 
 The stage Monte Carlo and the sampler bench together took 179 s, inside the 5 minutes that leave the sampler's offset bench its share of the 7 minutes. The same run at ``a98203b``, after a change to the tap wiring script alone, took 492 s in all and 223 s for the two benches (79 s and 144 s), and at ``70ebbb7``, after the block scripts shared their DEF reading, 605 s in all, 133 s of unit tests and 247 s for the two benches (94 s and 153 s), and at ``4074e63``, after a change to the sampler bench's corner table alone, 710 s in all and 313 s for the two benches (120 s and 193 s). In that run every line was slower, the build 94 s against 62 to 88 s and sign-off 111 s against 79 to 94 s, so the host ran slower, and the two benches passed their 5 minutes by 13 s. The lines vary by up to half from run to run, so the benches hold no margin on a slow host, and the overrun stands in ``signoff/pending``. Within sign-off, the ``faults`` check took 55 s. It includes ``arc_table_copied``, whose copy is rebuilt by ``make lib-write lib-views`` in under a second (R9), and ``en_left_to_abutment``, whose copy runs ``make block`` again.
 
-At ``9db23a0`` the three benches took 790 s, 13.2 minutes against the 7 of the budget, and the overrun stands in ``signoff/pending``. The offset bench took 288 s for 1041 transients of two samplers: 74 offsets of each edge, the count that decides its agreement with the sensitivity estimate, and 28 devices of the estimate, each search about ten transients. The redrawn sampler's wider D inverter puts the capacitor of its D charge 0.81% from the full sampler at tt, outside the stand-in check's 0.5%, so the stage bench now carries the capacitance-only twin on its taps, and it took 321 s where the capacitor had taken 70 to 120 s. The sampler bench took 181 s. The whole run took 20 minutes, inside the 60 that CI allows.
+At ``9db23a0`` the three benches took 790 s, 13.2 minutes against the 7 of the budget, and the overrun stands in ``signoff/pending``. The offset bench took 288 s for 1041 transients of two samplers: 74 offsets of each edge, the count that decides its agreement with the sensitivity estimate, and 28 devices of the estimate, each search about ten transients. The redrawn sampler's wider D inverter puts the capacitor of its D charge 0.81% from the full sampler at tt, outside the stand-in check's 0.5%, so the stage bench now carries the capacitance-only twin on its taps, and it took 321 s where the capacitor had taken 70 to 120 s. The sampler bench took 181 s. The whole run took 20 minutes, inside the 60 that CI allows. A second run at ``758b1f4``, on cores 0 and 1 with nothing else of CI beside it, took 822 s for the three benches (331 s, 183 s and 308 s) and 1238 s in all.
 
 Characterisation
 ----------------
