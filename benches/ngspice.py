@@ -176,13 +176,18 @@ def included_files(deck):
             yield fields[1].strip("'\"")
 
 
+def check_included(deck, folder):
+    """Every file that the deck includes, relative to folder, must exist."""
+    for name in included_files(deck):
+        path = Path(name) if os.path.isabs(name) else Path(folder) / name
+        if not path.is_file():
+            raise SimulationError(f"no netlist {name}")
+
+
 def run(deck, folder, timeout=3600):
     """Run one deck in batch mode in its own folder and return its standard output."""
     folder = Path(folder)
-    for name in included_files(deck):
-        path = Path(name) if os.path.isabs(name) else folder / name
-        if not path.is_file():
-            raise SimulationError(f"no netlist {name}")
+    check_included(deck, folder)
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)

@@ -102,10 +102,7 @@ class Session:
         """Source a deck written into folder (the session's own by default), after removing the circuit before."""
         folder = Path(folder or self.folder)
         folder.mkdir(parents=True, exist_ok=True)
-        for included in ngspice.included_files(deck):
-            path = Path(included) if os.path.isabs(included) else folder / included
-            if not path.is_file():
-                raise ngspice.SimulationError(f"no netlist {included}")
+        ngspice.check_included(deck, folder)
         if self.loaded:
             self.command("remcirc")
         self.write_log()

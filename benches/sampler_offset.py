@@ -531,9 +531,7 @@ class Pool:
 # figures
 
 def describe(values):
-    mean = statistics.mean(values)
-    return {"mean": mean, "sigma": statistics.stdev(values) if len(values) > 1 else math.nan,
-            "least": min(values), "greatest": max(values)}
+    return dict(stage_mc.describe(values), least=min(values), greatest=max(values))
 
 
 def extremes(offsets):
@@ -560,7 +558,7 @@ def sensitivity_figures(results, devices, nominal):
 def compare(spread, total, count):
     """Ratio of the sensitivity estimate to the Monte Carlo sigma for each test; decided when the band holds DECIDED_AT
     standard errors of sigma."""
-    relative_error = 1 / math.sqrt(2 * (count - 1)) if count > 1 else math.inf
+    relative_error = stage_mc.sigma_relative_error(count)
     ratios = {test: total[test] / spread[test]["sigma"] if spread[test]["sigma"] > 0 else math.inf for test in TESTS}
     decided = DECIDED_AT * relative_error <= AGREEMENT
     agreed = all(abs(ratio - 1) <= AGREEMENT for ratio in ratios.values())

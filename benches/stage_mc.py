@@ -747,9 +747,14 @@ def describe(values):
     return {"mean": mean, "sigma": sigma}
 
 
+def sigma_relative_error(count):
+    """The relative standard error of a sigma from count samples."""
+    return 1 / math.sqrt(2 * (count - 1)) if count > 1 else math.inf
+
+
 def compare(figures, total, count):
     """Ratio of the sensitivity estimate to the Monte Carlo sigma; decided when the band holds DECIDED_AT standard errors of sigma."""
-    relative_error = 1 / math.sqrt(2 * (count - 1)) if count > 1 else math.inf
+    relative_error = sigma_relative_error(count)
     agreement = {}
     for key in ("rise", "fall", "stage"):
         sigma = figures[key]["sigma"]
